@@ -6,14 +6,28 @@
 * The loop is closed at the first stage's output (tap). Around all three stages the loop gain
 * is near 80 dB with poles near 30 MHz, and a dominant filter pole would need about 0.5 ms.
 xrep vdd vss rep_in rep_out rep_tap osc_inv3
-* 0.5/800: 416 kohm, with xcf a pole below fp2/(6*a0) at every corner
-xrf rep_tap vrep vss rppd w=0.5u l=800u
-* 52x52: 4.1 pF, tau 1.7 us
-xcf vrep vss cap_cmim w=52u l=52u
-* 5f: vrep route to osc_vtoi
-xwvrep vrep vss cparasitic c=5f
-* 2f: unused replica output
-xwrep rep_out vss cparasitic c=2f
+* 16 x 0.5/50 in series: 416 kohm, with xcf0..3 a pole below fp2/(6*a0) at every corner
+xrf0 rep_tap rf1 vss rppd w=0.5u l=50u
+xrf1 rf1 rf2 vss rppd w=0.5u l=50u
+xrf2 rf2 rf3 vss rppd w=0.5u l=50u
+xrf3 rf3 rf4 vss rppd w=0.5u l=50u
+xrf4 rf4 rf5 vss rppd w=0.5u l=50u
+xrf5 rf5 rf6 vss rppd w=0.5u l=50u
+xrf6 rf6 rf7 vss rppd w=0.5u l=50u
+xrf7 rf7 rf8 vss rppd w=0.5u l=50u
+xrf8 rf8 rf9 vss rppd w=0.5u l=50u
+xrf9 rf9 rf10 vss rppd w=0.5u l=50u
+xrf10 rf10 rf11 vss rppd w=0.5u l=50u
+xrf11 rf11 rf12 vss rppd w=0.5u l=50u
+xrf12 rf12 rf13 vss rppd w=0.5u l=50u
+xrf13 rf13 rf14 vss rppd w=0.5u l=50u
+xrf14 rf14 rf15 vss rppd w=0.5u l=50u
+xrf15 rf15 vrep vss rppd w=0.5u l=50u
+* 4 x 26x26 in parallel: 4.1 pF, tau 1.7 us
+xcf0 vrep vss cap_cmim w=26u l=26u
+xcf1 vrep vss cap_cmim w=26u l=26u
+xcf2 vrep vss cap_cmim w=26u l=26u
+xcf3 vrep vss cap_cmim w=26u l=26u
 
 * start-up aid
 * 1/0.13: conducts while vrep is 0.4 V off, over 1000 times rf when settled (fast, hot)
@@ -24,10 +38,15 @@ xaidd rep_tap rep_tap vrep vss sg13_lv_nmos w=1u l=0.13u
 * comparators
 xcmpa vdd vss ramp_a cmp_a tap_a osc_inv3
 xcmpb vdd vss ramp_b cmp_b tap_b osc_inv3
-* 2f: route to the latch
-xwcmpa cmp_a vss cparasitic c=2f
-* 2f: route to the latch
-xwcmpb cmp_b vss cparasitic c=2f
+
+* lock-up recovery
+* both comparators tripped never happens in normal running; it discharges both ramps
+xstuck_pa stuck_mid cmp_a vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xstuck_pb stuck cmp_b stuck_mid vdd sg13_lv_pmos w=0.3u l=0.13u
+xstuck_na stuck cmp_a vss vss sg13_lv_nmos w=0.15u l=0.13u
+xstuck_nb stuck cmp_b vss vss sg13_lv_nmos w=0.15u l=0.13u
+xreca ramp_a stuck vss vss sg13_lv_nmos w=0.5u l=0.13u
+xrecb ramp_b stuck vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * trim switch drive, a set bit opens its switches
 * 0.3/0.13 and 0.45/0.13: static levels, no speed needed
@@ -48,8 +67,6 @@ xtrimp4 trim4_n trim4 vdd vdd sg13_lv_pmos w=0.45u l=0.13u
 xcfixa ramp_a vss cap_cmim w=8.6u l=8.6u
 * 5/0.13: I*Ron nearly cancels the injected charge, V0 within 0.3% of vrep
 xrsta ramp_a rst_a vss vss sg13_lv_nmos w=5u l=0.13u ng=2
-* 5f: ramp route
-xwrampa ramp_a vss cparasitic c=5f
 * bit 0: 2x2.2 units of 6.9 fF, 6.8 fF with the open switch, x = 72 ps
 xunita0_0 ramp_a bottom_a0 cap_cmim w=2u l=2.2u
 * 0.3/0.13 a unit: small junction keeps the open-switch residue near 3%
@@ -103,8 +120,6 @@ xtrima4 bottom_a4 trim4_n vss vss sg13_lv_nmos w=4.8u l=0.13u ng=16
 xcfixb ramp_b vss cap_cmim w=8.6u l=8.6u
 * 5/0.13: as xrsta
 xrstb ramp_b rst_b vss vss sg13_lv_nmos w=5u l=0.13u ng=2
-* 5f: ramp route
-xwrampb ramp_b vss cparasitic c=5f
 * bit 0: 1 units
 xunitb0_0 ramp_b bottom_b0 cap_cmim w=2u l=2.2u
 * 1x 0.3/0.13: one finger a unit

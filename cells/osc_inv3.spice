@@ -5,8 +5,6 @@
 xn1 tap in vss vss sg13_lv_nmos w=2u l=1u ng=2
 * 16/0.5: eight times the nmos W/L puts the trip near 0.55 vdd
 xp1 tap in vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
-* 0.5f: wire to the second stage
-xwtap tap vss cparasitic c=0.5f
 
 * gain stages
 * 0.15/0.13: least load on tap
