@@ -121,10 +121,12 @@ proc mos {name kind w l nf x y anchor gate_side {vias d}} {
     set finger [snap [expr {double($w) / $nf}]]
     set topc [expr {$gate_side eq "top"}]
     set botc [expr {!$topc}]
-    set viasrc [expr {$vias eq "sd" ? 100 : 0}]
+    # on a finger narrower than its contact head the via sits away from the gate
+    set coverage [expr {$finger < 0.3 ? ($topc ? "-100" : "+100") : "100"}]
+    set viasrc [expr {$vias eq "sd" ? $coverage : 0}]
     box [um $x] [um $y] [um $x] [um $y]
     magic::gencell sg13g2::sg13_lv_$kind $name w $finger l $l nf $nf topc $topc botc $botc \
-        viasrc $viasrc viadrn 100 viagate 0 guard 0
+        viasrc $viasrc viadrn $coverage viagate 0 guard 0
     if {$nf == 1} {
         set first [terminal $name/D]
         set second [terminal $name/S]
@@ -156,6 +158,17 @@ proc mos {name kind w l nf x y anchor gate_side {vias d}} {
         finger $finger nf $nf left [lindex $b 0] bottom [lindex $b 1] right [lindex $b 2] top [lindex $b 3]]
     dict set dev($name) vias $vias
     dict set dev($name) gate_side $gate_side
+
+    # the gate strap row keeps 0.18 um from the contact heads of narrow fingers
+    set reach [expr {max($finger / 2.0, 0.15) + 0.31}]
+    if {$topc} {
+        set strap_y [snap [expr {max([get $name gy], [get $name cy] + $reach)}]]
+        dict set dev($name) top [expr {max([get $name top], $strap_y + 0.08)}]
+    } else {
+        set strap_y [snap [expr {min([get $name gy], [get $name cy] - $reach)}]]
+        dict set dev($name) bottom [expr {min([get $name bottom], $strap_y - 0.08)}]
+    }
+    dict set dev($name) strap_y $strap_y
     shift $name $dy
     return $name
 }
@@ -183,7 +196,7 @@ proc shift {name dy {dx 0}} {
     if {$dy > 0} {move n [um $dy]} elseif {$dy < 0} {move s [um [expr {-$dy}]]}
     if {$dx > 0} {move e [um $dx]} elseif {$dx < 0} {move w [um [expr {-$dx}]]}
     select clear
-    foreach key {cy gy bottom top} {
+    foreach key {cy gy strap_y bottom top} {
         dict set dev($name) $key [snap [expr {[dict get $dev($name) $key] + $dy}]]
     }
     foreach key {left right} {
@@ -205,7 +218,7 @@ proc diff {name i} {
     return [lindex [get $name xs] $i]
 }
 
-# gate strap across every finger, extended to reach x when given
+# gate strap across every finger at strap_y, extended to reach x when given
 proc gate_strap {name {x ""}} {
     set gxs [get $name gxs]
     set x1 [lindex $gxs 0]
@@ -214,9 +227,14 @@ proc gate_strap {name {x ""}} {
         set x1 [expr {min($x1, $x)}]
         set x2 [expr {max($x2, $x)}]
     }
-    if {$x2 > $x1} {
-        rect m1 $x1 [expr {[get $name gy] - 0.08}] $x2 [expr {[get $name gy] + 0.08}]
+    set gy [get $name gy]
+    set sy [get $name strap_y]
+    if {$sy != $gy} {
+        foreach gx $gxs {
+            rect m1 [expr {$gx - 0.15}] $gy [expr {$gx + 0.15}] $sy
+        }
     }
+    rect m1 [expr {$x1 - 0.15}] [expr {$sy - 0.08}] [expr {$x2 + 0.15}] [expr {$sy + 0.08}]
 }
 
 # metal1 from each listed diffusion to a rail at y, stopping at the device centre
@@ -348,7 +366,7 @@ proc inv3_wire {block tracks vss_y vdd_y} {
         set xg [lindex [get $n gxs] 0]
         gate_strap $n
         gate_strap $p $xg
-        rect m1 [expr {$xg - 0.15}] [expr {[get $n gy] - 0.08}] [expr {$xg + 0.15}] [expr {[get $p gy] + 0.08}]
+        rect m1 [expr {$xg - 0.15}] [expr {[get $n strap_y] - 0.08}] [expr {$xg + 0.15}] [expr {[get $p strap_y] + 0.08}]
         lappend outs $xout
         lappend gates $xg
     }
@@ -385,8 +403,8 @@ proc dummy_wire {block vss_y vdd_y} {
     set xp [expr {[diff $p 0] - 0.55}]
     gate_strap $n $xn
     gate_strap $p $xp
-    rect m1 [expr {$xn - 0.15}] $vss_y [expr {$xn + 0.15}] [expr {[get $n gy] + 0.08}]
-    rect m1 [expr {$xp - 0.15}] [expr {[get $p gy] - 0.08}] [expr {$xp + 0.15}] $vdd_y
+    rect m1 [expr {$xn - 0.15}] $vss_y [expr {$xn + 0.15}] [expr {[get $n strap_y] + 0.08}]
+    rect m1 [expr {$xp - 0.15}] [expr {[get $p strap_y] - 0.08}] [expr {$xp + 0.15}] $vdd_y
 }
 
 # comparator row: dummy, comparator A, replica, comparator B, dummy
@@ -510,7 +528,7 @@ proc switch_row {base} {
         set xg [lindex [get $n gxs] 0]
         gate_strap $n
         gate_strap $p $xg
-        rect m1 [expr {$xg - 0.15}] [expr {[get $n gy] - 0.08}] [expr {$xg + 0.15}] [expr {[get $p gy] + 0.08}]
+        rect m1 [expr {$xg - 0.15}] [expr {[get $n strap_y] - 0.08}] [expr {$xg + 0.15}] [expr {[get $p strap_y] + 0.08}]
         set x_in [dict get $d x_in]
         hwire m2 $x_in $xg $t_in
         via 1 $xg $t_in
@@ -530,7 +548,7 @@ proc switch_row {base} {
             gate_strap $name
             set gxs [get $name gxs]
             set xg [lindex $gxs [expr {[llength $gxs] / 2}]]
-            rect m1 [expr {$xg - 0.15}] [expr {[get $name gy] - 0.08}] [expr {$xg + 0.15}] $t
+            rect m1 [expr {$xg - 0.15}] [expr {[get $name strap_y] - 0.08}] [expr {$xg + 0.15}] $t
             via 1 $xg $t
             set xe [evens $name]
             set xd [diff $name [lindex $xe [expr {[llength $xe] / 2}]]]
@@ -549,7 +567,7 @@ proc switch_row {base} {
         strap $name [evens $name]
         gate_strap $name
         set xg [lindex [get $name gxs] 0]
-        rect m1 [expr {$xg - 0.15}] [expr {[get $name gy] - 0.08}] [expr {$xg + 0.15}] $t_in
+        rect m1 [expr {$xg - 0.15}] [expr {[get $name strap_y] - 0.08}] [expr {$xg + 0.15}] $t_in
         via 1 $xg $t_in
         set x_pin [expr {$side eq "a" ? [get $name left] - 0.55 : [get $name right] + 0.55}]
         hwire m2 $x_pin $xg $t_in
@@ -675,10 +693,10 @@ proc logic_row {base x_aid x_reca x_stuck x_recb} {
     strap $aidu {1} [diff $aidd 0]
     foreach name [list $aidu $aidd] {gate_strap $name}
     set xg [lindex [get $aidu gxs] 0]
-    rect m1 [expr {$xg - 0.15}] [expr {[get $aidu gy] - 0.08}] [expr {$xg + 0.15}] $t0
+    rect m1 [expr {$xg - 0.15}] [expr {[get $aidu strap_y] - 0.08}] [expr {$xg + 0.15}] $t0
     via 1 $xg $t0
     set xg [lindex [get $aidd gxs] 0]
-    rect m1 [expr {$xg - 0.15}] [expr {[get $aidd gy] - 0.08}] [expr {$xg + 0.15}] $t1
+    rect m1 [expr {$xg - 0.15}] [expr {[get $aidd strap_y] - 0.08}] [expr {$xg + 0.15}] $t1
     via 1 $xg $t1
     foreach {name i t} [list $aidu 0 $t0 $aidd 1 $t0 $aidu 1 $t1] {
         via 2 [diff $name $i] [get $name cy]
@@ -693,7 +711,7 @@ proc logic_row {base x_aid x_reca x_stuck x_recb} {
         tie $name 1 $base
         gate_strap $name
         set xg [lindex [get $name gxs] 0]
-        rect m1 [expr {$xg - 0.15}] [expr {[get $name gy] - 0.08}] [expr {$xg + 0.15}] $t1
+        rect m1 [expr {$xg - 0.15}] [expr {[get $name strap_y] - 0.08}] [expr {$xg + 0.15}] $t1
         via 1 $xg $t1
     }
 
@@ -707,7 +725,7 @@ proc logic_row {base x_aid x_reca x_stuck x_recb} {
         set xg [lindex [get $n gxs] 0]
         gate_strap $n
         gate_strap $p $xg
-        rect m1 [expr {$xg - 0.15}] [expr {[get $n gy] - 0.08}] [expr {$xg + 0.15}] [expr {[get $p gy] + 0.08}]
+        rect m1 [expr {$xg - 0.15}] [expr {[get $n strap_y] - 0.08}] [expr {$xg + 0.15}] [expr {[get $p strap_y] + 0.08}]
         via 1 $xg $t0
         lappend gates $xg
     }
