@@ -1,5 +1,3 @@
-# osc_core drawn from the kit's device generators
-
 # device sizes: w is the total width over ng fingers, in um
 set size {
     xn1      {w 2    l 1    ng 2}
@@ -744,9 +742,10 @@ proc logic_row {base x_aid x_reca x_stuck x_recb} {
 # Rf: segments side by side from x leftwards, joined alternately at the bottom and the top
 proc rf_chain {x yc} {
     set count [size xrf count]
+    set pitch [expr {[size xrf w] + 1.0}]
     set terminals {}
     for {set i 0} {$i < $count} {incr i} {
-        set xs [snap [expr {$x - $i * 1.5}]]
+        set xs [snap [expr {$x - $i * $pitch}]]
         box [um $xs] [um $yc] [um $xs] [um $yc]
         magic::gencell sg13g2::rppd rf$i w [size xrf w] l [size xrf l] bar 0 guard 0 vias 0
         set top [terminal rf$i/R1]
