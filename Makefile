@@ -3,7 +3,18 @@ CONFIG := signoff/osc.toml
 CONFIGS := $(wildcard signoff/*.toml)
 CORNER ?= tt
 
-.PHONY: all osc test check bench clean
+CROSS := build/crossings
+CROSSINGS := ss_cold_low ff_hot_low ff_wcs_low ff_wcs_high ss_bcs_low ss_bcs_high
+LOW_SUPPLY := ss_cold_low ff_hot_low ff_wcs_low ss_bcs_low
+PASSIVES := ff_wcs_nom ss_bcs_nom
+BLOCK_BENCHES := bias_ramp vtoi_dc vtoi_loop offset replica_loop core_ramp osc
+RUNS := $(foreach bench,$(BLOCK_BENCHES),$(addprefix $(bench)-,$(CROSSINGS))) \
+	$(addprefix headroom-,$(LOW_SUPPLY)) $(addprefix trim-,$(PASSIVES))
+
+# long runs first, so the two slots finish together
+RUN_ORDER := $(filter trim-%,$(RUNS)) $(filter osc-%,$(RUNS)) $(filter-out trim-% osc-%,$(RUNS))
+
+.PHONY: all osc test check bench clean crossings
 
 all: osc
 
@@ -22,6 +33,26 @@ check: test
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  $(SIGNOFF) run $$config; \
 	done
+
+crossings:
+	rm -rf $(CROSS)
+	mkdir -p $(CROSS)
+	date +%s > $(CROSS)/started
+	git rev-parse --short=12 HEAD > $(CROSS)/commit
+	git status --porcelain --untracked-files=no -- cells benches signoff sweeps tcl Makefile > $(CROSS)/changes
+	tclsh sweeps/config.tcl sweeps/crossings.toml $(CONFIG) $(CROSS)/crossings.toml
+	$(MAKE) --no-print-directory -j2 $(addprefix $(CROSS)/,$(addsuffix /status,$(RUN_ORDER)))
+	date +%s > $(CROSS)/finished
+	tclsh sweeps/table.tcl $(CROSS) doc/crossings.rst sweeps/crossings.toml \
+	  "signoff/osc.limits.toml $(CONFIG)" $(RUNS)
+
+# A failed simulation only writes its exit status, so that every other run
+# goes on and the table keeps the failure.
+$(CROSS)/%/status:
+	mkdir -p $(@D)
+	$(SIGNOFF) sim $(CROSS)/crossings.toml $(word 1,$(subst -, ,$*)) \
+	  --corner $(word 2,$(subst -, ,$*)) -j 1 --out $(@D)/signoff > $(@D)/sim.log 2>&1; \
+	  echo $$? > $@
 
 clean:
 	rm -rf build
