@@ -11,13 +11,13 @@ xloadb yb cmp_b vdd_logic vdd_logic 0 sg13g2_nand2_1
 * ramp current vrep/R through the kit resistor of osc_vtoi
 ecopy rtop 0 vrep 0 1
 vsense rtop rbottom 0
-xr rbottom 0 0 rppd w=2u l=81.8u
+xr rbottom 0 0 rppd w=2u l=48.5u
 framp_a 0 ramp_a vsense 1
 framp_b 0 ramp_b vsense 1
 
-* drain load of the osc_vtoi mirror output, held off
-xmirror_a ramp_a vdd vdd vdd sg13_lv_pmos w=80u l=1u ng=16
-xmirror_b ramp_b vdd vdd vdd sg13_lv_pmos w=80u l=1u ng=16
+* drain load of the osc_vtoi cascode output, held off
+xcascode_a ramp_a vdd vdd vdd sg13_lv_pmos w=35u l=0.3u ng=7
+xcascode_b ramp_b vdd vdd vdd sg13_lv_pmos w=35u l=0.3u ng=7
 
 * ramp a reset through a kit inverter, four cycles of 12 ns
 vreset reset_in 0 pwl(0 0 3n 0 3.1n {vdd} 12n {vdd} 12.1n 0 15n 0 15.1n {vdd} 24n {vdd} 24.1n 0
@@ -26,7 +26,12 @@ xreset rst_a reset_in vdd_logic 0 sg13g2_inv_2
 
 * Ramp b is the reference for V0. Its own switch stays open and an ideal switch releases it
 * exactly when rst_a falls through vdd/2, so ramp_a - ramp_b is the start error of ramp a.
-sideal ramp_b 0 rst_a 0 ideal_release
+* The ideal switch closes again before ramp b reaches vrep, because both comparators tripped
+* at once would fire the lock-up recovery of osc_core.
+vhold hold 0 pwl(0 0 5n 0 5.05n {vdd} 12n {vdd} 12.05n 0 18.6n 0 18.65n {vdd} 24n {vdd} 24.05n 0
++ 30n 0 30.05n {vdd} 36n {vdd} 36.05n 0 42n 0 42.05n {vdd} 48n {vdd} 48.05n 0)
+bcontrol control 0 v=max(v(rst_a), v(hold))
+sideal ramp_b 0 control 0 ideal_release
 .model ideal_release sw vt={vdd/2} vh=0 ron=1 roff=1e12
 
 * codes 31, 0, 16, 15, changed while the ramps are held
@@ -63,13 +68,10 @@ meas tran release_1 when v(rst_a)=$half_level fall=1
 meas tran release_2 when v(rst_a)=$half_level fall=2
 meas tran release_3 when v(rst_a)=$half_level fall=3
 meas tran release_4 when v(rst_a)=$half_level fall=4
-meas tran cross_ref_1 when v(ramp_b)=$vrep_level rise=1
-meas tran cross_ref_2 when v(ramp_b)=$vrep_level rise=2
-meas tran cross_ref_3 when v(ramp_b)=$vrep_level rise=3
-meas tran cross_ref_4 when v(ramp_b)=$vrep_level rise=4
 meas tran cross_1 when v(ramp_a)=$vrep_level rise=1
 meas tran cross_2 when v(ramp_a)=$vrep_level rise=2
 meas tran cross_3 when v(ramp_a)=$vrep_level rise=3
+meas tran cross_4 when v(ramp_a)=$vrep_level rise=4
 meas tran fall_1 when v(cmp_a)=$half_level fall=1
 meas tran fall_2 when v(cmp_a)=$half_level fall=2
 meas tran fall_3 when v(cmp_a)=$half_level fall=3
@@ -84,11 +86,11 @@ meas tran ramp_3 find v(ramp_a) at=half_ref_3
 meas tran charge integ i(vsup) from=release_3 to=release_4
 let comparator_current = (-charge - $idle*(release_4 - release_3))/10n*1e6
 
-* ramp times of the reference: R*C(code)
-let time_31 = cross_ref_1 - release_1
-let time_0 = cross_ref_2 - release_2
-let time_16 = cross_ref_3 - release_3
-let time_15 = cross_ref_4 - release_4
+* ramp times of ramp a: R*C(code), less the small start error
+let time_31 = cross_1 - release_1
+let time_0 = cross_2 - release_2
+let time_16 = cross_3 - release_3
+let time_15 = cross_4 - release_4
 let unit = (time_0 - time_31)/31*1e12
 let step = (time_15 - time_16)*1e12
 let fixed = time_31*1e9

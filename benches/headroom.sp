@@ -1,4 +1,4 @@
-saturation margin of the bias and signal devices with ramp a at its peak and ramp b in reset
+saturation margin of the bias and signal devices at code 31, ramp a at its peak and ramp b in reset
 .include ../cells/osc_top.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include harness.inc
@@ -7,10 +7,15 @@ vsup sup 0 {vdd}
 ven en_drv 0 pwl(0 0 20n 0 20.1n {vdd})
 
 .control
-* bias, ota, pass, mirrors and the replica input stage
-* start-up devices, switches, comparators and logic are left out
-set nmos = ( xbias.xm1 xbias.xm2 xbias.xm3 xvtoi.xm1 xvtoi.xm2 xvtoi.xm5 xcore.xrep.xn1 )
-set pmos = ( xbias.xm4 xbias.xm5 xbias.xm6 xvtoi.xm3 xvtoi.xm4 xvtoi.xm7 xvtoi.xm8 xvtoi.xm9 xcore.xrep.xp1 )
+* the steepest ramp, so the highest peak
+alterparam code=31
+reset
+* bias, ota, pass, mirrors and cascodes
+* start-up devices, switches, comparators and logic are left out. The replica's input
+* stage is left out too, because its gate and drain meet through Rf, so it is saturated by
+* construction, and the drawn core's devices carry no schematic names.
+set nmos = ( xbias.xm1 xbias.xm2 xbias.xm3 xvtoi.xm1 xvtoi.xm2 xvtoi.xm5 xvtoi.xcb_nd xvtoi.xcb_ns )
+set pmos = ( xbias.xm4 xbias.xm5 xbias.xm6 xvtoi.xm3 xvtoi.xm4 xvtoi.xm7 xvtoi.xm8 xvtoi.xm9 xvtoi.xm7c xvtoi.xm8c xvtoi.xm9c xvtoi.xcb_src xvtoi.xcb )
 
 save v(sup) v(xdut.ramp_a) v(xdut.rst_a)
 foreach dev $nmos
@@ -45,6 +50,7 @@ foreach dev $pmos
 end
 let margin_mv = 1000 * margin
 echo "margin_mv = $&margin_mv"
+echo "ramp_peak_v = $&ramp_peak"
 echo "least margin in $worst"
 quit
 .endc

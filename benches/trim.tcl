@@ -58,11 +58,15 @@ proc main {} {
         }
     }
 
-    set result [oscmeas::trim_search [list simulate $setup $folder]]
+    set command [list simulate $setup $folder]
+    set result [oscmeas::trim_search $command]
+    set measured [dict get $result measured]
+    set span [oscmeas::trim_span $command measured]
     set lines [list \
         [format "error_pct = %.6g" [dict get $result error_pct]] \
-        [format "code = %d" [dict get $result code]]]
-    dict for {code frequency} [dict get $result measured] {
+        [format "code = %d" [dict get $result code]] \
+        [oscmeas::figure_lines $span {span_low_pct span_high_pct}]]
+    dict for {code frequency} [lsort -integer -stride 2 -index 0 $measured] {
         lappend lines [format "freq_code_%d_mhz = %.6g" $code $frequency]
     }
     puts [join $lines \n]

@@ -63,107 +63,107 @@ xtrimp4 trim4_n trim4 vdd vdd sg13_lv_pmos w=0.45u l=0.13u
 
 * ramp a
 * fixed part of the ramp, the one device that sets B = R*Cfix
-* 8.6x8.6: set from the measured loop delay, slow lands near code 26 and fast near code 5
-xcfixa ramp_a vss cap_cmim w=8.6u l=8.6u
-* 5/0.13: I*Ron nearly cancels the injected charge, V0 within 0.3% of vrep
-xrsta ramp_a rst_a vss vss sg13_lv_nmos w=5u l=0.13u ng=2
-* bit 0: 2x2.2 units of 6.9 fF, 6.8 fF with the open switch, x = 72 ps
-xunita0_0 ramp_a bottom_a0 cap_cmim w=2u l=2.2u
+* 13.4x13.4: set from the measured loop delay, so tt sits near 100 MHz at mid code
+xcfixa ramp_a vss cap_cmim w=13.4u l=13.4u
+* 7/0.13: I*Ron nearly cancels the injected charge
+xrsta ramp_a rst_a vss vss sg13_lv_nmos w=7u l=0.13u ng=2
+* bit 0: 2.85x2.85 units of 12.6 fF, x = R*Cu near 80 ps, so code 0 is 20 % below mid code
+xunita0_0 ramp_a bottom_a0 cap_cmim w=2.85u l=2.85u
 * 0.3/0.13 a unit: small junction keeps the open-switch residue near 3%
 xtrima0 bottom_a0 trim0_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 * bit 1: 2 units
-xunita1_0 ramp_a bottom_a1 cap_cmim w=2u l=2.2u
-xunita1_1 ramp_a bottom_a1 cap_cmim w=2u l=2.2u
+xunita1_0 ramp_a bottom_a1 cap_cmim w=2.85u l=2.85u
+xunita1_1 ramp_a bottom_a1 cap_cmim w=2.85u l=2.85u
 * 2x 0.3/0.13: one finger a unit
 xtrima1 bottom_a1 trim1_n vss vss sg13_lv_nmos w=0.6u l=0.13u ng=2
 * bit 2: 4 units
-xunita2_0 ramp_a bottom_a2 cap_cmim w=2u l=2.2u
-xunita2_1 ramp_a bottom_a2 cap_cmim w=2u l=2.2u
-xunita2_2 ramp_a bottom_a2 cap_cmim w=2u l=2.2u
-xunita2_3 ramp_a bottom_a2 cap_cmim w=2u l=2.2u
+xunita2_0 ramp_a bottom_a2 cap_cmim w=2.85u l=2.85u
+xunita2_1 ramp_a bottom_a2 cap_cmim w=2.85u l=2.85u
+xunita2_2 ramp_a bottom_a2 cap_cmim w=2.85u l=2.85u
+xunita2_3 ramp_a bottom_a2 cap_cmim w=2.85u l=2.85u
 * 4x 0.3/0.13: one finger a unit
 xtrima2 bottom_a2 trim2_n vss vss sg13_lv_nmos w=1.2u l=0.13u ng=4
 * bit 3: 8 units
-xunita3_0 ramp_a bottom_a3 cap_cmim w=2u l=2.2u
-xunita3_1 ramp_a bottom_a3 cap_cmim w=2u l=2.2u
-xunita3_2 ramp_a bottom_a3 cap_cmim w=2u l=2.2u
-xunita3_3 ramp_a bottom_a3 cap_cmim w=2u l=2.2u
-xunita3_4 ramp_a bottom_a3 cap_cmim w=2u l=2.2u
-xunita3_5 ramp_a bottom_a3 cap_cmim w=2u l=2.2u
-xunita3_6 ramp_a bottom_a3 cap_cmim w=2u l=2.2u
-xunita3_7 ramp_a bottom_a3 cap_cmim w=2u l=2.2u
+xunita3_0 ramp_a bottom_a3 cap_cmim w=2.85u l=2.85u
+xunita3_1 ramp_a bottom_a3 cap_cmim w=2.85u l=2.85u
+xunita3_2 ramp_a bottom_a3 cap_cmim w=2.85u l=2.85u
+xunita3_3 ramp_a bottom_a3 cap_cmim w=2.85u l=2.85u
+xunita3_4 ramp_a bottom_a3 cap_cmim w=2.85u l=2.85u
+xunita3_5 ramp_a bottom_a3 cap_cmim w=2.85u l=2.85u
+xunita3_6 ramp_a bottom_a3 cap_cmim w=2.85u l=2.85u
+xunita3_7 ramp_a bottom_a3 cap_cmim w=2.85u l=2.85u
 * 8x 0.3/0.13: one finger a unit
 xtrima3 bottom_a3 trim3_n vss vss sg13_lv_nmos w=2.4u l=0.13u ng=8
 * bit 4: 16 units
-xunita4_0 ramp_a bottom_a4 cap_cmim w=2u l=2.2u
-xunita4_1 ramp_a bottom_a4 cap_cmim w=2u l=2.2u
-xunita4_2 ramp_a bottom_a4 cap_cmim w=2u l=2.2u
-xunita4_3 ramp_a bottom_a4 cap_cmim w=2u l=2.2u
-xunita4_4 ramp_a bottom_a4 cap_cmim w=2u l=2.2u
-xunita4_5 ramp_a bottom_a4 cap_cmim w=2u l=2.2u
-xunita4_6 ramp_a bottom_a4 cap_cmim w=2u l=2.2u
-xunita4_7 ramp_a bottom_a4 cap_cmim w=2u l=2.2u
-xunita4_8 ramp_a bottom_a4 cap_cmim w=2u l=2.2u
-xunita4_9 ramp_a bottom_a4 cap_cmim w=2u l=2.2u
-xunita4_10 ramp_a bottom_a4 cap_cmim w=2u l=2.2u
-xunita4_11 ramp_a bottom_a4 cap_cmim w=2u l=2.2u
-xunita4_12 ramp_a bottom_a4 cap_cmim w=2u l=2.2u
-xunita4_13 ramp_a bottom_a4 cap_cmim w=2u l=2.2u
-xunita4_14 ramp_a bottom_a4 cap_cmim w=2u l=2.2u
-xunita4_15 ramp_a bottom_a4 cap_cmim w=2u l=2.2u
+xunita4_0 ramp_a bottom_a4 cap_cmim w=2.85u l=2.85u
+xunita4_1 ramp_a bottom_a4 cap_cmim w=2.85u l=2.85u
+xunita4_2 ramp_a bottom_a4 cap_cmim w=2.85u l=2.85u
+xunita4_3 ramp_a bottom_a4 cap_cmim w=2.85u l=2.85u
+xunita4_4 ramp_a bottom_a4 cap_cmim w=2.85u l=2.85u
+xunita4_5 ramp_a bottom_a4 cap_cmim w=2.85u l=2.85u
+xunita4_6 ramp_a bottom_a4 cap_cmim w=2.85u l=2.85u
+xunita4_7 ramp_a bottom_a4 cap_cmim w=2.85u l=2.85u
+xunita4_8 ramp_a bottom_a4 cap_cmim w=2.85u l=2.85u
+xunita4_9 ramp_a bottom_a4 cap_cmim w=2.85u l=2.85u
+xunita4_10 ramp_a bottom_a4 cap_cmim w=2.85u l=2.85u
+xunita4_11 ramp_a bottom_a4 cap_cmim w=2.85u l=2.85u
+xunita4_12 ramp_a bottom_a4 cap_cmim w=2.85u l=2.85u
+xunita4_13 ramp_a bottom_a4 cap_cmim w=2.85u l=2.85u
+xunita4_14 ramp_a bottom_a4 cap_cmim w=2.85u l=2.85u
+xunita4_15 ramp_a bottom_a4 cap_cmim w=2.85u l=2.85u
 * 16x 0.3/0.13: one finger a unit
 xtrima4 bottom_a4 trim4_n vss vss sg13_lv_nmos w=4.8u l=0.13u ng=16
 
 * ramp b
 * fixed part of the ramp, the one device that sets B = R*Cfix
-* 8.6x8.6: as xcfixa
-xcfixb ramp_b vss cap_cmim w=8.6u l=8.6u
-* 5/0.13: as xrsta
-xrstb ramp_b rst_b vss vss sg13_lv_nmos w=5u l=0.13u ng=2
+* 13.4x13.4: as xcfixa
+xcfixb ramp_b vss cap_cmim w=13.4u l=13.4u
+* 7/0.13: as xrsta
+xrstb ramp_b rst_b vss vss sg13_lv_nmos w=7u l=0.13u ng=2
 * bit 0: 1 units
-xunitb0_0 ramp_b bottom_b0 cap_cmim w=2u l=2.2u
+xunitb0_0 ramp_b bottom_b0 cap_cmim w=2.85u l=2.85u
 * 1x 0.3/0.13: one finger a unit
 xtrimb0 bottom_b0 trim0_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 * bit 1: 2 units
-xunitb1_0 ramp_b bottom_b1 cap_cmim w=2u l=2.2u
-xunitb1_1 ramp_b bottom_b1 cap_cmim w=2u l=2.2u
+xunitb1_0 ramp_b bottom_b1 cap_cmim w=2.85u l=2.85u
+xunitb1_1 ramp_b bottom_b1 cap_cmim w=2.85u l=2.85u
 * 2x 0.3/0.13: one finger a unit
 xtrimb1 bottom_b1 trim1_n vss vss sg13_lv_nmos w=0.6u l=0.13u ng=2
 * bit 2: 4 units
-xunitb2_0 ramp_b bottom_b2 cap_cmim w=2u l=2.2u
-xunitb2_1 ramp_b bottom_b2 cap_cmim w=2u l=2.2u
-xunitb2_2 ramp_b bottom_b2 cap_cmim w=2u l=2.2u
-xunitb2_3 ramp_b bottom_b2 cap_cmim w=2u l=2.2u
+xunitb2_0 ramp_b bottom_b2 cap_cmim w=2.85u l=2.85u
+xunitb2_1 ramp_b bottom_b2 cap_cmim w=2.85u l=2.85u
+xunitb2_2 ramp_b bottom_b2 cap_cmim w=2.85u l=2.85u
+xunitb2_3 ramp_b bottom_b2 cap_cmim w=2.85u l=2.85u
 * 4x 0.3/0.13: one finger a unit
 xtrimb2 bottom_b2 trim2_n vss vss sg13_lv_nmos w=1.2u l=0.13u ng=4
 * bit 3: 8 units
-xunitb3_0 ramp_b bottom_b3 cap_cmim w=2u l=2.2u
-xunitb3_1 ramp_b bottom_b3 cap_cmim w=2u l=2.2u
-xunitb3_2 ramp_b bottom_b3 cap_cmim w=2u l=2.2u
-xunitb3_3 ramp_b bottom_b3 cap_cmim w=2u l=2.2u
-xunitb3_4 ramp_b bottom_b3 cap_cmim w=2u l=2.2u
-xunitb3_5 ramp_b bottom_b3 cap_cmim w=2u l=2.2u
-xunitb3_6 ramp_b bottom_b3 cap_cmim w=2u l=2.2u
-xunitb3_7 ramp_b bottom_b3 cap_cmim w=2u l=2.2u
+xunitb3_0 ramp_b bottom_b3 cap_cmim w=2.85u l=2.85u
+xunitb3_1 ramp_b bottom_b3 cap_cmim w=2.85u l=2.85u
+xunitb3_2 ramp_b bottom_b3 cap_cmim w=2.85u l=2.85u
+xunitb3_3 ramp_b bottom_b3 cap_cmim w=2.85u l=2.85u
+xunitb3_4 ramp_b bottom_b3 cap_cmim w=2.85u l=2.85u
+xunitb3_5 ramp_b bottom_b3 cap_cmim w=2.85u l=2.85u
+xunitb3_6 ramp_b bottom_b3 cap_cmim w=2.85u l=2.85u
+xunitb3_7 ramp_b bottom_b3 cap_cmim w=2.85u l=2.85u
 * 8x 0.3/0.13: one finger a unit
 xtrimb3 bottom_b3 trim3_n vss vss sg13_lv_nmos w=2.4u l=0.13u ng=8
 * bit 4: 16 units
-xunitb4_0 ramp_b bottom_b4 cap_cmim w=2u l=2.2u
-xunitb4_1 ramp_b bottom_b4 cap_cmim w=2u l=2.2u
-xunitb4_2 ramp_b bottom_b4 cap_cmim w=2u l=2.2u
-xunitb4_3 ramp_b bottom_b4 cap_cmim w=2u l=2.2u
-xunitb4_4 ramp_b bottom_b4 cap_cmim w=2u l=2.2u
-xunitb4_5 ramp_b bottom_b4 cap_cmim w=2u l=2.2u
-xunitb4_6 ramp_b bottom_b4 cap_cmim w=2u l=2.2u
-xunitb4_7 ramp_b bottom_b4 cap_cmim w=2u l=2.2u
-xunitb4_8 ramp_b bottom_b4 cap_cmim w=2u l=2.2u
-xunitb4_9 ramp_b bottom_b4 cap_cmim w=2u l=2.2u
-xunitb4_10 ramp_b bottom_b4 cap_cmim w=2u l=2.2u
-xunitb4_11 ramp_b bottom_b4 cap_cmim w=2u l=2.2u
-xunitb4_12 ramp_b bottom_b4 cap_cmim w=2u l=2.2u
-xunitb4_13 ramp_b bottom_b4 cap_cmim w=2u l=2.2u
-xunitb4_14 ramp_b bottom_b4 cap_cmim w=2u l=2.2u
-xunitb4_15 ramp_b bottom_b4 cap_cmim w=2u l=2.2u
+xunitb4_0 ramp_b bottom_b4 cap_cmim w=2.85u l=2.85u
+xunitb4_1 ramp_b bottom_b4 cap_cmim w=2.85u l=2.85u
+xunitb4_2 ramp_b bottom_b4 cap_cmim w=2.85u l=2.85u
+xunitb4_3 ramp_b bottom_b4 cap_cmim w=2.85u l=2.85u
+xunitb4_4 ramp_b bottom_b4 cap_cmim w=2.85u l=2.85u
+xunitb4_5 ramp_b bottom_b4 cap_cmim w=2.85u l=2.85u
+xunitb4_6 ramp_b bottom_b4 cap_cmim w=2.85u l=2.85u
+xunitb4_7 ramp_b bottom_b4 cap_cmim w=2.85u l=2.85u
+xunitb4_8 ramp_b bottom_b4 cap_cmim w=2.85u l=2.85u
+xunitb4_9 ramp_b bottom_b4 cap_cmim w=2.85u l=2.85u
+xunitb4_10 ramp_b bottom_b4 cap_cmim w=2.85u l=2.85u
+xunitb4_11 ramp_b bottom_b4 cap_cmim w=2.85u l=2.85u
+xunitb4_12 ramp_b bottom_b4 cap_cmim w=2.85u l=2.85u
+xunitb4_13 ramp_b bottom_b4 cap_cmim w=2.85u l=2.85u
+xunitb4_14 ramp_b bottom_b4 cap_cmim w=2.85u l=2.85u
+xunitb4_15 ramp_b bottom_b4 cap_cmim w=2.85u l=2.85u
 * 16x 0.3/0.13: one finger a unit
 xtrimb4 bottom_b4 trim4_n vss vss sg13_lv_nmos w=4.8u l=0.13u ng=16
 .ends

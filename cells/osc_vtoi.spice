@@ -20,20 +20,36 @@ xm5 tail nbias vss vss sg13_lv_nmos w=4u l=2u
 xst1 pgate vref x vss sg13_lv_nmos w=2u l=1u
 
 * pass device and resistor
-* 160/2: |vov| under 0.1 V holds pgate above 0.5 V at slow, long l for the mirrors
-xm7 x pgate vdd vdd sg13_lv_pmos w=160u l=2u ng=32
-* 10.6 kohm, w = 2 um for matching and low head resistance
-xr x vss vss rppd w=2u l=81.8u
+* 140/1: |vov| under 0.1 V holds pgate above 0.5 V at slow
+xm7 pass_d pgate vdd vdd sg13_lv_pmos w=140u l=1u ng=28
+* 35/0.3: cascode, the same as the ramp cascodes, so all three mirror drains sit alike
+xm7c x vcas pass_d vdd sg13_lv_pmos w=35u l=0.3u ng=7
+* 6.3 kohm, w = 2 um for matching and low head resistance
+xr x vss vss rppd w=2u l=48.5u
 
 * ramp mirrors
-* 160/2: copy of xm7
-xm8 iramp_a pgate vdd vdd sg13_lv_pmos w=160u l=2u ng=32
-* 160/2: copy of xm7
-xm9 iramp_b pgate vdd vdd sg13_lv_pmos w=160u l=2u ng=32
+* 140/1: copy of xm7
+xm8 mirror_a pgate vdd vdd sg13_lv_pmos w=140u l=1u ng=28
+* 35/0.3: isolates the mirror drain from the ramp
+xm8c iramp_a vcas mirror_a vdd sg13_lv_pmos w=35u l=0.3u ng=7
+* 140/1: copy of xm7
+xm9 mirror_b pgate vdd vdd sg13_lv_pmos w=140u l=1u ng=28
+* 35/0.3: as xm8c
+xm9c iramp_b vcas mirror_b vdd sg13_lv_pmos w=35u l=0.3u ng=7
+
+* cascode bias
+* A copy of the ramp current at 1/28 sets vcas, so the mirror drains track the supply.
+* 5/1: one finger of xm7
+xcb_src cb_n pgate vdd vdd sg13_lv_pmos w=5u l=1u
+xcb_nd cb_n cb_n vss vss sg13_lv_nmos w=2u l=2u
+xcb_ns vcas cb_n vss vss sg13_lv_nmos w=2u l=2u
+* 0.3/1.4: about 0.1 V more vsg than the cascodes
+xcb vcas vcas vdd vdd sg13_lv_pmos w=0.3u l=1.4u
 
 * wire loads
 xw1 pgate vss cparasitic c=10f
 xw2 x vss cparasitic c=5f
 xw3 tail vss cparasitic c=2f
 xw4 load vss cparasitic c=2f
+xw5 vcas vss cparasitic c=5f
 .ends

@@ -1,12 +1,12 @@
 # device sizes: w is the total width over ng fingers, in um
 set size {
-    xn1      {w 2    l 1    ng 2}
-    xp1      {w 16   l 0.5  ng 4}
+    xn1      {w 2.8  l 0.8  ng 1}
+    xp1      {w 14   l 0.25 ng 2}
     xn2      {w 0.15 l 0.13 ng 1}
-    xp2      {w 0.9  l 0.13 ng 1}
+    xp2      {w 0.8  l 0.13 ng 1}
     xn3      {w 0.6  l 0.13 ng 1}
     xp3      {w 0.3  l 0.13 ng 1}
-    xrst     {w 5    l 0.13 ng 2}
+    xrst     {w 7    l 0.13 ng 2}
     xtrim    {w 0.3  l 0.13 ng 1}
     xtrimn   {w 0.3  l 0.13 ng 1}
     xtrimp   {w 0.45 l 0.13 ng 1}
@@ -14,8 +14,8 @@ set size {
     xstuck_p {w 0.3  l 0.13 ng 1}
     xstuck_n {w 0.15 l 0.13 ng 1}
     xrec     {w 0.5  l 0.13 ng 1}
-    xunit    {w 2    l 2.2}
-    xcfix    {w 8.6  l 8.6}
+    xunit    {w 2.85 l 2.85}
+    xcfix    {w 13.4 l 13.4}
     xrf      {w 0.5  l 50   count 16}
     xcf      {w 26   l 26   count 4}
 }
@@ -329,13 +329,27 @@ proc pmos_top {pmos_list} {
 
 set stage_gap 0.45
 
+# An even finger count puts the output on the shared inner diffusions, which
+# halves its junction; those then need the via the generator gives only to evens.
+proc output_vias {key} {
+    return [expr {[size $key ng] % 2 == 0 ? "sd" : "d"}]
+}
+
+proc outputs {name} {
+    return [expr {[get $name nf] % 2 == 0 ? [odds $name] : [evens $name]}]
+}
+
+proc rails {name} {
+    return [expr {[get $name nf] % 2 == 0 ? [evens $name] : [odds $name]}]
+}
+
 proc inv3_place {prefix x0 base} {
     global stage_gap
     set x [expr {$x0 + 0.9}]
     set names {}
     foreach stage {1 2 3} {
-        set n [row_nmos ${prefix}_n$stage xn$stage $x $base]
-        set p [row_pmos ${prefix}_p$stage xp$stage $x]
+        set n [row_nmos ${prefix}_n$stage xn$stage $x $base [output_vias xn$stage]]
+        set p [row_pmos ${prefix}_p$stage xp$stage $x [output_vias xp$stage]]
         lappend names $n $p
         set x [expr {max([get $n right], [get $p right]) + $stage_gap}]
     }
@@ -353,11 +367,11 @@ proc inv3_wire {block tracks vss_y vdd_y} {
     set t0 [lindex $tracks 0]
     set t1 [lindex $tracks 1]
     foreach {n p} [dict get $block names] {
-        tie $n [odds $n] $vss_y
-        tie $p [odds $p] $vdd_y
-        set xout [expr {max([diff $n [lindex [evens $n] end]], [diff $p [lindex [evens $p] end]])}]
-        strap $n [evens $n] $xout
-        strap $p [evens $p] $xout
+        tie $n [rails $n] $vss_y
+        tie $p [rails $p] $vdd_y
+        set xout [expr {max([diff $n [lindex [outputs $n] end]], [diff $p [lindex [outputs $p] end]])}]
+        strap $n [outputs $n] $xout
+        strap $p [outputs $p] $xout
         via 2 $xout [get $n cy]
         via 2 $xout [get $p cy]
         vwire m3 $xout [get $n cy] [get $p cy]

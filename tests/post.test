@@ -153,11 +153,15 @@ test trim-1 {trim runs a deck a code and prints the search} -body {
     list $result [lsort [glob -tails -directory $folder trim_code_*.sp]]
 } -result {{0 {error_pct = 0.5
 code = 15
+span_low_pct = 20.6349
+span_high_pct = 19.3452
+freq_code_0_mhz = 80
 freq_code_8_mhz = 90.4
 freq_code_12_mhz = 95.6
 freq_code_14_mhz = 98.2
 freq_code_15_mhz = 99.5
-freq_code_16_mhz = 100.8}} {trim_code_12.sp trim_code_14.sp trim_code_15.sp trim_code_16.sp trim_code_8.sp}}
+freq_code_16_mhz = 100.8
+freq_code_31_mhz = 120.3}} {trim_code_0.sp trim_code_12.sp trim_code_14.sp trim_code_15.sp trim_code_16.sp trim_code_31.sp trim_code_8.sp}}
 
 test trim-2 {trim fails on an ngspice error} -body {
     set folder [run_folder trim {}]

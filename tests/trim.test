@@ -62,6 +62,27 @@ test sar-9 {a measurement that is not a frequency fails} -body {
     oscmeas::trim_search {listed {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 nan}}
 } -returnCodes error -result {code 16 measured "nan", not a positive frequency}
 
+# range
+
+test span-1 {codes 0 and 31 against mid code, measured once each} -body {
+    set ::asked {}
+    set measured [dict create 16 100.8]
+    set span [oscmeas::trim_span {linear 80.0 1.3} measured]
+    list [format %.4f [dict get $span span_low_pct]] [format %.4f [dict get $span span_high_pct]] \
+        $::asked [lsort -integer [dict keys $measured]]
+} -result {20.6349 19.3452 {0 31} {0 16 31}}
+
+test span-2 {a trim that runs the wrong way gives negative spans} -body {
+    set measured [dict create]
+    set span [oscmeas::trim_span {linear 120.0 -1.3} measured]
+    list [format %.4f [dict get $span span_low_pct]] [format %.4f [dict get $span span_high_pct]]
+} -result {-20.9677 -19.6573}
+
+test span-3 {a failed measurement stops the span} -body {
+    set measured [dict create]
+    oscmeas::trim_span {error "no clock"} measured
+} -returnCodes error -result {no clock}
+
 # deck
 
 set setup [dict create header /run/header.spice netlist /run/cells.spice \

@@ -360,6 +360,49 @@ proc oscmeas::enable_figures {table nominal} {
         pulses [llength $widths]
 }
 
+# ramp capacitance
+
+proc oscmeas::ramp_crossing {table {count 4}} {
+    set times [dict get $table time]
+    set ramp [dict get $table v(xdut.ramp_a)]
+    set difference [lmap value $ramp reference [dict get $table v(xdut.vrep)] {
+        expr {$value - $reference}
+    }]
+    set found [crossings $times $difference 0.0 rise]
+    if {[llength $found] < $count} {
+        error "ramp a crosses vrep [llength $found] times, $count needed"
+    }
+    set time [lindex $found $count-1]
+
+    # slope over 100 ps either side of the crossing
+    set before [value_at $times $ramp [expr {$time - 100e-12}]]
+    set after [value_at $times $ramp [expr {$time + 100e-12}]]
+    set slope [expr {($after - $before) / 200e-12}]
+    if {$slope <= 0} {
+        error "ramp a does not rise through its crossing"
+    }
+    set current [expr {abs([value_at $times [dict get $table i_ramp] $time])}]
+    if {$current == 0} {
+        error "no ramp current at the crossing"
+    }
+    dict create time $time slope $slope capacitance [expr {$current / $slope}] \
+        carea [lindex [dict get $table v(carea)] 0]
+}
+
+proc oscmeas::cmim_share {nominal scaled} {
+    set first [ramp_crossing $nominal]
+    set second [ramp_crossing $scaled]
+    set factor [expr {double([dict get $second carea]) / [dict get $first carea]}]
+    if {abs($factor - 1.0) < 0.01} {
+        error "the scaled run's cap_cmim differs by [format %.3g [expr {100.0 * ($factor - 1.0)}]] %, too little to read"
+    }
+    set c1 [dict get $first capacitance]
+    set c2 [dict get $second capacitance]
+    dict create \
+        cap_ff [expr {1e15 * $c1}] \
+        cmim_pct [expr {100.0 * ($c2 / $c1 - 1.0) / ($factor - 1.0)}]
+}
+
 # trim search
 
 proc oscmeas::trim_search {command {target 100.0}} {
@@ -386,6 +429,16 @@ proc oscmeas::trim_search {command {target 100.0}} {
 
     dict create code $best error_pct $best_error \
         measured [lsort -integer -stride 2 -index 0 $measured]
+}
+
+proc oscmeas::trim_span {command measured_name} {
+    upvar 1 $measured_name measured
+    set middle [trim_measure $command 16 measured]
+    set low [trim_measure $command 0 measured]
+    set high [trim_measure $command 31 measured]
+    dict create \
+        span_low_pct [expr {100.0 * (1.0 - $low / $middle)}] \
+        span_high_pct [expr {100.0 * ($high / $middle - 1.0)}]
 }
 
 proc oscmeas::trim_measure {command code measured_name} {
