@@ -14,7 +14,7 @@ set size {
     xstuck_p {w 0.3  l 0.13 ng 1}
     xstuck_n {w 0.15 l 0.13 ng 1}
     xrec     {w 0.5  l 0.13 ng 1}
-    xunit    {w 2.85 l 2.85}
+    xunit    {w 2.95 l 2.95}
     xcfix    {w 13.4 l 13.4}
     xrf      {w 0.5  l 50   count 16}
     xcf      {w 26   l 26   count 4}
@@ -461,57 +461,34 @@ proc comparator_row {base} {
         top [snap [expr {$vdd_y + 0.9}]] tracks $tracks]
 }
 
-# switch row: reset switches, trim switches of A (left) and B (mirrored), drivers between
-
-proc trim_switch {name bit x base} {
-    set ng [expr {1 << $bit}]
-    return [mos $name nmos [expr {$ng * [size xtrim w]}] [size xtrim l] $ng $x [expr {$base + $::nmos_gap}] bottom top]
-}
-
-proc mirror {name mate} {
-    shift $name 0 [expr {-[get $mate right] - [get $name left]}]
-}
+# switch row: trim drivers in the middle, reset switches of A (left) and B (right)
 
 proc switch_row {base} {
-    # drivers, centred
+    # One driver under each of the five plate gaps around the axis, so that its
+    # output climbs between the plates. The reset drains sit under the top-plate
+    # straps of columns 4 (A) and 11 (B).
+    set lane [dict get [array_geometry] pitch_x]
     set drivers {}
-    set x 0
     foreach bit {0 1 2 3 4} {
-        set x_in [expr {$x + 0.35}]
-        set n [row_nmos drvn$bit xtrimn [expr {$x + 0.9}] $base sd]
-        set p [row_pmos drvp$bit xtrimp [expr {$x + 0.9}] sd]
-        lappend drivers [dict create bit $bit n $n p $p x_in $x_in]
-        set x [expr {max([get $n right], [get $p right]) + 0.45}]
+        set n [row_nmos drvn$bit xtrimn 0 $base sd]
+        set p [row_pmos drvp$bit xtrimp 0 sd]
+        set dx [snap [expr {($bit - 2) * $lane - max([diff $n 1], [diff $p 1])}]]
+        shift $n 0 $dx
+        shift $p 0 $dx
+        lappend drivers [dict create bit $bit n $n p $p x_in [snap [expr {$dx - 0.55}]]]
     }
-    set dx [snap [expr {-$x / 2.0}]]
-    set moved {}
-    foreach d $drivers {
-        shift [dict get $d n] 0 $dx
-        shift [dict get $d p] 0 $dx
-        dict set d x_in [snap [expr {[dict get $d x_in] + $dx}]]
-        lappend moved $d
-    }
-    set drivers $moved
-    set driver_left $dx
-    set driver_right [expr {$x + $dx}]
+    set driver_left [expr {[dict get [lindex $drivers 0] x_in] - 0.35}]
+    set driver_right [expr {max([get drvn4 right], [get drvp4 right]) + 0.45}]
 
-    # switches of A right to left, then their B mirrors
-    set x [expr {$driver_left - 0.45}]
-    foreach bit {0 1 2 3 4} {
-        set name [trim_switch swa$bit $bit 0 $base]
-        shift $name 0 [expr {$x - [get $name right]}]
-        set x [expr {[get $name left] - 0.6}]
-        mirror [trim_switch swb$bit $bit 0 $base] $name
-    }
     set name [row_nmos rsta xrst 0 $base]
-    shift $name 0 [expr {$x - [get $name right]}]
-    mirror [row_nmos rstb xrst 0 $base] $name
-    set x_rst_in [snap [expr {[get rsta left] - 0.55}]]
+    shift $name 0 [expr {[column_x 4] - [diff $name 2]}]
+    set name [row_nmos rstb xrst 0 $base]
+    shift $name 0 [expr {[column_x 11] - [diff $name 0]}]
 
     set nmos {rsta rstb}
     set pmos {}
-    foreach bit {0 1 2 3 4} {lappend nmos swa$bit swb$bit drvn$bit; lappend pmos drvp$bit}
-    set tracks [row_channel $nmos 6]
+    foreach bit {0 1 2 3 4} {lappend nmos drvn$bit; lappend pmos drvp$bit}
+    set tracks [row_channel $nmos 1]
     row_lift_pmos $pmos [expr {[lindex $tracks end] + 0.55}]
     set vdd_y [expr {[pmos_top $pmos] + 0.9}]
     set well_bottom 1e9
@@ -522,7 +499,8 @@ proc switch_row {base} {
 
     set t_in [lindex $tracks 0]
 
-    # drivers: input from a pin below, output on the track of its bit
+    # drivers: input from a pin below, output riser up into the array
+    set drops {}
     foreach d $drivers {
         set n [dict get $d n]
         set p [dict get $d p]
@@ -535,8 +513,7 @@ proc switch_row {base} {
         via 2 $xout [get $n cy]
         via 2 $xout [get $p cy]
         vwire m3 $xout [get $n cy] [get $p cy]
-        set t [lindex $tracks [expr {5 - $bit}]]
-        via 2 $xout $t
+        dict set drops trim$bit $xout
         set xg [lindex [get $n gxs] 0]
         gate_strap $n
         gate_strap $p $xg
@@ -548,29 +525,7 @@ proc switch_row {base} {
         vwire m3 $x_in $t_in [expr {$base - 1.2}]
         pin trim$bit m3 $x_in [expr {$base - 1.2}]
     }
-
-    # trim switches: sources to vss, gates to the track of their bit
-    set drops {}
-    foreach bit {0 1 2 3 4} {
-        set t [lindex $tracks [expr {5 - $bit}]]
-        foreach side {a b} {
-            set name sw$side$bit
-            tie $name [odds $name] $base
-            strap $name [evens $name]
-            gate_strap $name
-            set gxs [get $name gxs]
-            set xg [lindex $gxs [expr {[llength $gxs] / 2}]]
-            rect m1 [expr {$xg - 0.15}] [expr {[get $name strap_y] - 0.08}] [expr {$xg + 0.15}] $t
-            via 1 $xg $t
-            set xe [evens $name]
-            set xd [diff $name [lindex $xe [expr {[llength $xe] / 2}]]]
-            via 2 $xd [get $name cy]
-            dict set drops $side$bit $xd
-        }
-        set xa [lindex [get swa$bit gxs] [expr {[llength [get swa$bit gxs]] / 2}]]
-        set xb [lindex [get swb$bit gxs] [expr {[llength [get swb$bit gxs]] / 2}]]
-        hwire m2 $xa $xb $t
-    }
+    dict set drops cy_trim [get drvp0 cy]
 
     # reset switches: gate from a pin below, drain up to the ramp bus
     foreach side {a b} {
@@ -586,13 +541,11 @@ proc switch_row {base} {
         via 2 $x_pin $t_in
         vwire m3 $x_pin $t_in [expr {$base - 1.2}]
         pin rst_$side m3 $x_pin [expr {$base - 1.2}]
-        set xe [evens $name]
-        set xd [diff $name [lindex $xe [expr {[llength $xe] / 2}]]]
+        set xd [diff $name [expr {$side eq "a" ? 2 : 0}]]
         via 2 $xd [get $name cy]
         dict set drops rst$side $xd
     }
     dict set drops cy_rst [get rsta cy]
-    foreach bit {0 1 2 3 4} {dict set drops cy$bit [get swa$bit cy]}
 
     set x1 [expr {[get rsta left] - 1.2}]
     set x2 [expr {[get rstb right] + 1.2}]
@@ -611,14 +564,18 @@ set unit_rows {
     {2 1 2 0 -1 2 1 2}
 }
 
+# Bottom plates of different bits or ramps face each other across the gap
+# between plates: at 1.4 um their side coupling stays under 0.2 fF. The
+# top-plate straps keep to the least TopMetal1 width over the plate margins.
 proc array_geometry {} {
     set w [size xunit w]
     set l [size xunit l]
     set plate_w [expr {$w + 1.2}]
     set plate_h [expr {$l + 1.2}]
-    return [dict create w $w l $l plate_w $plate_w plate_h $plate_h \
-        pitch_x [snap [expr {$plate_w + 0.6}]] pitch_y [snap [expr {$plate_h + 0.6}]] \
-        top_w [expr {max(1.64, $w - 0.4)}]]
+    set gap 1.4
+    return [dict create w $w l $l plate_w $plate_w plate_h $plate_h gap $gap \
+        pitch_x [snap [expr {$plate_w + $gap}]] pitch_y [snap [expr {$plate_h + $gap}]] \
+        top_w 1.64]
 }
 
 proc column_x {column} {
@@ -632,50 +589,74 @@ proc cap {name w l xc yc} {
     magic::gencell sg13g2::cap_cmim $name w $w l $l
 }
 
-# unit caps and their bottom-plate buses in metal4; returns bus lines by net
-proc trim_array {y0} {
-    global unit_rows
+# Unit caps, each with its own switch under the lower margin of its bottom plate:
+# drain straight up to the plate, source down to the row's vss rail, gate to the
+# line of its bit above the switch. The driver risers climb as trunks to those lines.
+proc trim_array {y0 trunks y_trunk} {
+    global unit_rows nmos_gap track_pitch
     set g [array_geometry]
-    set px [dict get $g pitch_x]
     set py [dict get $g pitch_y]
     set plate_w [dict get $g plate_w]
     set plate_h [dict get $g plate_h]
+    set finger [size xtrim w]
     set x1 [expr {[column_x 0] - $plate_w / 2.0}]
     set x2 [expr {[column_x 15] + $plate_w / 2.0}]
+    set rails {}
     set lines {}
     set row 0
     foreach bits $unit_rows {
         set yc [snap [expr {$y0 + ($row + 0.5) * $py}]]
-        set nets {}
-        foreach side {a b} {
-            foreach bit [lsort -unique -integer -decreasing $bits] {
-                if {$bit >= 0} {lappend nets $side$bit}
-            }
-        }
-        set i 0
-        foreach net $nets {
-            set y [snap [expr {$yc - $plate_h / 2.0 + 0.35 + $i * 0.52}]]
-            hwire m4 [expr {$x1 + 0.2}] [expr {$x2 - 0.2}] $y 0.3
-            dict lappend lines $net $y
-            dict set line_y $net $y
-            incr i
-        }
+        set cy [snap [expr {$yc - $plate_h / 2.0 + 0.3}]]
+        set rail [snap [expr {$cy - $finger / 2.0 - $nmos_gap}]]
+        lappend rails $rail
+        set row_bits [lsort -unique -integer -decreasing [lsearch -all -inline -not $bits -1]]
+        set gates {}
         set k 0
         foreach bit $bits {
             if {$bit >= 0} {
                 foreach side {a b} column [list [expr {2 * $k}] [expr {15 - 2 * $k}]] {
                     set xc [column_x $column]
                     cap unit_${side}_${row}_$k [dict get $g w] [dict get $g l] $xc $yc
-                    set xv [expr {$side eq "a" ? $xc - $plate_w / 2.0 + 0.3 : $xc + $plate_w / 2.0 - 0.3}]
-                    via 4 $xv [dict get $line_y $side$bit] h
+                    set name sw_${side}_${row}_$k
+                    mos $name nmos $finger [size xtrim l] 1 0 [expr {$cy - $finger / 2.0}] bottom top sd
+                    set drain [expr {$side eq "a" ? 0 : 1}]
+                    shift $name 0 [expr {$xc - [diff $name $drain]}]
+                    tie $name [expr {1 - $drain}] $rail
+                    gate_strap $name
+                    stack $xc $cy 2 5
+                    dict lappend gates $bit [lindex [get $name gxs] 0]
+                    set top [get $name top]
+                    set strap [get $name strap_y]
                 }
             }
             incr k
         }
+
+        # one gate line for each bit of the row
+        set i 0
+        foreach bit $row_bits {
+            set y [snap [expr {$top + 0.55 + $i * $track_pitch}]]
+            set xs [dict get $gates $bit]
+            foreach xg $xs {
+                rect m1 [expr {$xg - 0.15}] [expr {$strap - 0.08}] [expr {$xg + 0.15}] $y
+                via 1 $xg $y
+            }
+            set xt [dict get $trunks $bit]
+            lappend xs $xt
+            hwire m2 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $y
+            via 2 $xt $y
+            dict lappend lines $bit $y
+            incr i
+        }
         incr row
     }
-    return [dict create lines $lines left $x1 right $x2 bottom $y0 \
-        top [snap [expr {$y0 + [llength $unit_rows] * $py - 0.6}]] ]
+
+    # trunks from the drivers
+    dict for {bit xt} $trunks {
+        vwire m3 $xt $y_trunk [lindex [lsort -real [dict get $lines $bit]] end]
+    }
+    return [dict create rails $rails left $x1 right $x2 bottom $y0 \
+        top [snap [expr {$y0 + [llength $unit_rows] * $py - [dict get $g gap]}]]]
 }
 
 # logic row: start-up aid, lock-up recovery and its ramp discharge switches
@@ -796,7 +777,10 @@ proc build {} {
 
     # bottom up: switches, array, ramp buses, logic row, comparators
     set sw [switch_row 0]
-    set arr [trim_array [expr {[dict get $sw top] + 2.0}]]
+    set drops [dict get $sw drops]
+    set trunks {}
+    foreach bit {0 1 2 3 4} {dict set trunks $bit [dict get $drops trim$bit]}
+    set arr [trim_array [expr {[dict get $sw top] + 2.0}] $trunks [dict get $drops cy_trim]]
     set y_fix [snap [expr {([dict get $arr bottom] + [dict get $arr top]) / 2.0}]]
     set wf [size xcfix w]
     set lf [size xcfix l]
@@ -827,7 +811,7 @@ proc build {} {
     set x_vdd_left [expr {$x1 + 1.3}]
     set x_vdd_right [expr {$x2 - 1.3}]
     set x_vss_right [expr {$x2 - 0.4}]
-    set vss_rails [list [dict get $sw base] [dict get $logic base] [dict get $cmp vss]]
+    set vss_rails [list [dict get $sw base] {*}[dict get $arr rails] [dict get $logic base] [dict get $cmp vss]]
     set vdd_rails [list [dict get $sw vdd] [dict get $logic vdd] [dict get $cmp vdd]]
     foreach y $vss_rails {vss_rail $x1 $x2 $y}
     vdd_rail $x1 $x2 [dict get $sw vdd] [expr {[dict get $sw driver_left] - 0.3}] [expr {[dict get $sw driver_right] + 0.3}]
@@ -844,10 +828,12 @@ proc build {} {
 
     # unit top plates up to the ramp buses, A on the upper one
     set first_row [snap [expr {[dict get $arr bottom] + [dict get $g pitch_y] / 2.0}]]
+    set y_stack [snap [expr {[dict get $arr bottom] - 1.0}]]
     for {set column 0} {$column < 16} {incr column} {
         set x [column_x $column]
         set y [expr {$column % 2 == 0 ? $y_ra : $y_rb}]
-        vwire m6 $x $first_row $y [dict get $g top_w]
+        set low [expr {$column in {4 11} ? $y_stack : $first_row}]
+        vwire m6 $x $low $y [dict get $g top_w]
         stack $x $y 4 6
     }
     vwire m6 $x_fa $y_fix $y_ra 1.64
@@ -864,23 +850,12 @@ proc build {} {
     stack $x_vss_left $y_fix 3 5
     stack $x_vss_right $y_fix 3 5
 
-    # switch drains up to their bus lines and ramp buses
-    set drops [dict get $sw drops]
-    set lines [dict get $arr lines]
+    # reset switch drains up to the top-plate straps of their columns
     foreach side {a b} {
-        foreach bit {0 1 2 3 4} {
-            set x [dict get $drops $side$bit]
-            set ys [dict get $lines $side$bit]
-            vwire m3 $x [dict get $drops cy$bit] [lindex [lsort -real $ys] end]
-            foreach y $ys {via 3 $x $y h}
-        }
+        set x [dict get $drops rst$side]
+        vwire m3 $x [dict get $drops cy_rst] $y_stack
+        stack $x $y_stack 3 6
     }
-    set x [dict get $drops rsta]
-    vwire m3 $x [dict get $drops cy_rst] $y_ra
-    via 3 $x $y_ra
-    set x [dict get $drops rstb]
-    vwire m3 $x [dict get $drops cy_rst] $y_rb
-    via 3 $x $y_rb
 
     # ramps up to the comparators, with the discharge switches on the way
     set t0 [lindex [dict get $cmp tracks] 0]
