@@ -11,8 +11,10 @@ vnoise vdd_noise 0 {vdd}
 xcore_noise vdd_noise 0 vrep_noise vrep_noise cmp_in ramp_off 0 vdd_noise
 + vdd_noise 0 0 0 0 cmp_out cmp_off osc_core
 xload_noise load_out cmp_out vdd_logic vdd_logic 0 sg13g2_nand2_1
-lhold cmp_in cmp_out 1e6
-chold cmp_in drive 1
+* A resistor closes the loop at dc only. An inductor here stalled the transient with the
+* drawn core at its first step.
+rhold cmp_in cmp_out 1e9
+chold cmp_in drive 1m
 vdrive drive 0 dc 0 ac 1
 
 * a second bias and v-to-i pair whose ramp a current flows into a sense resistor

@@ -63,151 +63,152 @@ xtrimp4 trim4_n trim4 vdd vdd sg13_lv_pmos w=0.45u l=0.13u
 
 * ramp a
 * fixed part of the ramp, the one device that sets B = R*Cfix
-* 13.4x13.4: set from the measured loop delay, so tt sits near 100 MHz at mid code
-xcfixa ramp_a vss cap_cmim w=13.4u l=13.4u
+* 14.4x14.4: set from the extracted loop delay, so tt sits near 100 MHz at mid code
+xcfixa ramp_a vss cap_cmim w=14.4u l=14.4u
 * 7/0.13: I*Ron nearly cancels the injected charge
 xrsta ramp_a rst_a vss vss sg13_lv_nmos w=7u l=0.13u ng=2
-* bit 0: 2.95x2.95 units of 13.5 fF, x = R*Cu near 86 ps, sized for code 0 at least 20 % below mid code
-xunita0_0 ramp_a bottom_a0_0 cap_cmim w=2.95u l=2.95u
+* bit 0: 3x3 units of 14 fF, x = R*Cu near 80 ps, so code 0 sits 20 % below mid code and slow
+* still lands within 1 %
+xunita0_0 ramp_a bottom_a0_0 cap_cmim w=3u l=3u
 * 0.3/0.13 under each unit, on its own bottom node: an open unit floats on
 * little more than the switch junction, which keeps the residue near 3%
 xtrima0_0 bottom_a0_0 trim0_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 * bit 1: 2 units
-xunita1_0 ramp_a bottom_a1_0 cap_cmim w=2.95u l=2.95u
+xunita1_0 ramp_a bottom_a1_0 cap_cmim w=3u l=3u
 xtrima1_0 bottom_a1_0 trim1_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xunita1_1 ramp_a bottom_a1_1 cap_cmim w=2.95u l=2.95u
+xunita1_1 ramp_a bottom_a1_1 cap_cmim w=3u l=3u
 xtrima1_1 bottom_a1_1 trim1_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 * bit 2: 4 units
-xunita2_0 ramp_a bottom_a2_0 cap_cmim w=2.95u l=2.95u
+xunita2_0 ramp_a bottom_a2_0 cap_cmim w=3u l=3u
 xtrima2_0 bottom_a2_0 trim2_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xunita2_1 ramp_a bottom_a2_1 cap_cmim w=2.95u l=2.95u
+xunita2_1 ramp_a bottom_a2_1 cap_cmim w=3u l=3u
 xtrima2_1 bottom_a2_1 trim2_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xunita2_2 ramp_a bottom_a2_2 cap_cmim w=2.95u l=2.95u
+xunita2_2 ramp_a bottom_a2_2 cap_cmim w=3u l=3u
 xtrima2_2 bottom_a2_2 trim2_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xunita2_3 ramp_a bottom_a2_3 cap_cmim w=2.95u l=2.95u
+xunita2_3 ramp_a bottom_a2_3 cap_cmim w=3u l=3u
 xtrima2_3 bottom_a2_3 trim2_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 * bit 3: 8 units
-xunita3_0 ramp_a bottom_a3_0 cap_cmim w=2.95u l=2.95u
+xunita3_0 ramp_a bottom_a3_0 cap_cmim w=3u l=3u
 xtrima3_0 bottom_a3_0 trim3_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xunita3_1 ramp_a bottom_a3_1 cap_cmim w=2.95u l=2.95u
+xunita3_1 ramp_a bottom_a3_1 cap_cmim w=3u l=3u
 xtrima3_1 bottom_a3_1 trim3_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xunita3_2 ramp_a bottom_a3_2 cap_cmim w=2.95u l=2.95u
+xunita3_2 ramp_a bottom_a3_2 cap_cmim w=3u l=3u
 xtrima3_2 bottom_a3_2 trim3_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xunita3_3 ramp_a bottom_a3_3 cap_cmim w=2.95u l=2.95u
+xunita3_3 ramp_a bottom_a3_3 cap_cmim w=3u l=3u
 xtrima3_3 bottom_a3_3 trim3_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xunita3_4 ramp_a bottom_a3_4 cap_cmim w=2.95u l=2.95u
+xunita3_4 ramp_a bottom_a3_4 cap_cmim w=3u l=3u
 xtrima3_4 bottom_a3_4 trim3_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xunita3_5 ramp_a bottom_a3_5 cap_cmim w=2.95u l=2.95u
+xunita3_5 ramp_a bottom_a3_5 cap_cmim w=3u l=3u
 xtrima3_5 bottom_a3_5 trim3_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xunita3_6 ramp_a bottom_a3_6 cap_cmim w=2.95u l=2.95u
+xunita3_6 ramp_a bottom_a3_6 cap_cmim w=3u l=3u
 xtrima3_6 bottom_a3_6 trim3_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xunita3_7 ramp_a bottom_a3_7 cap_cmim w=2.95u l=2.95u
+xunita3_7 ramp_a bottom_a3_7 cap_cmim w=3u l=3u
 xtrima3_7 bottom_a3_7 trim3_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 * bit 4: 16 units
-xunita4_0 ramp_a bottom_a4_0 cap_cmim w=2.95u l=2.95u
+xunita4_0 ramp_a bottom_a4_0 cap_cmim w=3u l=3u
 xtrima4_0 bottom_a4_0 trim4_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xunita4_1 ramp_a bottom_a4_1 cap_cmim w=2.95u l=2.95u
+xunita4_1 ramp_a bottom_a4_1 cap_cmim w=3u l=3u
 xtrima4_1 bottom_a4_1 trim4_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xunita4_2 ramp_a bottom_a4_2 cap_cmim w=2.95u l=2.95u
+xunita4_2 ramp_a bottom_a4_2 cap_cmim w=3u l=3u
 xtrima4_2 bottom_a4_2 trim4_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xunita4_3 ramp_a bottom_a4_3 cap_cmim w=2.95u l=2.95u
+xunita4_3 ramp_a bottom_a4_3 cap_cmim w=3u l=3u
 xtrima4_3 bottom_a4_3 trim4_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xunita4_4 ramp_a bottom_a4_4 cap_cmim w=2.95u l=2.95u
+xunita4_4 ramp_a bottom_a4_4 cap_cmim w=3u l=3u
 xtrima4_4 bottom_a4_4 trim4_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xunita4_5 ramp_a bottom_a4_5 cap_cmim w=2.95u l=2.95u
+xunita4_5 ramp_a bottom_a4_5 cap_cmim w=3u l=3u
 xtrima4_5 bottom_a4_5 trim4_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xunita4_6 ramp_a bottom_a4_6 cap_cmim w=2.95u l=2.95u
+xunita4_6 ramp_a bottom_a4_6 cap_cmim w=3u l=3u
 xtrima4_6 bottom_a4_6 trim4_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xunita4_7 ramp_a bottom_a4_7 cap_cmim w=2.95u l=2.95u
+xunita4_7 ramp_a bottom_a4_7 cap_cmim w=3u l=3u
 xtrima4_7 bottom_a4_7 trim4_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xunita4_8 ramp_a bottom_a4_8 cap_cmim w=2.95u l=2.95u
+xunita4_8 ramp_a bottom_a4_8 cap_cmim w=3u l=3u
 xtrima4_8 bottom_a4_8 trim4_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xunita4_9 ramp_a bottom_a4_9 cap_cmim w=2.95u l=2.95u
+xunita4_9 ramp_a bottom_a4_9 cap_cmim w=3u l=3u
 xtrima4_9 bottom_a4_9 trim4_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xunita4_10 ramp_a bottom_a4_10 cap_cmim w=2.95u l=2.95u
+xunita4_10 ramp_a bottom_a4_10 cap_cmim w=3u l=3u
 xtrima4_10 bottom_a4_10 trim4_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xunita4_11 ramp_a bottom_a4_11 cap_cmim w=2.95u l=2.95u
+xunita4_11 ramp_a bottom_a4_11 cap_cmim w=3u l=3u
 xtrima4_11 bottom_a4_11 trim4_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xunita4_12 ramp_a bottom_a4_12 cap_cmim w=2.95u l=2.95u
+xunita4_12 ramp_a bottom_a4_12 cap_cmim w=3u l=3u
 xtrima4_12 bottom_a4_12 trim4_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xunita4_13 ramp_a bottom_a4_13 cap_cmim w=2.95u l=2.95u
+xunita4_13 ramp_a bottom_a4_13 cap_cmim w=3u l=3u
 xtrima4_13 bottom_a4_13 trim4_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xunita4_14 ramp_a bottom_a4_14 cap_cmim w=2.95u l=2.95u
+xunita4_14 ramp_a bottom_a4_14 cap_cmim w=3u l=3u
 xtrima4_14 bottom_a4_14 trim4_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xunita4_15 ramp_a bottom_a4_15 cap_cmim w=2.95u l=2.95u
+xunita4_15 ramp_a bottom_a4_15 cap_cmim w=3u l=3u
 xtrima4_15 bottom_a4_15 trim4_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * ramp b
 * fixed part of the ramp, the one device that sets B = R*Cfix
-* 13.4x13.4: as xcfixa
-xcfixb ramp_b vss cap_cmim w=13.4u l=13.4u
+* 14.4x14.4: as xcfixa
+xcfixb ramp_b vss cap_cmim w=14.4u l=14.4u
 * 7/0.13: as xrsta
 xrstb ramp_b rst_b vss vss sg13_lv_nmos w=7u l=0.13u ng=2
 * bit 0: 1 unit
-xunitb0_0 ramp_b bottom_b0_0 cap_cmim w=2.95u l=2.95u
+xunitb0_0 ramp_b bottom_b0_0 cap_cmim w=3u l=3u
 xtrimb0_0 bottom_b0_0 trim0_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 * bit 1: 2 units
-xunitb1_0 ramp_b bottom_b1_0 cap_cmim w=2.95u l=2.95u
+xunitb1_0 ramp_b bottom_b1_0 cap_cmim w=3u l=3u
 xtrimb1_0 bottom_b1_0 trim1_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xunitb1_1 ramp_b bottom_b1_1 cap_cmim w=2.95u l=2.95u
+xunitb1_1 ramp_b bottom_b1_1 cap_cmim w=3u l=3u
 xtrimb1_1 bottom_b1_1 trim1_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 * bit 2: 4 units
-xunitb2_0 ramp_b bottom_b2_0 cap_cmim w=2.95u l=2.95u
+xunitb2_0 ramp_b bottom_b2_0 cap_cmim w=3u l=3u
 xtrimb2_0 bottom_b2_0 trim2_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xunitb2_1 ramp_b bottom_b2_1 cap_cmim w=2.95u l=2.95u
+xunitb2_1 ramp_b bottom_b2_1 cap_cmim w=3u l=3u
 xtrimb2_1 bottom_b2_1 trim2_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xunitb2_2 ramp_b bottom_b2_2 cap_cmim w=2.95u l=2.95u
+xunitb2_2 ramp_b bottom_b2_2 cap_cmim w=3u l=3u
 xtrimb2_2 bottom_b2_2 trim2_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xunitb2_3 ramp_b bottom_b2_3 cap_cmim w=2.95u l=2.95u
+xunitb2_3 ramp_b bottom_b2_3 cap_cmim w=3u l=3u
 xtrimb2_3 bottom_b2_3 trim2_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 * bit 3: 8 units
-xunitb3_0 ramp_b bottom_b3_0 cap_cmim w=2.95u l=2.95u
+xunitb3_0 ramp_b bottom_b3_0 cap_cmim w=3u l=3u
 xtrimb3_0 bottom_b3_0 trim3_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xunitb3_1 ramp_b bottom_b3_1 cap_cmim w=2.95u l=2.95u
+xunitb3_1 ramp_b bottom_b3_1 cap_cmim w=3u l=3u
 xtrimb3_1 bottom_b3_1 trim3_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xunitb3_2 ramp_b bottom_b3_2 cap_cmim w=2.95u l=2.95u
+xunitb3_2 ramp_b bottom_b3_2 cap_cmim w=3u l=3u
 xtrimb3_2 bottom_b3_2 trim3_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xunitb3_3 ramp_b bottom_b3_3 cap_cmim w=2.95u l=2.95u
+xunitb3_3 ramp_b bottom_b3_3 cap_cmim w=3u l=3u
 xtrimb3_3 bottom_b3_3 trim3_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xunitb3_4 ramp_b bottom_b3_4 cap_cmim w=2.95u l=2.95u
+xunitb3_4 ramp_b bottom_b3_4 cap_cmim w=3u l=3u
 xtrimb3_4 bottom_b3_4 trim3_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xunitb3_5 ramp_b bottom_b3_5 cap_cmim w=2.95u l=2.95u
+xunitb3_5 ramp_b bottom_b3_5 cap_cmim w=3u l=3u
 xtrimb3_5 bottom_b3_5 trim3_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xunitb3_6 ramp_b bottom_b3_6 cap_cmim w=2.95u l=2.95u
+xunitb3_6 ramp_b bottom_b3_6 cap_cmim w=3u l=3u
 xtrimb3_6 bottom_b3_6 trim3_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xunitb3_7 ramp_b bottom_b3_7 cap_cmim w=2.95u l=2.95u
+xunitb3_7 ramp_b bottom_b3_7 cap_cmim w=3u l=3u
 xtrimb3_7 bottom_b3_7 trim3_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 * bit 4: 16 units
-xunitb4_0 ramp_b bottom_b4_0 cap_cmim w=2.95u l=2.95u
+xunitb4_0 ramp_b bottom_b4_0 cap_cmim w=3u l=3u
 xtrimb4_0 bottom_b4_0 trim4_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xunitb4_1 ramp_b bottom_b4_1 cap_cmim w=2.95u l=2.95u
+xunitb4_1 ramp_b bottom_b4_1 cap_cmim w=3u l=3u
 xtrimb4_1 bottom_b4_1 trim4_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xunitb4_2 ramp_b bottom_b4_2 cap_cmim w=2.95u l=2.95u
+xunitb4_2 ramp_b bottom_b4_2 cap_cmim w=3u l=3u
 xtrimb4_2 bottom_b4_2 trim4_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xunitb4_3 ramp_b bottom_b4_3 cap_cmim w=2.95u l=2.95u
+xunitb4_3 ramp_b bottom_b4_3 cap_cmim w=3u l=3u
 xtrimb4_3 bottom_b4_3 trim4_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xunitb4_4 ramp_b bottom_b4_4 cap_cmim w=2.95u l=2.95u
+xunitb4_4 ramp_b bottom_b4_4 cap_cmim w=3u l=3u
 xtrimb4_4 bottom_b4_4 trim4_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xunitb4_5 ramp_b bottom_b4_5 cap_cmim w=2.95u l=2.95u
+xunitb4_5 ramp_b bottom_b4_5 cap_cmim w=3u l=3u
 xtrimb4_5 bottom_b4_5 trim4_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xunitb4_6 ramp_b bottom_b4_6 cap_cmim w=2.95u l=2.95u
+xunitb4_6 ramp_b bottom_b4_6 cap_cmim w=3u l=3u
 xtrimb4_6 bottom_b4_6 trim4_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xunitb4_7 ramp_b bottom_b4_7 cap_cmim w=2.95u l=2.95u
+xunitb4_7 ramp_b bottom_b4_7 cap_cmim w=3u l=3u
 xtrimb4_7 bottom_b4_7 trim4_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xunitb4_8 ramp_b bottom_b4_8 cap_cmim w=2.95u l=2.95u
+xunitb4_8 ramp_b bottom_b4_8 cap_cmim w=3u l=3u
 xtrimb4_8 bottom_b4_8 trim4_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xunitb4_9 ramp_b bottom_b4_9 cap_cmim w=2.95u l=2.95u
+xunitb4_9 ramp_b bottom_b4_9 cap_cmim w=3u l=3u
 xtrimb4_9 bottom_b4_9 trim4_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xunitb4_10 ramp_b bottom_b4_10 cap_cmim w=2.95u l=2.95u
+xunitb4_10 ramp_b bottom_b4_10 cap_cmim w=3u l=3u
 xtrimb4_10 bottom_b4_10 trim4_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xunitb4_11 ramp_b bottom_b4_11 cap_cmim w=2.95u l=2.95u
+xunitb4_11 ramp_b bottom_b4_11 cap_cmim w=3u l=3u
 xtrimb4_11 bottom_b4_11 trim4_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xunitb4_12 ramp_b bottom_b4_12 cap_cmim w=2.95u l=2.95u
+xunitb4_12 ramp_b bottom_b4_12 cap_cmim w=3u l=3u
 xtrimb4_12 bottom_b4_12 trim4_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xunitb4_13 ramp_b bottom_b4_13 cap_cmim w=2.95u l=2.95u
+xunitb4_13 ramp_b bottom_b4_13 cap_cmim w=3u l=3u
 xtrimb4_13 bottom_b4_13 trim4_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xunitb4_14 ramp_b bottom_b4_14 cap_cmim w=2.95u l=2.95u
+xunitb4_14 ramp_b bottom_b4_14 cap_cmim w=3u l=3u
 xtrimb4_14 bottom_b4_14 trim4_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xunitb4_15 ramp_b bottom_b4_15 cap_cmim w=2.95u l=2.95u
+xunitb4_15 ramp_b bottom_b4_15 cap_cmim w=3u l=3u
 xtrimb4_15 bottom_b4_15 trim4_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 .ends

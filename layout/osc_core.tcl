@@ -14,8 +14,8 @@ set size {
     xstuck_p {w 0.3  l 0.13 ng 1}
     xstuck_n {w 0.15 l 0.13 ng 1}
     xrec     {w 0.5  l 0.13 ng 1}
-    xunit    {w 2.95 l 2.95}
-    xcfix    {w 13.4 l 13.4}
+    xunit    {w 3    l 3}
+    xcfix    {w 14.4 l 14.4}
     xrf      {w 0.5  l 50   count 16}
     xcf      {w 26   l 26   count 4}
 }
