@@ -119,6 +119,14 @@ quit
 .end
 }
 
+test deck-4 {the lowest codes run longer} -body {
+    lsearch -inline -all -glob [split [oscmeas::trim_deck $setup 7 /run/x.txt] \n] tran*
+} -result {{tran 2p 450n 0 10p}}
+
+test deck-5 {code 8 runs as long as the osc bench} -body {
+    lsearch -inline -all -glob [split [oscmeas::trim_deck $setup 8 /run/x.txt] \n] tran*
+} -result {{tran 2p 350n 0 10p}}
+
 test deck-2 {a code outside five bits fails} -body {
     oscmeas::trim_deck $setup 32 /run/x.txt
 } -returnCodes error -result {trim code 32 is outside 0..31}

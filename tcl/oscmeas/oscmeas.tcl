@@ -477,6 +477,8 @@ proc oscmeas::trim_deck {setup code data} {
         "ven en_drv 0 pwl(0 0 20n 0 20.1n {vdd})"
 
     # same time step as the osc bench, so code 16 reads as it does there
+    # The lowest codes run near 65 MHz at slow, which needs 450 ns for 25 periods after en.
+    set stop [expr {$code < 8 ? "450n" : "350n"}]
     lappend lines \
         ".option method=gear reltol=1e-4" \
         "" \
@@ -488,7 +490,7 @@ proc oscmeas::trim_deck {setup code data} {
         "alterparam code=$code" \
         "reset" \
         "save v(sup) v(en) v(clk)" \
-        "tran 2p 350n 0 10p" \
+        "tran 2p $stop 0 10p" \
         "wrdata $data v(sup) v(en) v(clk)" \
         "quit" \
         ".endc" \
