@@ -3,7 +3,7 @@ CONFIG := signoff/osc.toml
 CONFIGS := $(wildcard signoff/*.toml)
 CORNER ?= tt
 
-.PHONY: all osc test check bench clean
+.PHONY: all osc test check bench dips clean
 
 all: osc
 
@@ -15,6 +15,9 @@ bench:
 
 test:
 	tclsh tests/all.tcl
+
+dips:
+	tclsh benches/dip_sweep.tcl
 
 check: test
 	cat signoff/pending

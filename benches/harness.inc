@@ -1,12 +1,15 @@
 * the IP between its supply network, kit input buffers and the kit clock buffer
 * a deck adds vsup (sup) and ven (en_drv)
-.param code=16
+.param code=16 en_on_ip=0
 
 rsup sup sup_r 10
 lsup sup_r vdd_ip 1n
 vlogic vdd_logic 0 {vdd}
 
-xen en en_drv vdd_logic 0 sg13g2_buf_1
+* en buffer on the steady logic supply, or on the IP's own supply node with en_on_ip=1
+ren_logic vdd_logic vdd_en {en_on_ip ? 1e9 : 1e-3}
+ren_ip vdd_ip vdd_en {en_on_ip ? 1e-3 : 1e9}
+xen en en_drv vdd_en 0 sg13g2_buf_1
 
 vtrim4 trim4_drv 0 {vdd*(floor(code/16)-2*floor(code/32))}
 vtrim3 trim3_drv 0 {vdd*(floor(code/8)-2*floor(code/16))}

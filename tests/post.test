@@ -108,6 +108,29 @@ test post-10 {enable_post fails on a file without en} -body {
     list [run_script enable_post.tcl $folder] [viewFile stderr.log $folder]
 } -match glob -result {{1 {}} {*enable.txt: no column v(en) in the header}}
 
+test post-11 {dip_post prints the dip figures} -body {
+    run_script dip_post.tcl [run_folder dip {dip.txt dip.txt}]
+} -result {0 {error_pct = 1.96078
+freq_before_mhz = 100
+freq_after_mhz = 98.0392
+back_us = 2.21667
+low_v = 0.3}}
+
+test post-12 {dip_post fails when the clock does not come back} -body {
+    set folder [run_folder dip {dip.txt dip_stuck.txt}]
+    list [run_script dip_post.tcl $folder] [viewFile stderr.log $folder]
+} -match glob -result {{1 {}} {*dip.txt: 0 rising clk edges from 2 us after the supply is back at 1.08 V, 4 needed}}
+
+test post-13 {dip_post fails on a missing file} -body {
+    set folder [run_folder dip {}]
+    list [run_script dip_post.tcl $folder] [viewFile stderr.log $folder]
+} -match glob -result {{1 {}} {*dip.txt: no such file}}
+
+test post-14 {dip_post fails on a garbled file} -body {
+    set folder [run_folder dip {dip.txt garbled.txt}]
+    list [run_script dip_post.tcl $folder] [viewFile stderr.log $folder]
+} -match glob -result {{1 {}} {*dip.txt line 3: "nan" is not a number}}
+
 # trim, with a stand-in for ngspice that answers 80 MHz + 1.3 MHz per code
 
 set spice_text {#!/usr/bin/env tclsh

@@ -293,6 +293,45 @@ proc oscmeas::startup_figures {table} {
         t108_us [expr {$t108 * 1e6}]
 }
 
+# supply dip
+
+proc oscmeas::dip_figures {table {skip 5} {count 10}} {
+    set times [dict get $table time]
+    set clock [dict get $table v(clk)]
+    set sup [dict get $table v(sup)]
+    set half [expr {[supply $table] / 2.0}]
+    set start [enable_time $table $half]
+
+    # the dip starts where the supply leaves its first level by 10 mV
+    set first [lindex $sup 0]
+    set dip [lindex [crossings $times $sup [expr {$first - 0.01}] fall] 0]
+    if {$dip eq ""} {
+        error "v(sup) never dips below its first level of $first V"
+    }
+    set low [tcl::mathfunc::min {*}$sup]
+    set bottom [lsearch -exact -real $sup $low]
+    set back [reach_time [lrange $times $bottom end] [lrange $sup $bottom end] 1.08 0.001]
+
+    set rises [edges_from [crossings $times $clock $half rise] $start]
+    set before [mean_frequency $rises $skip $count]
+    if {[lindex $rises $skip+$count] > $dip} {
+        error "the periods before the dip end after it starts"
+    }
+
+    set late [edges_from $rises [expr {$back + 2e-6}]]
+    if {[llength $late] < 4} {
+        error "[llength $late] rising clk edges from 2 us after the supply is back at 1.08 V, 4 needed"
+    }
+    set after [mean_frequency $late 0 3]
+
+    dict create \
+        error_pct [deviation $after $before] \
+        freq_before_mhz [expr {$before * 1e-6}] \
+        freq_after_mhz [expr {$after * 1e-6}] \
+        back_us [expr {$back * 1e6}] \
+        low_v $low
+}
+
 # enable
 
 proc oscmeas::pulse_widths {times values start supply} {
