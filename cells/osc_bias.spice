@@ -24,13 +24,17 @@ xm3 nbias nbias vss vss sg13_lv_nmos w=4u l=2u
 
 * start-up
 * sense starts low on the cap, so xst2 feeds rtop until the mirror has
-* charged sense to vdd through xst1. Both then carry no current.
+* charged sense to vdd through xst1. xst2 then carries no current, and xst1 only that of xst3.
 * 4/2: copy of xm4
 xst1 sense pd vdd vdd sg13_lv_pmos w=4u l=2u
 * 0.5/0.5: about 1 uA into rtop starts the core
 xst2 rtop sense vdd vdd sg13_lv_pmos w=0.5u l=0.5u
 * 150 fF: holds sense low through the supply ramp
 xc sense vss cap_cmim w=10u l=10u
+* A supply dip that stops the core could leave sense charged and xst2 off for good.
+* xst3 drains sense whenever the mirror is off, so the start-up re-arms itself.
+* 0.15/100: 0.21 to 0.26 uA, 7 to 16% of the mirror current
+xst3 sense vdd vss vss sg13_lv_nmos w=0.15u l=100u
 
 * wire loads
 xw1 pd vss cparasitic c=3f

@@ -29,6 +29,21 @@ xwcmpa cmp_a vss cparasitic c=2f
 * 2f: route to the latch
 xwcmpb cmp_b vss cparasitic c=2f
 
+* lock-up recovery
+* Both comparators tripped never happens in normal running. After a supply dip it can hold
+* both ramps released at the supply with the latch in its forbidden state, so a nor of the two
+* comparators then discharges both ramps. It sits beside the loop, not in it.
+* 0.15/0.13: least load on cmp_a and cmp_b, whose falling edges are timed
+xstuck_pa stuck_mid cmp_a vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+xstuck_pb stuck cmp_b stuck_mid vdd sg13_lv_pmos w=0.15u l=0.13u
+xstuck_na stuck cmp_a vss vss sg13_lv_nmos w=0.15u l=0.13u
+xstuck_nb stuck cmp_b vss vss sg13_lv_nmos w=0.15u l=0.13u
+* 0.4/0.13: 1.5 times the mirror current with the ramp at vrep (slow, 1.08 V), least ramp load
+xreca ramp_a stuck vss vss sg13_lv_nmos w=0.4u l=0.13u
+xrecb ramp_b stuck vss vss sg13_lv_nmos w=0.4u l=0.13u
+* 1f: nor output and its route to both ramps
+xwstuck stuck vss cparasitic c=1f
+
 * trim switch drive, a set bit opens its switches
 * 0.3/0.13 and 0.45/0.13: static levels, no speed needed
 xtrimn0 trim0_n trim0 vss vss sg13_lv_nmos w=0.3u l=0.13u
