@@ -146,8 +146,16 @@ test startup-5 {too few edges for the last twenty periods fail} -body {
 
 # supply dip
 
-set dip_supply {0.0 1.2 0.25e-6 1.2 0.35e-6 0.3 1.35e-6 0.3 2.35e-6 1.2}
-set dip_before [train 25e-9 {5 12.5e-9 0.5 12 10e-9 0.3}]
+set dip_supply {0.0 1.2 0.3e-6 1.2 0.4e-6 0.3 1.4e-6 0.3 2.4e-6 1.2}
+# ten reference periods alternate about their mean, between periods that differ from it
+proc reference {short long} {
+    set segments {10 12.5e-9 0.5}
+    for {set k 0} {$k < 5} {incr k} {
+        lappend segments 1 $short 0.3 1 $long 0.3
+    }
+    train 25e-9 [concat $segments {2 12e-9 0.3}]
+}
+set dip_before [reference 9.8e-9 10.2e-9]
 
 proc dip_figures {pulses {supply {}}} {
     if {$supply eq ""} {
@@ -158,24 +166,24 @@ proc dip_figures {pulses {supply {}}} {
     rounded [oscmeas::dip_figures $table]
 }
 
-# back at 1.08 V at 2.2167 us, so the three periods start at the first rise after 4.2167 us,
+# back at 1.08 V at 2.2667 us, so the three periods start at the first rise after 4.2667 us,
 # unequal so that two or four periods read differently
 proc returned {mean} {
     set window [list 1 [expr {$mean - 0.2e-9}] 0.3 1 $mean 0.3 1 [expr {$mean + 0.2e-9}] 0.3 3 12e-9 0.3]
-    concat $::dip_before [train 3e-6 {110 11e-9 0.5}] [train 4.22e-6 $window]
+    concat $::dip_before [train 3e-6 {115 11e-9 0.5}] [train 4.27e-6 $window]
 }
 
-test dip-1 {three periods from 2 us after the supply is back, against ten before the dip} -body {
+test dip-1 {three periods from 2 us after the supply is back, against periods 11 to 20 after en} -body {
     dip_figures [returned 10.2e-9]
-} -result {error_pct 1.9608 freq_before_mhz 100.0000 freq_after_mhz 98.0392 back_us 2.2167 low_v 0.3000}
+} -result {error_pct 1.9608 freq_before_mhz 100.0000 freq_after_mhz 98.0392 back_us 2.2667 low_v 0.3000}
 
 test dip-2 {a faster clock after the dip is measured against the one before} -body {
     dict get [dip_figures [returned 9.8e-9]] error_pct
 } -result 2.0408
 
 test dip-3 {a slower clock before the dip is the reference} -body {
-    set pulses [concat [train 25e-9 {5 12.5e-9 0.5 12 10.2e-9 0.3}] [train 3e-6 {110 11e-9 0.5}] \
-        [train 4.22e-6 {1 9.8e-9 0.3 1 10e-9 0.3 1 10.2e-9 0.3 3 12e-9 0.3}]]
+    set pulses [concat [reference 10e-9 10.4e-9] [train 3e-6 {115 11e-9 0.5}] \
+        [train 4.27e-6 {1 9.8e-9 0.3 1 10e-9 0.3 1 10.2e-9 0.3 3 12e-9 0.3}]]
     dict get [dip_figures $pulses] error_pct
 } -result 2.0000
 
@@ -184,19 +192,19 @@ test dip-4 {half the frequency after the dip reads 50%} -body {
 } -result 50.0000
 
 test dip-5 {a clock that stops at the dip fails} -body {
-    dip_figures [concat $dip_before [train 2.3e-6 {5 10e-9 0.5}]]
+    dip_figures [concat $dip_before [train 2.35e-6 {5 10e-9 0.5}]]
 } -returnCodes error -result {0 rising clk edges from 2 us after the supply is back at 1.08 V, 4 needed}
 
 test dip-6 {a clock that stops after one period in the window fails} -body {
-    dip_figures [concat $dip_before [train 4.22e-6 {2 10e-9 0.5}]]
+    dip_figures [concat $dip_before [train 4.27e-6 {2 10e-9 0.5}]]
 } -returnCodes error -result {2 rising clk edges from 2 us after the supply is back at 1.08 V, 4 needed}
 
 test dip-7 {periods before the dip that run into it fail} -body {
-    dip_figures [returned 10.2e-9] {0.0 1.2 0.15e-6 1.2 0.25e-6 0.3 1.35e-6 0.3 2.35e-6 1.2}
+    dip_figures [returned 10.2e-9] {0.0 1.2 0.2e-6 1.2 0.3e-6 0.3 1.4e-6 0.3 2.4e-6 1.2}
 } -returnCodes error -result {the periods before the dip end after it starts}
 
 test dip-8 {a supply that stays below 1.08 V after the dip fails} -body {
-    dip_figures [returned 10.2e-9] {0.0 1.2 0.25e-6 1.2 0.35e-6 0.3 1.35e-6 0.3 2.35e-6 1.07}
+    dip_figures [returned 10.2e-9] {0.0 1.2 0.3e-6 1.2 0.4e-6 0.3 1.4e-6 0.3 2.4e-6 1.07}
 } -returnCodes error -result {v(sup) peaks at 1.07 V and never reaches 1.08 V}
 
 test dip-9 {a supply that never dips fails} -body {

@@ -113,7 +113,7 @@ test post-11 {dip_post prints the dip figures} -body {
 } -result {0 {error_pct = 1.96078
 freq_before_mhz = 100
 freq_after_mhz = 98.0392
-back_us = 2.21667
+back_us = 2.26667
 low_v = 0.3}}
 
 test post-12 {dip_post fails when the clock does not come back} -body {

@@ -295,7 +295,7 @@ proc oscmeas::startup_figures {table} {
 
 # supply dip
 
-proc oscmeas::dip_figures {table {skip 5} {count 10}} {
+proc oscmeas::dip_figures {table {skip 10} {count 10}} {
     set times [dict get $table time]
     set clock [dict get $table v(clk)]
     set sup [dict get $table v(sup)]
@@ -312,6 +312,7 @@ proc oscmeas::dip_figures {table {skip 5} {count 10}} {
     set bottom [lsearch -exact -real $sup $low]
     set back [reach_time [lrange $times $bottom end] [lrange $sup $bottom end] 1.08 0.001]
 
+    # the clock settles over about ten periods after en, so the reference skips them
     set rises [edges_from [crossings $times $clock $half rise] $start]
     set before [mean_frequency $rises $skip $count]
     if {[lindex $rises $skip+$count] > $dip} {
