@@ -4,7 +4,8 @@ whole IP at mid code through a supply dip, from its operating point with en rais
 .include harness.inc
 
 * the supply falls in 0.1 us, stays at dip_level for dip_length and ramps back in 1 us
-.param dip_level=0.3 dip_length=1u dip_start=0.3u
+* the case of doc/dips.rst that locked the first design up at every corner
+.param dip_level=0.3 dip_length=1u dip_start=0.3u en_on_ip=0
 .param dip_end={dip_start + 0.1u + dip_length + 1u}
 .csparam stop_time={dip_end + 2.08u}
 

@@ -112,9 +112,9 @@ Symptom
    resistor against 33 mV).
 
 Fix
-   A start-up branch feeds rtop until the mirror has charged a 150 fF node to vdd. Note that
-   this node has no discharge path, so a supply dip that leaves it charged does not restart the
-   bias. Start-up from zero is covered by the startup bench.
+   A start-up branch feeds rtop until the mirror has charged a 150 fF node to vdd. The node
+   is drained again whenever the mirror is off (see "Start-up re-arm"). Start-up from zero is
+   covered by the startup bench.
 
 Ramp start level measured wrongly
 ---------------------------------
@@ -173,3 +173,52 @@ Fix
    en tied low (the startup deck, 1.6 us, slow and tt, outside CI) gave no clk edge at all, with
    clk at 3 mV (slow) and 69 mV (tt) at the end. The states q high or run high at power-up were
    not forced in that run. The datasheet allows one whole cycle.
+
+Lock-up after a supply dip
+--------------------------
+
+Symptom
+   With the supply at 0.3 V for 1 us and ramped back in 1 us, clk never toggled again at tt,
+   slow and fast, with en from the steady logic supply and, at tt and slow, with en from the
+   dipping one (dip bench on commit 8567e5a, doc/dips.rst). The bias, vrep and x recovered within about 1 us of the
+   supply's return.
+
+Cause
+   At 0.3 V the mirrors still charge both ramps to the supply, and the reset switches have no
+   gate drive. Both comparators trip, both latch inputs are low and q = qb = 1. rst_a = not q
+   and rst_b = nand(qb, run) are then both low, so both ramps stay released as the supply
+   returns, and both comparators stay tripped.
+
+Fix
+   A nor of cmp_a and cmp_b in osc_core (net stuck) drives a 0.4/0.13 NMOS from each ramp to
+   vss. Both comparators tripped never occurs in normal running. With the ramp at vrep the switch
+   sinks 73.8 uA against the mirror's 48.3 uA at slow (an operating point of the whole IP with a
+   copy of the switch), which leaves room for its mismatch. Once one comparator releases, the
+   latch leaves its forbidden state and the normal resets take over. The nor is beside the loop,
+   not in it, but its gates load cmp_a and cmp_b. With 0.3/0.13 PMOS in the nor td grew by 3.5 ps
+   at tt, so the nor is built from 0.15/0.13 devices. The figures with the fix are in the review
+   table (doc/design_review.rst, R1).
+
+Start-up re-arm
+---------------
+
+Symptom
+   A review found that the start-up node sense had no discharge path, so a dip that stopped the
+   beta multiplier with sense still charged would leave xst2 off and the bias dead. No dip tried
+   here showed it.
+
+Cause
+   In every dip tried the bias either kept running or sense fell with the supply. At 0.6 V (tt)
+   and 0.5 V (slow) the bias kept 24 mV and 5 mV across its resistor, against 55 mV and 33 mV
+   before the dip. At 0.3 V it stopped, but xst1 then conducts from sense back into the falling
+   supply, so sense stayed within 0.09 V of a 0.3 V dip and fell to 0.26 to 0.31 V in a 100 ns
+   dip to 0 V. xst2 then turned on as the supply came back, and the bias restarted at a supply of
+   0.5 to 0.8 V. These figures come from a copy of the dip bench that also saves the bias nodes,
+   run on the bias of commit 8567e5a.
+
+Fix
+   A 0.15/100 NMOS from sense to vss with its gate at vdd (xbias.xst3) drains sense whenever the
+   mirror is off. It draws 0.21, 0.24 and 0.26 uA at slow, tt and fast, 7 to 16 % of the mirror
+   current, and sense sits 9.5 mV under vdd at slow. The startup bench still passes at every
+   corner. In a 1 us dip to 0.3 V at slow the bias stopped (0.03 mV) and restarted at a supply of
+   about 0.8 V, as before, and the sweep in doc/dips.rst covers the other dips.

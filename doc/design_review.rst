@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit was designed, by reviewers who had no part in it and
 who worked concrete cases through it. A second reading of the plan found three more cases, and
 the two changes that design work made to the plan (the replica loop and the run bit) were
-reviewed again in the same way. The table keeps every finding with the test or run of this
+reviewed again in the same way. The landed schematic was then reviewed once more, and rows R1
+and R6 come from that reading. The table keeps every finding with the test or run of this
 project that covers it. Figures are from schematic runs with ``signoff sim``.
 
 .. list-table::
@@ -129,3 +130,26 @@ project that covers it. Figures are from schematic runs with ``signoff sim``.
      - minor
      - Documented in the datasheet and README.
      - enable bench coarse trials
+   * - R1
+     - A supply dip locks the oscillator up. At every corner, mid code, en high, a supply held
+       at 0.3 V for 1 us and ramped back in 1 us charges both ramps to the supply. Both comparators
+       trip, the NAND latch holds q = qb = 1, and rst_a = not q and rst_b = nand(qb, run) both
+       release the ramps, so clk never toggles again.
+     - serious
+     - A nor of cmp_a and cmp_b discharges both ramps through 0.4/0.13 switches while both
+       comparators are tripped, which never happens in normal running (stuck peaks at 2.5 to
+       5.7 mV). It is not in series with the loop. Its gate load on the comparator outputs adds
+       2.4 ps to td at tt (0.6315 to 0.6339 ns) and 3.6 ps at slow (0.9846 to 0.9882 ns), osc
+       bench on commits 8567e5a and 74558ad.
+     - own row supply_dip (dip bench) at every corner on that dip; 36 dips once outside CI and
+       the runs without the fix in doc/dips.rst
+   * - R6
+     - The bias start-up may not re-arm after a dip. sense has no discharge path, so a dip
+       that stops the beta multiplier while sense stays charged would leave xst2 off.
+     - minor
+     - Not shown. The bias kept running down to 0.5 V at slow, and where it stopped (0.3 V and
+       0 V) sense fell with the supply and the bias restarted. A 0.15/100 NMOS from sense to
+       vss with its gate at vdd (0.21 to 0.26 uA, 7 to 16 % of the mirror current) now drains
+       sense whenever the mirror is off.
+     - startup bench at every corner (startup and bias_start rows); dips to 0 V and 0.3 V in
+       doc/dips.rst
