@@ -14,7 +14,7 @@ RUNS := $(foreach bench,$(BLOCK_BENCHES),$(addprefix $(bench)-,$(CROSSINGS))) \
 # long runs first, so the two slots finish together
 RUN_ORDER := $(filter trim-%,$(RUNS)) $(filter osc-%,$(RUNS)) $(filter-out trim-% osc-%,$(RUNS))
 
-.PHONY: all osc test check bench layout layout-png clean crossings
+.PHONY: all osc test check bench layout layout-png dips clean crossings
 
 all: osc
 
@@ -37,6 +37,9 @@ build/layout/osc_core.gds: layout/osc_core.tcl layout/extblock.py
 
 layout-png: build/layout/osc_core.gds
 	$(PYTHON_EXE) layout/png.py $< doc/osc_core_layout.png
+
+dips:
+	tclsh benches/dip_sweep.tcl
 
 check: test
 	cat signoff/pending

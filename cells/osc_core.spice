@@ -40,13 +40,17 @@ xcmpa vdd vss ramp_a cmp_a tap_a osc_inv3
 xcmpb vdd vss ramp_b cmp_b tap_b osc_inv3
 
 * lock-up recovery
-* both comparators tripped never happens in normal running; it discharges both ramps
-xstuck_pa stuck_mid cmp_a vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xstuck_pb stuck cmp_b stuck_mid vdd sg13_lv_pmos w=0.3u l=0.13u
+* Both comparators tripped never happens in normal running. After a supply dip it can hold
+* both ramps released at the supply with the latch in its forbidden state, so a nor of the two
+* comparators then discharges both ramps. It sits beside the loop, not in it.
+* 0.15/0.13: least load on cmp_a and cmp_b, whose falling edges are timed
+xstuck_pa stuck_mid cmp_a vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+xstuck_pb stuck cmp_b stuck_mid vdd sg13_lv_pmos w=0.15u l=0.13u
 xstuck_na stuck cmp_a vss vss sg13_lv_nmos w=0.15u l=0.13u
 xstuck_nb stuck cmp_b vss vss sg13_lv_nmos w=0.15u l=0.13u
-xreca ramp_a stuck vss vss sg13_lv_nmos w=0.5u l=0.13u
-xrecb ramp_b stuck vss vss sg13_lv_nmos w=0.5u l=0.13u
+* 0.6/0.13: 1.5 times the mirror current with the ramp at vrep (slow, 1.08 V), least ramp load
+xreca ramp_a stuck vss vss sg13_lv_nmos w=0.6u l=0.13u
+xrecb ramp_b stuck vss vss sg13_lv_nmos w=0.6u l=0.13u
 
 * trim switch drive, a set bit opens its switches
 * 0.3/0.13 and 0.45/0.13: static levels, no speed needed

@@ -11,9 +11,9 @@ set size {
     xtrimn   {w 0.3  l 0.13 ng 1}
     xtrimp   {w 0.45 l 0.13 ng 1}
     xaid     {w 1    l 0.13 ng 1}
-    xstuck_p {w 0.3  l 0.13 ng 1}
+    xstuck_p {w 0.15 l 0.13 ng 1}
     xstuck_n {w 0.15 l 0.13 ng 1}
-    xrec     {w 0.5  l 0.13 ng 1}
+    xrec     {w 0.6  l 0.13 ng 1}
     xunit    {w 3    l 3}
     xcfix    {w 14.4 l 14.4}
     xrf      {w 0.5  l 50   count 16}
