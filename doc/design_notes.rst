@@ -2,10 +2,11 @@ Design notes
 ============
 
 Each entry records a failure met during design, its cause and the fix. Every figure is from a
-schematic simulation with ``signoff sim``. Where a bench is named, the figure is that bench's at
-the design now in cells/. Figures of a rejected configuration (the three-stage replica loop, the
-first latch, the first fixed capacitor, the 80/1 mirrors) came from scratch copies of the benches,
-which are not kept.
+simulation with ``signoff sim``, on the schematic before the core was drawn and on the extracted
+core after it, as each entry says. A figure names the bench that made it, at the design of its
+time. Figures of a rejected configuration (the three-stage replica loop, the first latch, the
+first fixed capacitor, the 80/1 mirrors, the comparator sizing sweep, the first cascode bias)
+came from scratch copies of the benches or scratch decks, which are not kept.
 
 Replica loop around three inverters
 -----------------------------------
@@ -53,10 +54,11 @@ Cause
    ones trip at 0.47 to 0.49 vdd and draw 100 to 127 uA in the replica.
 
 Fix
-   Not fixed. The specified skew (trip near 0.55 vdd) and the replica current budget were kept,
-   and the fixed ramp capacitor was set from the measured delay. The drift row is met with
-   3.55 % at slow, which leaves little margin for extraction. The stretch rows delay and
-   drift_tight stay open in signoff/pending.
+   Not fixed in the first design. The specified skew (trip near 0.55 vdd) and the replica
+   current budget were kept, and the fixed ramp capacitor was set from the measured delay. The
+   drift row was met with 3.55 % at slow. The first stage was resized later (see "Drift after
+   the comparator was resized"), and the stretch rows delay and drift_tight stay open in
+   signoff/pending.
 
 Slow latch path
 ---------------
@@ -190,8 +192,8 @@ Cause
    returns, and both comparators stay tripped.
 
 Fix
-   A nor of cmp_a and cmp_b in osc_core (net stuck) drives a 0.4/0.13 NMOS from each ramp to
-   vss. Both comparators tripped never occurs in normal running. With the ramp at vrep the switch
+   A nor of cmp_a and cmp_b in osc_core (net stuck) drives an NMOS from each ramp to vss,
+   0.4/0.13 at first and 0.6/0.13 once the ramp current rose from 62 to 94 uA at tt. Both comparators tripped never occurs in normal running. With the ramp at vrep the switch
    sinks 73.8 uA against the mirror's 48.3 uA at slow (an operating point of the whole IP with a
    copy of the switch), which leaves room for its mismatch. Once one comparator releases, the
    latch leaves its forbidden state and the normal resets take over. The nor is beside the loop,
@@ -222,3 +224,113 @@ Fix
    current, and sense sits 9.5 mV under vdd at slow. The startup bench still passes at every
    corner. In a 1 us dip to 0.3 V at slow the bias stopped (0.03 mV) and restarted at a supply of
    about 0.8 V, as before, and the sweep in doc/dips.rst covers the other dips.
+
+Ramp capacitance set by MOS devices
+-----------------------------------
+
+Symptom
+   At tt and mid code the ramp capacitance at the crossing was 485 fF (jitter bench,
+   capacitance_ff), while the cap_cmim on a ramp was about 221 fF.
+
+Cause
+   The comparator's first stage (10 um² of thin-oxide gate, about 15 fF/um², with Miller gain
+   at the crossing) added 181 fF, and the drain of the 160/2 mirror added 103 fF. Both were
+   measured by removing each load from a scratch copy of the ramp (not kept).
+
+Fix
+   Three attempts, each measured with the ramp_cap bench. First, a smaller and faster first
+   stage (N 2.8/0.8, P 14/0.25, 5.7 um²) cut the comparator's part to about 95 fF. Second,
+   cascodes (35/0.3) between the mirrors and the ramps isolate the mirror drains. Third, the
+   cap_cmim was raised to about 550 fF with R lowered to 6.3 kohm, which brought the supply
+   current to 459 uA at tt. The share reached 72 % on the first extracted core. Layout wiring
+   on the ramp (about 53 fF) and the comparator keep it below 75 %, and more cap_cmim would
+   need more current than the 500 uA row allows. The stretch row cmim_share stays open.
+
+Drift after the comparator was resized
+--------------------------------------
+
+Symptom
+   Drift at slow (1.08 V, 85 C) was 3.55 % on the schematic, with a loop delay of 0.98 ns.
+
+Cause
+   The loop delay changes by about 0.3 ns between 1.08 V and 1.32 V at slow, and the large,
+   slow first stage dominated it.
+
+Fix
+   The first stage was sized from the measured mismatch instead of the 2 um² rule. A sweep of
+   72 sizings (comparator alone at the real ramp, scratch decks not kept) gave the delay, input
+   capacitance, trip ratio and a mismatch estimate from each device's threshold sensitivity
+   and the kit's Pelgrom coefficients. N 2.8/0.8 with P 14/0.25 (ng 2) trips at 0.525 vdd, is
+   28 % faster and has an estimated sigma of 1.72 mV. On the schematic with wire loads the
+   faster comparator alone left slow drift at 3.56 % (the mirror's channel-length modulation and
+   the MOS part of the ramp capacitance moved with it), and together with the cascodes and the
+   larger cap_cmim it fell to 2.74 % at slow, 2.39 % at tt and 2.18 % at fast (drift bench,
+   ``signoff sim``). The worst of 60 mismatch samples is 4.3 mV on the extracted core.
+
+Drawn comparator slower than its schematic
+------------------------------------------
+
+Symptom
+   The extracted comparator took 0.50 ns at tt against 0.36 ns on the schematic (delay bench).
+
+Cause
+   The first stage's output (tap) carries 6 fF of wiring and the second stage's output 3 fF,
+   mostly coupling to the source columns on vdd. The comparator is very sensitive there: the
+   same loads added to the schematic slowed it by 100 ps at tt and 175 ps at slow. The first
+   layout also put the two-finger pmos output on both outer diffusions.
+
+Fix
+   The output of an even-fingered device now takes the shared inner diffusion, which gave
+   0.485 ns. The rest is left as drawn. Extracted drift is 3.7 % at slow against 4 %.
+
+Cascode bias that did not track the supply
+------------------------------------------
+
+Symptom
+   With vcas from a pmos diode fed by the beta multiplier, the pass device's cascode was
+   140 mV out of saturation at fast (scratch dc deck, not kept).
+
+Cause
+   The diode's current followed the beta multiplier, not the ramp current, and its vsg grew
+   to 1.1 V at ff and 85 C.
+
+Fix
+   vcas comes from a pmos diode fed by a 1/28 copy of the ramp current. Its length was then
+   split between mirror and cascode headroom at code 31 and slow: 0.3/2.5 left xm8c at
+   -27 mV and 0.3/1.4 gives 60 mV (headroom bench).
+
+Trim steps far from binary on the drawn core
+--------------------------------------------
+
+Symptom
+   On the first drawn core, code 28 to 29 moved the slow frequency by 0.4 % and 29 to 30 by
+   2.4 %, and code 0 reached only 13 % below mid code at fast (trim bench).
+
+Cause
+   Each bit's bottom plates shared one metal4 bus, routed beside the other bits' buses. The
+   buses coupled 18 to 52 fF to each other, so an open unit stayed tied to ground or to the
+   other ramp.
+
+Fix
+   Every unit has its own switch under its plate and its own bottom node. Each bottom node now
+   sees under 1.9 fF, at most 0.18 fF of it from another bit (extracted netlist). The unit grew
+   to 3 x 3 um and the fixed part to 14.4 x 14.4 um.
+
+Benches that broke on the drawn core
+------------------------------------
+
+Symptom
+   core_ramp stopped with a time step too small, jitter stopped at its first time step, and
+   headroom found no device.
+
+Cause
+   In core_ramp both ramps crossed vrep together, so both comparators tripped and the lock-up
+   recovery fired against the bench's ideal current sources. In jitter an inductor closed the
+   held comparator's loop at dc, which the extracted core did not survive. The drawn core's
+   devices carry no schematic names, so the headroom bench could not read the replica's
+   input stage.
+
+Fix
+   core_ramp closes its reference switch before ramp b reaches vrep. jitter closes the loop
+   through 1 Gohm and holds the input with 1 mF. headroom leaves out the replica's input
+   stage, which is saturated by construction because its gate and drain meet through Rf.
