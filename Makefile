@@ -18,10 +18,10 @@ RUN_ORDER := $(filter trim-%,$(RUNS)) $(filter osc-%,$(RUNS)) $(filter-out trim-
 
 all: osc
 
-osc:
+osc: layout
 	$(SIGNOFF) sim $(CONFIG) osc --corner $(CORNER)
 
-bench:
+bench: layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 test:
@@ -41,7 +41,7 @@ layout-png: build/layout/osc_core.gds
 dips:
 	tclsh benches/dip_sweep.tcl
 
-check: test
+check: test layout
 	cat signoff/pending
 	set -e; for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue ;; esac; \

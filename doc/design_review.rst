@@ -5,8 +5,11 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
 who worked concrete cases through it. A second reading of the plan found three more cases, and
 the two changes that design work made to the plan (the replica loop and the run bit) were
 reviewed again in the same way. The landed schematic was then reviewed once more, and rows R1
-and R6 come from that reading. The table keeps every finding with the test or run of this
-project that covers it. Figures are from schematic runs with ``signoff sim``.
+to R7 come from that reading. The table keeps every finding with the test or run of this
+project that covers it. Figures of rows 1 to 18 are from schematic runs with ``signoff sim``.
+Figures of rows R1 to R7 name their run, and those on the extracted core come from the
+sign-off run of commit 9be0330, in which osc_core is extracted and the other blocks are
+schematics.
 
 .. list-table::
    :header-rows: 1
@@ -85,9 +88,9 @@ project that covers it. Figures are from schematic runs with ``signoff sim``.
      - Frequency, duty and drift are judged on the schematic, while the requirements bind them
        to the extracted core. 14 fF more per ramp moves 97.5 MHz to 94.7 MHz.
      - serious
-     - Not built yet. Once the core is drawn the osc and drift benches must run with the
-       extracted osc_core inside the whole IP, and those rows are held to that run.
-     - listed in signoff/pending (extracted_rows)
+     - The core is drawn (layout/osc_core.tcl), and osc_core's layout key in signoff/osc.toml
+       puts the extracted core into every whole-IP bench. A missing layout fails the run.
+     - every whole-IP row in signoff/osc.toml; signoff/core.toml for DRC, LVS and the core alone
    * - 13
      - Disabling near ramp B's crossing can cut cmp_b short and put a runt on clk.
      - serious
@@ -136,13 +139,51 @@ project that covers it. Figures are from schematic runs with ``signoff sim``.
        trip, the NAND latch holds q = qb = 1, and rst_a = not q and rst_b = nand(qb, run) both
        release the ramps, so clk never toggles again.
      - serious
-     - A nor of cmp_a and cmp_b discharges both ramps through 0.4/0.13 switches while both
-       comparators are tripped, which never happens in normal running (stuck peaks at 2.5 to
+     - A nor of cmp_a and cmp_b discharges both ramps through small switches (0.6/0.13 since
+       the ramp current rose) while both comparators are tripped, which never happens in normal running (stuck peaks at 2.5 to
        5.7 mV). It is not in series with the loop. Its gate load on the comparator outputs adds
        2.4 ps to td at tt (0.6315 to 0.6339 ns) and 3.6 ps at slow (0.9846 to 0.9882 ns), osc
-       bench on commits 8567e5a and 74558ad.
+       bench on commits 8567e5a and 74558ad. On the extracted core the dip bench reads 0.003 to
+       0.008 % (sign-off run of commit 9be0330).
      - own row supply_dip (dip bench) at every corner on that dip; 36 dips once outside CI and
        the runs without the fix in doc/dips.rst
+   * - R2
+     - Half the ramp capacitance is MOS. At tt and mid code the ramp's capacitance at the
+       crossing was 485 fF against about 221 fF of cap_cmim. The comparator's first stage
+       (10 um² of gate, with Miller gain) added 181 fF and the 160/2 mirror drain 103 fF, so the
+       frequency followed MOS capacitance.
+     - serious
+     - The first stage was cut to 5.7 um² (N 2.8/0.8, P 14/0.25), cascodes isolate the mirror
+       drains, and the cap_cmim at mid code grew to about 480 fF with R at 6.3 kohm. The share
+       reaches 74.7 % at tt, 77.9 % at slow and 71.3 % at fast on the extracted core. 75 % would need more cap_cmim and current than the
+       500 uA row leaves, because the comparator and the drawn wiring (about 53 fF a ramp) stay.
+       Three attempts are recorded in doc/design_notes.rst.
+     - stretch row cmim_share (ramp_cap bench) at every corner, open in signoff/pending
+   * - R3
+     - Drift leaves no room for extraction. At slow, 1.08 V, 85 C the schematic drift was 3.55 %
+       against 4 %, with a loop delay of 0.98 ns that changes by about 0.3 ns over the supply.
+     - serious
+     - The first stage is sized from the measured mismatch instead of the 2 um² rule. With the
+       cascodes and the larger cap_cmim the schematic drift fell to 2.74 % at slow, 2.39 % at tt
+       and 2.18 % at fast (drift bench, schematic with wire loads, before drawing). The drawn
+       comparator is slower (0.485 against 0.357 ns at tt), and the extracted drift is
+       3.59 % at slow, 3.20 % at tt and 3.05 % at fast. The worst of 60 mismatch samples is 5.09 mV on the extracted core (at most 6 mV).
+     - drift row on the extracted core at every corner; offset_mismatch and core_offset_mismatch
+   * - R4
+     - The trim range falls short at its low end: code 0 was 18.5 % below mid code at tt.
+     - minor
+     - The unit is sized from the slow corner. x = R·Cu is about 80 ps at tt (3 x 3 um units),
+       which puts code 0 20.6 % below mid code at tt, while slow still lands within 1 %
+       (steps of 2.0 % there). The drawn array first coupled its bottom-plate buses, which made
+       the steps far from binary. Every unit now has its own switch under its plate.
+     - own rows span_low and span_high (trim bench, tt), trim_landing at every corner
+   * - R5
+     - The planned model fault would not be caught: a fixed capacitor 20 % small moves the
+       frequency by only about 5 %, and a fit of C(code) between codes 0 and 31 hides a switch slip.
+     - serious
+     - Taken up with the model. The fixed part is now about 40 % of the ramp capacitance, so the
+       slip must still be checked against the design as it stands, and C is to be taken bit by bit.
+     - listed in signoff/pending (fault_model_slip)
    * - R6
      - The bias start-up may not re-arm after a dip. sense has no discharge path, so a dip
        that stops the beta multiplier while sense stays charged would leave xst2 off.
@@ -153,3 +194,10 @@ project that covers it. Figures are from schematic runs with ``signoff sim``.
        sense whenever the mirror is off.
      - startup bench at every corner (startup and bias_start rows); dips to 0 V and 0.3 V in
        doc/dips.rst
+   * - R7
+     - CI time underestimated: the plan's benches sum to 39 simulated us at 0.4 to 0.6 us a CPU
+       minute, before extraction, the dip bench, the model and the flow.
+     - minor
+     - Benches start from the operating point, the dip bench is near 4.5 us, and the README keeps
+       the CI wall time and the longest benches.
+     - README

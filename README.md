@@ -10,90 +10,120 @@ Signal Measurement" (T. Yamakawa, 2008), section 5.2.2, and its one-inverter bia
 section 5.6.1.
 
 ```
- vdd ──┬──────────────────────────────────────────────────────────────────┐
-       │                                                                  │
-  osc_bias ──nbias──> osc_vtoi: OTA(vrep, x) -> PMOS pass -> x -> R       │
-                            │ pgate: long-L PMOS mirrors                  │
-                            ├── ramp_a ──> ramp A + trim ──> comparator A ─┤
-                            └── ramp_b ──> ramp B + trim ──> comparator B ─┤ osc_core
-       vrep <── Rf/Cf <── replica (first inverter at its trip point)       │
-                                                   cmp_a, cmp_b            │
-                                                        │                  │
-                           osc_latch: NAND latch, run bit, reset drivers ──┴─> clk -> sg13g2_buf_8
+ vdd ──┬───────────────────────────────────────────────────────────────────┐
+       │                                                                   │
+  osc_bias ──nbias──> osc_vtoi: OTA(vrep, x) -> PMOS pass -> cascode -> x -> R
+                            │ pgate: PMOS mirrors, vcas: cascodes          │
+                            ├── ramp_a ──> ramp A + trim ──> comparator A ──┤
+                            └── ramp_b ──> ramp B + trim ──> comparator B ──┤ osc_core
+       vrep <── Rf/Cf <── replica (first inverter at its trip point)        │ (drawn)
+                           nor(cmp_a, cmp_b) discharges both ramps          │
+                                                   cmp_a, cmp_b             │
+                                                        │                   │
+                           osc_latch: NAND latch, run bit, reset drivers ───┴─> clk -> sg13g2_buf_8
 ```
+
+The core is drawn by layout/osc_core.tcl from the kit's device generators. Comparator A, the
+replica and comparator B sit in one row between two dummy inverters, with the lock-up detector
+and the start-up aid below them. The two trim arrays below are interleaved column by column and
+mirrored about the replica's axis, each unit with its own switch under its plate, and the fixed
+ramp capacitors sit at the two sides. Rf (16 rppd segments) and Cf (four 26 x 26 um cap_cmim)
+are placed to the left. The core measures 14 239 um² (osc_core.area_um2) and carries 436 fF of
+wiring capacitance in all (osc_core.wiring_fF), about 53 fF of it on each ramp. These figures come
+from the sign-off run of signoff/core.toml on commit db5e89f, which ended SIGNOFF PASS.
+
+![osc_core as drawn](doc/osc_core_layout.png)
 
 | cell | contents | ports |
 | --- | --- | --- |
 | osc_top | the joins fb = x and rep_in = vrep | vdd vss en trim4 trim3 trim2 trim1 trim0 clk |
 | osc_bias | self-biased beta multiplier with start-up | vdd vss nbias |
-| osc_vtoi | 5T OTA, PMOS pass device, rppd R, two ramp mirrors | vdd vss nbias vref fb x iramp_a iramp_b |
-| osc_core | replica, comparators A and B, ramps, reset switches, 5-bit trim arrays | vdd vss rep_in vrep ramp_a ramp_b rst_a rst_b trim4 trim3 trim2 trim1 trim0 cmp_a cmp_b |
+| osc_vtoi | 5T OTA, PMOS pass device, rppd R, two ramp mirrors, cascodes and their bias | vdd vss nbias vref fb x iramp_a iramp_b |
+| osc_core | replica, comparators A and B, ramps, reset switches, 5-bit trim arrays, lock-up detector (drawn) | vdd vss rep_in vrep ramp_a ramp_b rst_a rst_b trim4 trim3 trim2 trim1 trim0 cmp_a cmp_b |
 | osc_inv3 | three skewed inverters, used by the replica and both comparators | vdd vss in out tap |
 | osc_latch | NAND set-reset latch, run bit, reset drivers, clock buffer | vdd vss en cmp_a cmp_b rst_a rst_b clk |
 
 A higher trim code gives a higher frequency. Mid code (16) leaves 15 trim units connected. With
 en low the clock stays low and both ramps are held in reset. When en rises, the first rising clk
 edge follows one half period later. When en falls, the clock finishes the phase in progress, runs
-at most one more high phase and stops low, so no clk pulse is shorter than a half period.
+at most one more high phase and stops low, so no clk pulse is shorter than a half period. After a
+supply dip the clock comes back to its frequency (doc/dips.rst).
 
 ## Results
 
-Every figure below was simulated on the schematic (transistors, kit models, junction areas from
-the model, estimated wire loads). None comes from an extracted layout yet, because the core is not
-drawn. The figures come from the sign-off run of `.ci/run` in a clean clone of commit f807380
-(2026-12-22), which ended SIGNOFF OPEN, and the bench that made each one is named. Runs of the
-single benches with `signoff sim` gave the same figures.
+Every figure below comes from the sign-off run of commit 9be0330 (`signoff run
+signoff/osc.toml`, 2026-12-23), which ended SIGNOFF OPEN, and names its bench. In every
+whole-IP bench and in offset, osc_core is the netlist extracted from its drawn layout. The bias,
+V-to-I and latch blocks are schematics with estimated wire loads, because they are not drawn, and
+signoff therefore labels these figures as schematic ones. The V-to-I and replica loop benches
+simulate their blocks alone (schematic V-to-I, extracted core).
 
 | row | limit | tt | slow | fast | bench |
 | --- | --- | --- | --- | --- | --- |
-| freq_typ (mid code) | 95 to 105 MHz | 98.86 | (83.9) | (115.2) | osc |
-| duty | 45 to 55 % | 50.8 | 51.1 | 50.7 | osc |
-| swing | at least 95 % | 102.4 | 108.1 | 101.5 | osc |
-| idd | at most 500 uA | 296.8 | (189.9) | (432.6) | osc |
-| trim_landing | at most 1 % | 0.26 (code 17) | 0.61 (code 26) | 0.30 (code 5) | trim |
-| drift | at most 4 % | 2.87 | 3.55 | 2.63 | drift |
-| drift_tight (stretch) | at most 1.5 % | 2.87 | 3.55 | 2.63 | drift |
-| offset | at most 10 mV | 0.05 | 0.40 | 0.87 | offset |
-| offset_mismatch (20 samples) | at most 10 mV | 3.14 | 3.26 | 3.65 | offset |
-| startup | at most 2 % | 0.0003 | 0.00003 | 0.0006 | startup |
-| bias_start | 90 to 110 % | 100.1 | 100.1 | 99.3 | startup |
-| vtoi_stability | at least 45 deg | 83.2 | 84.1 | 82.8 | vtoi_loop |
-| replica_stability | at least 45 deg | 87.0 | 85.2 | 88.7 | replica_loop |
-| saturation | at least 0 mV | | 132.6 (xvtoi.xm5) | | headroom |
-| jitter (stretch, estimate from .noise) | at most 10 ps | 14.9 | | | jitter |
-| enable_pulse (own row) | at least 45 % | 48.4 | 47.7 | 48.6 | enable |
-| delay (own row, stretch) | at most 0.32 ns | 0.63 | 0.98 | 0.48 | osc |
-| ramp_start (own row, stretch) | -1 to 1 % | -0.24 | -0.15 | -0.20 | core_ramp |
+| freq_typ (mid code) | 95 to 105 MHz | 100.72 | (83.07) | (120.73) | osc |
+| duty | 45 to 55 % | 50.74 | 50.95 | 50.61 | osc |
+| swing | at least 95 % | 102.9 | 108.2 | 101.4 | osc |
+| idd | at most 500 uA | 457.0 | (295.6) | (674.3) | osc |
+| trim_landing (1.2 V, 27 C) | at most 1 % | 0.72 (code 16) | 0.06 (code 25) | 0.57 (code 3) | trim |
+| span_low (own row, 1.2 V, 27 C) | at least 20 % | 20.58 | | | trim |
+| span_high (own row, 1.2 V, 27 C) | at least 20 % | 32.72 | | | trim |
+| drift | at most 4 % | 3.20 | 3.59 | 3.05 | drift |
+| drift_tight (stretch) | at most 1.5 % | 3.20 | 3.59 | 3.05 | drift |
+| offset | at most 10 mV | 0.25 | 0.96 | 1.03 | offset |
+| offset_mismatch (20 samples) | at most 10 mV | worst 5.09 of 60 | | | offset |
+| startup | at most 2 % | 0.0004 | 0.0009 | 0.0007 | startup |
+| bias_start | 90 to 110 % | 100.1 | 100.1 | 100.0 | startup |
+| vtoi_stability | at least 45 deg | 70.9 | 71.7 | 71.6 | vtoi_loop |
+| replica_stability | at least 45 deg | 78.2 | 86.3 | 88.3 | replica_loop |
+| saturation (code 31) | at least 0 mV | | 57.2 (xvtoi.xm8c) | | headroom |
+| jitter (stretch, estimate from .noise) | at most 10 ps | 9.75 | | | jitter |
+| enable_pulse (own row) | at least 45 % | 49.3 | 48.8 | 49.4 | enable |
+| supply_dip (own row) | at most 2 % | 0.003 | 0.002 | 0.008 | dip |
+| delay (own row, stretch) | at most 0.32 ns | 0.59 | 0.95 | 0.43 | osc |
+| ramp_start (own row, stretch) | -1 to 1 % | 0.48 | 0.58 | 0.54 | core_ramp |
+| cmim_share (own row, stretch) | at least 75 % | 74.7 | 77.9 | 71.3 | ramp_cap |
 
 Figures in parentheses are printed for information only, because their row is judged at tt
-alone. An empty cell has not been run yet at that corner. The drift figures are the worst of the
-four supply and temperature crossings at each process corner. The replica loop is closed around
-the first inverter of the replica (doc/design_notes.rst), so replica_loop's a0_db (32 to 35 dB)
-and fp2_mhz (30 to 68 MHz) describe that stage. The Verilog-A model, the trim-search
-logic, the drawn core and two of the planted faults are not built yet. signoff/pending lists them
-with every row that is not met, and CI prints that list.
+alone. An empty cell is not run at that corner. The drift figures are the worst of the four
+supply and temperature crossings at each process corner. The replica loop is closed around the
+first inverter of the replica (doc/design_notes.rst), so replica_loop's a0_db (29 to 32 dB) and
+fp2_mhz (89 to 204 MHz) describe that stage. The drawn core alone (signoff/core.toml) passes DRC
+and LVS, and its row core_offset_mismatch reads 3.67 mV on the extracted core, worst of 20 samples at tt (limit 10 mV).
+
+Before the core was drawn, the schematic with estimated wire loads gave a drift of 2.74 % at slow,
+2.39 % at tt and 2.18 % at fast (drift bench with `signoff sim`). The drawn comparator is slower
+than its schematic, which accounts for most of the difference (doc/design_notes.rst). Each
+block's shortest bench was also run at the crossings of process, passives, supply and
+temperature (doc/crossings.rst, `make crossings`), and the supply dips of doc/dips.rst were run
+with `make dips`. The Verilog-A model, the trim-search logic and two of the planted faults are
+not built yet. signoff/pending lists them with every row that is not met, and CI prints that
+list.
 
 ## Set-up and use
 
 The project needs the sign-off command `signoff`, which is installed on the design machines and in
-CI, together with ngspice 45, tclsh 8.6 with tcllib and the IHP SG13G2 kit under `$PDK_ROOT`. Only a
-run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on
-the pending list.
+CI, together with ngspice 45, Magic, tclsh 8.6 with tcllib, a Python with KLayout's module in
+`$PYTHON_EXE`, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line reads SIGNOFF
+PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list.
 
 | command | what it does |
 | --- | --- |
-| `make` | runs the whole oscillator at the typical corner (the osc bench) |
-| `make check` | runs the Tcl tests, prints signoff/pending and runs `signoff run` on every configuration in signoff/ |
+| `make` | draws the core and runs the whole oscillator at the typical corner (the osc bench) |
+| `make check` | runs the Tcl tests, draws the core, prints signoff/pending and runs `signoff run` on every configuration in signoff/ |
 | `make bench BENCH=drift CORNER=slow` | runs one bench at one corner while designing |
+| `make layout` | draws osc_core into build/layout/osc_core.gds |
+| `make layout-png` | draws doc/osc_core_layout.png from that layout |
+| `make crossings` | runs each block's shortest bench at the crossings and writes doc/crossings.rst (about 12 minutes) |
+| `make dips` | runs the 36 supply dips of doc/dips.rst (over an hour) |
 
-`.ci/run` installs the packages that it uses and calls `make check`.
+`.ci/run` installs the packages that it uses, draws the core and calls `make check`.
 
 ## Simulation time
 
-The whole IP simulates at about 0.4 to 0.6 us of circuit time per CPU minute at tt (the osc bench,
-0.35 us in 54 s, and the startup bench, 4 us in 394 s, on one core each). A whole sign-off run
-simulates about 45 us of whole-IP transients. `.ci/run` took 13.6 minutes on 8 cores for commit
-f807380, of which the spec check took 810 s.
+The whole IP with the extracted core simulates at about 0.3 to 0.6 us of circuit time per CPU
+minute. The longest benches are trim (eight to nine whole-IP runs of 0.35 to 0.45 us a corner,
+about 10 minutes a corner), drift (two runs at each of twelve points), dip (4.5 us, 3 to 7
+minutes a corner) and startup (4 us, about 7 minutes a corner). CI_TIME
 
 ## Layout of the repository
 
@@ -104,4 +134,6 @@ f807380, of which the spec check took 810 s.
 | tcl/oscmeas/ | measurement procedures (package oscmeas) |
 | tests/ | tcltest suites, their input decks in tests/cases, planted faults in tests/faults |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | datasheet, design review and design notes |
+| layout/ | the Magic script of osc_core, the EXTBlock fix and the picture script |
+| sweeps/, tcl/crossings/ | the crossing runs and their table |
+| doc/ | datasheet, design review, design notes, crossings, supply dips and the layout picture |
