@@ -97,6 +97,8 @@ if {![dict get $settings -report]} {
     file mkdir $tree
     set commit [exec git rev-parse --short [dict get $settings -rev]]
     exec git archive $commit | tar -x -C $tree
+    # the whole IP simulates the drawn core, so the copy draws it first
+    exec make -C $tree layout >@ stdout 2>@ stderr
     write_file [file join $out commit] $commit
 
     set running 0
