@@ -69,7 +69,7 @@ xtrimp4 trim4_n trim4 vdd vdd sg13_lv_pmos w=0.45u l=0.13u
 * fixed part of the ramp, the one device that sets B = R*Cfix
 * 14.4x14.4: set from the extracted loop delay, so tt sits near 100 MHz at mid code
 xcfixa ramp_a vss cap_cmim w=14.4u l=14.4u
-* 7/0.13: I*Ron nearly cancels the injected charge
+* 7/0.13: I*Ron nearly cancels the injected charge, V0 within 0.6 % of vrep
 xrsta ramp_a rst_a vss vss sg13_lv_nmos w=7u l=0.13u ng=2
 * bit 0: 3x3 units of 14 fF, x = R*Cu near 80 ps, so code 0 sits 20 % below mid code and slow
 * still lands within 1 %

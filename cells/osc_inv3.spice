@@ -1,7 +1,7 @@
 .subckt osc_inv3 vdd vss in out tap
 
 * input stage
-* 2.8/0.8: the nmos sets most of the trip spread, so it gets the larger share of the area
+* 2.8/0.8: the nmos threshold spreads most per area, so its area is close to the pmos one
 xn1 tap in vss vss sg13_lv_nmos w=2.8u l=0.8u ng=1
 * 14/0.25: short l for speed, about sixteen times the nmos W/L puts the trip near 0.52 vdd
 xp1 tap in vdd vdd sg13_lv_pmos w=14u l=0.25u ng=2

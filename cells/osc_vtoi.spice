@@ -43,7 +43,7 @@ xm9c iramp_b vcas mirror_b vdd sg13_lv_pmos w=35u l=0.3u ng=7
 xcb_src cb_n pgate vdd vdd sg13_lv_pmos w=5u l=1u
 xcb_nd cb_n cb_n vss vss sg13_lv_nmos w=2u l=2u
 xcb_ns vcas cb_n vss vss sg13_lv_nmos w=2u l=2u
-* 0.3/1.4: about 0.1 V more vsg than the cascodes
+* 0.3/1.4: splits the headroom at code 31, slow, between mirror and cascode
 xcb vcas vcas vdd vdd sg13_lv_pmos w=0.3u l=1.4u
 
 * wire loads
