@@ -94,8 +94,11 @@ Before the core was drawn, the schematic with estimated wire loads gave a drift 
 2.39 % at tt and 2.18 % at fast (drift bench with `signoff sim`). The drawn comparator is slower
 than its schematic, which accounts for most of the difference (doc/design_notes.rst). Each
 block's shortest bench was also run at the crossings of process, passives, supply and
-temperature (doc/crossings.rst, `make crossings`), and the supply dips of doc/dips.rst were run
-with `make dips`. The Verilog-A model, the trim-search logic and two of the planted faults are
+temperature (doc/crossings.rst, `make crossings`). There, trim_landing misses with fast
+transistors and slow passives (1.53 %), the ramp cascode leaves saturation at the ramp's peak at
+three low-supply crossings, and the stretch row ramp_start reads 1.04 % at ss with bcs passives,
+1.08 V. The binding misses are listed in signoff/pending. The supply dips of doc/dips.rst were
+run with `make dips`. The Verilog-A model, the trim-search logic and two of the planted faults are
 not built yet. signoff/pending lists them with every row that is not met, and CI prints that
 list.
 
