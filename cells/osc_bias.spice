@@ -23,12 +23,15 @@ xr rtop rbot vss rppd w=1u l=90u
 xm3 nbias nbias vss vss sg13_lv_nmos w=4u l=2u
 
 * start-up
-* sense starts low on the cap, so xst2 feeds rtop until the mirror has
+* sense starts low on the cap, so xst2 feeds rbot until the mirror has
 * charged sense to vdd through xst1. xst2 then carries no current, and xst1 only that of xst3.
+* Fed into rtop, xst2 held a false state with xm1 on, xm2 off and nbias at 0.08 V, because
+* xst3 keeps sense low once the mirror is off. Into rbot its current turns xm2 on, so pd falls
+* and xst1 turns the start-up off.
 * 4/2: copy of xm4
 xst1 sense pd vdd vdd sg13_lv_pmos w=4u l=2u
-* 0.5/0.5: about 1 uA into rtop starts the core
-xst2 rtop sense vdd vdd sg13_lv_pmos w=0.5u l=0.5u
+* 0.5/0.5: small, since it only has to lift rbot past xm2's threshold
+xst2 rbot sense vdd vdd sg13_lv_pmos w=0.5u l=0.5u
 * 150 fF: holds sense low through the supply ramp
 xc sense vss cap_cmim w=10u l=10u
 * A supply dip that stops the core could leave sense charged and xst2 off for good.
