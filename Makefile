@@ -14,18 +14,21 @@ RUNS := $(foreach bench,$(BLOCK_BENCHES),$(addprefix $(bench)-,$(CROSSINGS))) \
 # long runs first, so the two slots finish together
 RUN_ORDER := $(filter trim-%,$(RUNS)) $(filter osc-%,$(RUNS)) $(filter-out trim-% osc-%,$(RUNS))
 
-.PHONY: all osc test check bench layout layout-png dips clean crossings
+.PHONY: all osc test test-logic check bench layout layout-png model model-params dips clean crossings curves temp-sweep
 
 all: osc
 
 osc: layout
 	$(SIGNOFF) sim $(CONFIG) osc --corner $(CORNER)
 
-bench: layout
+bench: layout model
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 test:
 	tclsh tests/all.tcl
+
+test-logic:
+	tclsh tests/all.tcl -file logic.test
 
 layout: build/layout/osc_core.gds
 
@@ -35,13 +38,34 @@ build/layout/osc_core.gds: layout/osc_core.tcl layout/extblock.py
 	  -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc ../../layout/osc_core.tcl </dev/null
 	$(PYTHON_EXE) layout/extblock.py $@
 
+model: build/model/osc_top.osdi
+
+build/model/osc_top.osdi: model/osc_top.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
+# one model run a process corner at 1.2 V and 27 C, about 4 minutes each
+model-params: $(addprefix model-params-,tt slow fast)
+
+model-params-%: layout model
+	tclsh model/write_params.tcl $*
+
 layout-png: build/layout/osc_core.gds
 	$(PYTHON_EXE) layout/png.py $< doc/osc_core_layout.png
 
 dips:
 	tclsh benches/dip_sweep.tcl
 
-check: test layout
+# osc at tt over temperature at three supplies, for the datasheet
+temp-sweep: layout
+	$(SIGNOFF) sim $(CONFIG) osc --corner tt --at vdd=1.08,1.2,1.32 \
+	  --at temp=-40,-15,10,27,55,85 -j 2 --out build/temp_sweep
+
+# datasheet curves from a sign-off run of $(CONFIG) and the temperature sweep
+curves:
+	tclsh plots/curves.tcl -run build/signoff/osc -sweep build/temp_sweep
+
+check: test layout model
 	cat signoff/pending
 	set -e; for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue ;; esac; \

@@ -5,7 +5,7 @@ namespace eval oscmeas {}
 
 # reading wrdata tables
 
-proc oscmeas::read_table {path {columns {}}} {
+proc oscmeas::read_table {path {columns {}} {scale time}} {
     if {![file isfile $path]} {
         error "$path: no such file"
     }
@@ -19,8 +19,8 @@ proc oscmeas::read_table {path {columns {}}} {
         if {[string trim $line] ne ""} break
     }
     set names [regexp -all -inline {\S+} [lindex $lines $header]]
-    if {[lindex $names 0] ne "time"} {
-        error "$path: the header does not begin with time"
+    if {[lindex $names 0] ne $scale} {
+        error "$path: the header does not begin with $scale"
     }
     if {[llength [lsort -unique $names]] != [llength $names]} {
         error "$path: the header names a column twice"
@@ -56,16 +56,16 @@ proc oscmeas::read_table {path {columns {}}} {
             lappend column($name) $field
         }
     }
-    if {[llength $column(time)] < 2} {
+    if {[llength $column($scale)] < 2} {
         error "$path: fewer than two rows"
     }
 
-    set previous [lindex $column(time) 0]
-    foreach time [lrange $column(time) 1 end] {
-        if {$time <= $previous} {
-            error "$path: time does not increase ($time after $previous)"
+    set previous [lindex $column($scale) 0]
+    foreach value [lrange $column($scale) 1 end] {
+        if {$value <= $previous} {
+            error "$path: $scale does not increase ($value after $previous)"
         }
-        set previous $time
+        set previous $value
     }
 
     set table [dict create]
@@ -80,8 +80,8 @@ proc oscmeas::is_number {text} {
     regexp {^[-+]?(?:(?:[1-9]\d*|0)(?:\.\d*)?|\.\d+)(?:[eE][-+]?\d+)?$} $text
 }
 
-proc oscmeas::measure_file {path columns command} {
-    set table [read_table $path $columns]
+proc oscmeas::measure_file {path columns command {scale time}} {
+    set table [read_table $path $columns $scale]
     if {[catch {{*}$command $table} result]} {
         error "$path: $result"
     }
@@ -538,7 +538,344 @@ proc oscmeas::trim_deck {setup code data} {
     return [join $lines \n]\n
 }
 
+# the harness with the Verilog-A model in place of the transistor IP
+proc oscmeas::model_harness {text} {
+    set lines {}
+    set found 0
+    foreach line [split $text \n] {
+        if {[regexp {^\s*xdut\s+(.*\S)\s+osc_top\s*$} $line -> nodes]} {
+            lappend lines "ndut $nodes osc"
+            incr found
+        } elseif {[regexp {^\s*\.ic\s.*xdut\.} $line]} {
+            continue
+        } else {
+            lappend lines $line
+        }
+    }
+    if {$found != 1} {
+        error "the harness instantiates osc_top $found times, once expected"
+    }
+    join $lines \n
+}
+
 proc oscmeas::spice_errors {log} {
     set pattern {(?i)^\s*(error|fatal)\y(?!\s*=)|error:|simulation\(s\) aborted|interrupted due to error|timestep too small|no such (vector|command)|undefined parameter|unable to open|could not find|no such file|too (few|many) parameters}
     lsearch -all -inline -regexp [split $log \n] $pattern
+}
+
+# model parameters
+
+proc oscmeas::sweep_value {sweep values level} {
+    if {$level < [lindex $sweep 0] || $level > [lindex $sweep end]} {
+        error "level $level V is outside the sweep from [lindex $sweep 0] to [lindex $sweep end] V"
+    }
+    value_at $sweep $values $level
+}
+
+proc oscmeas::trip_levels {table} {
+    set sweep [dict get $table v-sweep]
+    set half [expr {[supply $table] / 2.0}]
+    set levels [dict create vrep [lindex [dict get $table v(vrep)] 0]]
+    foreach side {a b} {
+        set trips [crossings $sweep [dict get $table v(cmp_$side)] $half fall]
+        if {[llength $trips] != 1} {
+            error "comparator $side falls through half supply [llength $trips] times in the sweep, once expected"
+        }
+        dict set levels trip_$side [lindex $trips 0]
+    }
+    dict set levels vtrip [expr {0.5 * ([dict get $levels trip_a] + [dict get $levels trip_b])}]
+    return $levels
+}
+
+proc oscmeas::mirror_figures {table level} {
+    set sweep [dict get $table v-sweep]
+    foreach {name column} {x v(x) resistor i_r a i_a b i_b gate vcas} {
+        set $name [sweep_value $sweep [dict get $table $column] $level]
+    }
+    foreach {name column} {resistor i_r a i_a b i_b} {
+        if {!([set $name] > 0)} {
+            error "$column reads [set $name] A at $level V, not a current into its node"
+        }
+    }
+    set r [expr {$x / $resistor}]
+    set current [expr {0.5 * ($a + $b)}]
+    dict create r $r current $current vrep [expr {$r * $current}] \
+        mirror_pct [expr {100.0 * ($current / $resistor - 1.0)}] vcas $gate
+}
+
+proc oscmeas::release_near {times values half time tolerance} {
+    foreach edge [crossings $times $values $half fall] {
+        if {abs($edge - $time) <= $tolerance} {
+            return $edge
+        }
+    }
+    error "no release within [format %.3g [expr {$tolerance * 1e9}]] ns of [format %.4g [expr {$time * 1e9}]] ns"
+}
+
+proc oscmeas::last_before {edges time} {
+    set found ""
+    foreach edge $edges {
+        if {$edge >= $time} break
+        set found $edge
+    }
+    return $found
+}
+
+proc oscmeas::first_after {edges start stop} {
+    foreach edge $edges {
+        if {$edge > $start && $edge <= $stop} {
+            return $edge
+        }
+    }
+    return ""
+}
+
+proc oscmeas::window_average {times values from to} {
+    if {!($to > $from)} {
+        error "averaging window from $from to $to s is empty"
+    }
+    set index [lsearch -sorted -increasing -real -bisect $times $from]
+    set t0 $from
+    set v0 [value_at $times $values $from]
+    set area 0.0
+    foreach t [lrange $times $index+1 end] v [lrange $values $index+1 end] {
+        if {$t >= $to} {
+            set v [value_at $times $values $to]
+            set t $to
+        }
+        set area [expr {$area + 0.5 * ($v + $v0) * ($t - $t0)}]
+        set t0 $t
+        set v0 $v
+        if {$t >= $to} break
+    }
+    expr {$area / ($to - $from)}
+}
+
+# mean supply at the IP and half period over whole clk periods from the first-th rise
+proc oscmeas::supply_level {table {first 5}} {
+    set times [dict get $table time]
+    set half [expr {[supply $table] / 2.0}]
+    set rises [crossings $times [dict get $table v(clk)] $half rise]
+    if {[llength $rises] < $first + 1} {
+        error "[llength $rises] rising clk edges, [expr {$first + 1}] needed"
+    }
+    set from [lindex $rises $first-1]
+    set to [lindex $rises end]
+    dict create \
+        level [window_average $times [dict get $table v(vdd_ip)] $from $to] \
+        half [expr {0.5 * ($to - $from) / ([llength $rises] - $first)}]
+}
+
+# Start level of a ramp released by the bench against its partner, which an ideal bench
+# switch releases at the same instant, read when the partner passes half the level.
+proc oscmeas::start_levels {table cycles level window {tolerance 0.3e-9}} {
+    set times [dict get $table time]
+    set half [expr {[supply $table] / 2.0}]
+    set middle [expr {$level / 2.0}]
+    set starts {}
+    foreach cycle $cycles {
+        set ramp [dict get $cycle ramp]
+        set reference [dict get $cycle reference]
+        set release [release_near $times [dict get $table rst_$ramp] $half [dict get $cycle release] $tolerance]
+        set passes [crossings $times [dict get $table ramp_$reference] $middle rise]
+        set pass [first_after $passes $release [expr {$release + $window}]]
+        if {$pass eq ""} {
+            error "reference ramp $reference does not reach $middle V within the window after the release at [format %.4g [expr {$release * 1e9}]] ns"
+        }
+        lappend starts [expr {[value_at $times [dict get $table ramp_$ramp] $pass] - $middle}]
+    }
+    return $starts
+}
+
+# Ramp times, release to crossing of the level, in runs of the core and latch that start
+# at en and stop by themselves. The first release of a run is left out, because its
+# partner was not discharged at that moment as it is in running.
+proc oscmeas::latch_ramps {table segments level} {
+    set times [dict get $table time]
+    set half [expr {[supply $table] / 2.0}]
+    foreach ramp {a b} {
+        set releases($ramp) [crossings $times [dict get $table rst_$ramp] $half fall]
+        set rises($ramp) [crossings $times [dict get $table ramp_$ramp] $level rise]
+    }
+    set results {}
+    foreach segment $segments {
+        set start [dict get $segment start]
+        set stop [dict get $segment stop]
+        foreach ramp {a b} {
+            if {[value_at $times [dict get $table rst_$ramp] $stop] < $half} {
+                error "ramp $ramp is still released at [format %.4g [expr {$stop * 1e9}]] ns, where the run at code [dict get $segment code] must have stopped"
+            }
+        }
+        set found {}
+        foreach ramp {a b} {
+            foreach release $releases($ramp) {
+                if {$release > $start && $release < $stop} {
+                    lappend found [list $release $ramp]
+                }
+            }
+        }
+        set found [lsort -real -index 0 $found]
+        set kept [dict create a 0 b 0]
+        foreach pair [lrange $found 1 end] {
+            lassign $pair release ramp
+            set cross [first_after $rises($ramp) $release $stop]
+            if {$cross eq ""} {
+                error "ramp $ramp released at [format %.4g [expr {$release * 1e9}]] ns does not reach $level V before [format %.4g [expr {$stop * 1e9}]] ns"
+            }
+            lappend results [dict create code [dict get $segment code] ramp $ramp \
+                time [expr {$cross - $release}]]
+            dict incr kept $ramp
+        }
+        foreach ramp {a b} {
+            if {[dict get $kept $ramp] == 0} {
+                error "no running release of ramp $ramp between [format %.4g [expr {$start * 1e9}]] and [format %.4g [expr {$stop * 1e9}]] ns"
+            }
+        }
+    }
+    return $results
+}
+
+proc oscmeas::bit_capacitances {capacitance} {
+    set codes {31 30 29 27 23 15}
+    foreach code $codes {
+        if {![dict exists $capacitance $code]} {
+            error "no ramp capacitance at code $code"
+        }
+        set value [dict get $capacitance $code]
+        if {![string is double -strict $value] || !($value > 0 && $value < 1)} {
+            error "ramp capacitance at code $code reads \"$value\""
+        }
+    }
+    set fixed [dict get $capacitance 31]
+    set bits [dict create cfix $fixed]
+    foreach bit {0 1 2 3 4} code [lrange $codes 1 end] {
+        dict set bits cbit$bit [expr {[dict get $capacitance $code] - $fixed}]
+    }
+    return $bits
+}
+
+proc oscmeas::code_capacitance {bits code} {
+    if {![string is integer -strict $code] || $code < 0 || $code > 31} {
+        error "trim code $code is outside 0..31"
+    }
+    set total [dict get $bits cfix]
+    foreach bit {0 1 2 3 4} {
+        if {!($code & (1 << $bit))} {
+            set total [expr {$total + [dict get $bits cbit$bit]}]
+        }
+    }
+    return $total
+}
+
+proc oscmeas::mean {numbers} {
+    if {[llength $numbers] == 0} {
+        error "mean of no numbers"
+    }
+    set total 0.0
+    foreach number $numbers {
+        set total [expr {$total + $number}]
+    }
+    expr {$total / [llength $numbers]}
+}
+
+# crossing of one ramp to the release of the other, from the first-th crossing on
+proc oscmeas::loop_delay {table level {first 5}} {
+    set times [dict get $table time]
+    set half [expr {[supply $table] / 2.0}]
+    set figures [dict create]
+    set means {}
+    foreach {ramp other} {a b b a} {
+        set releases [crossings $times [dict get $table rst_$other] $half fall]
+        set own [crossings $times [dict get $table rst_$ramp] $half fall]
+        set delays {}
+        set ramps {}
+        foreach cross [lrange [crossings $times [dict get $table ramp_$ramp] $level rise] $first-1 end] {
+            set release [first_after $releases $cross [lindex $times end]]
+            if {$release eq ""} break
+            lappend delays [expr {$release - $cross}]
+            set start [last_before $own $cross]
+            if {$start ne ""} {
+                lappend ramps [expr {$cross - $start}]
+            }
+        }
+        if {[llength $delays] == 0} {
+            error "ramp $ramp has no crossing of $level V followed by a release of ramp $other from crossing $first on"
+        }
+        dict set figures td_$ramp [mean $delays]
+        dict set figures ramp_$ramp [mean $ramps]
+        dict set figures count_$ramp [llength $delays]
+        lappend means [mean $delays]
+    }
+    dict set figures td [mean $means]
+    return $figures
+}
+
+proc oscmeas::agreement {model transistor} {
+    foreach value [list $model $transistor] {
+        if {![string is double -strict $value] || !($value > 0 && $value < 1e300)} {
+            error "frequencies must be positive ($model, $transistor)"
+        }
+    }
+    expr {100.0 * abs(double($model) - $transistor) / $transistor}
+}
+
+# model parameter sets
+
+proc oscmeas::model_names {} {
+    return {r vrep vtrip v0 td cfix cbit0 cbit1 cbit2 cbit3 cbit4}
+}
+
+proc oscmeas::read_figures {text names} {
+    set figures [dict create]
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[string trim $line] eq "" || [string index [string trimleft $line] 0] eq "#"} continue
+        if {![regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            error "line $number is not \"name = number\": $line"
+        }
+        if {![is_number $value]} {
+            error "line $number: $name reads \"$value\", not a number"
+        }
+        if {[dict exists $figures $name]} {
+            error "line $number: $name is given twice"
+        }
+        dict set figures $name $value
+    }
+    foreach name $names {
+        if {![dict exists $figures $name]} {
+            error "no $name"
+        }
+    }
+    return $figures
+}
+
+proc oscmeas::header_conditions {text} {
+    if {![regexp {^\*\s*(\S+)} $text -> corner]} {
+        error "the header does not begin with its corner"
+    }
+    if {![regexp -line {^\s*\.temp\s+(\S+)\s*$} $text -> temp]} {
+        error "the header sets no .temp"
+    }
+    if {![regexp -line {^\s*\.param\s+vdd\s*=\s*(\S+)\s*$} $text -> vdd]} {
+        error "the header sets no vdd parameter"
+    }
+    foreach value [list $temp $vdd] {
+        if {![is_number $value]} {
+            error "the header reads \"$value\", not a number"
+        }
+    }
+    dict create corner $corner temp $temp vdd $vdd
+}
+
+proc oscmeas::param_text {origin parameters} {
+    set lines [list "# generated by make model-params: $origin"]
+    foreach name [model_names] {
+        set value [dict get $parameters $name]
+        if {![string is double -strict $value]} {
+            error "$name reads \"$value\", not a number"
+        }
+        lappend lines [format "%s = %.7g" $name $value]
+    }
+    return [join $lines \n]\n
 }

@@ -1,0 +1,1 @@
+package ifneeded logicmeas 1.0 [list source [file join $dir logicmeas.tcl]]

@@ -1,0 +1,1 @@
+package ifneeded trimlogic 1.0 [list source [file join $dir trimlogic.tcl]]

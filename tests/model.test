@@ -1,0 +1,404 @@
+package require tcltest 2.5
+namespace import -force tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root tcl]
+package require oscmeas
+
+# piecewise-linear columns on one grid, sampled at every vertex
+
+proc sample {vertices grid} {
+    lmap point $grid {
+        set value [lindex $vertices 1]
+        foreach {x0 v0} [lrange $vertices 0 end-2] {x1 v1} [lrange $vertices 2 end] {
+            if {$point >= $x0 && $point <= $x1} {
+                set value [expr {$v0 + ($v1 - $v0) * ($point - $x0) / ($x1 - $x0)}]
+                break
+            }
+            if {$point > $x1} {
+                set value $v1
+            }
+        }
+        set value
+    }
+}
+
+proc signals {scale columns {extra {}}} {
+    set grid $extra
+    dict for {name vertices} $columns {
+        foreach {x value} $vertices {
+            lappend grid $x
+        }
+    }
+    set grid [lsort -real -unique $grid]
+    set table [dict create $scale $grid]
+    dict for {name vertices} $columns {
+        dict set table $name [sample $vertices $grid]
+    }
+    return $table
+}
+
+proc rounded {figures {digits 4}} {
+    dict map {name value} $figures {format %.${digits}g $value}
+}
+
+proc in_ns {values} {
+    lmap value $values {format %.4g [expr {$value * 1e9}]}
+}
+
+# comparator outputs falling through half supply at their trip points
+
+proc comparator {trip} {
+    list 0.5 1.2 [expr {$trip - 0.01}] 1.2 [expr {$trip + 0.01}] 0.0 0.7 0.0
+}
+
+proc trip_sweep {trip_a trip_b} {
+    signals v-sweep [dict create v(sup) {0.5 1.2 0.7 1.2} v(vrep) {0.5 0.6265 0.7 0.6265} \
+        v(cmp_a) [comparator $trip_a] v(cmp_b) [comparator $trip_b]] \
+        [lmap step [lsearch -all [lrepeat 201 x] x] {expr {0.5 + 0.001 * $step}}]
+}
+
+test trip-1 {replica voltage and the mean of both trip points} -body {
+    rounded [oscmeas::trip_levels [trip_sweep 0.6302 0.6218]]
+} -result {vrep 0.6265 trip_a 0.6302 trip_b 0.6218 vtrip 0.626}
+
+test trip-2 {the comparators the other way round} -body {
+    rounded [oscmeas::trip_levels [trip_sweep 0.6218 0.6302]]
+} -result {vrep 0.6265 trip_a 0.6218 trip_b 0.6302 vtrip 0.626}
+
+test trip-3 {a comparator that never trips fails} -body {
+    set table [trip_sweep 0.6302 0.6218]
+    dict set table v(cmp_b) [lrepeat [llength [dict get $table v-sweep]] 1.2]
+    oscmeas::trip_levels $table
+} -returnCodes error -result {comparator b falls through half supply 0 times in the sweep, once expected}
+
+test trip-4 {a comparator that trips twice fails} -body {
+    set table [signals v-sweep [dict create v(sup) {0.5 1.2 0.7 1.2} v(vrep) {0.5 0.6 0.7 0.6} \
+        v(cmp_a) {0.5 1.2 0.55 0.0 0.6 1.2 0.65 0.0 0.7 0.0} v(cmp_b) [comparator 0.6]]]
+    oscmeas::trip_levels $table
+} -returnCodes error -result {comparator a falls through half supply 2 times in the sweep, once expected}
+
+test trip-5 {a sweep file reads by its own scale, and a garbled one fails} -body {
+    set good [makeFile " v-sweep v(sup) v(vrep) v(cmp_a) v(cmp_b)\n0.5 1.2 0.6 1.2 1.2\n0.7 1.2 0.6 0.0 0.0" sweep.txt]
+    set bad [makeFile " v-sweep v(sup) v(vrep) v(cmp_a) v(cmp_b)\n0.5 1.2 0.6 1.2 1.2\n0.7 1.2 nan 0.0 0.0" bad.txt]
+    list [rounded [oscmeas::trip_levels [oscmeas::read_table $good {v(cmp_a)} v-sweep]]] \
+        [catch {oscmeas::read_table $bad {v(cmp_a)} v-sweep} message] $message \
+        [catch {oscmeas::read_table $good {v(cmp_a)}} message] [string match *time $message]
+} -match glob -result {{vrep 0.6 trip_a 0.6 trip_b 0.6 vtrip 0.6} 1 {*bad.txt line 3: "nan" is not a number} 1 1}
+
+# mirror current
+
+proc mirror_sweep {{sign 1}} {
+    signals v-sweep [dict create v(sup) {0.0 1.2 0.7 1.2} v(x) {0.0 0.63 0.7 0.63} \
+        i_r {0.0 99.8e-6 0.7 99.8e-6} \
+        i_a [list 0.0 [expr {$sign * 100.4e-6}] 0.7 [expr {$sign * 99.7e-6}]] \
+        i_b [list 0.0 [expr {$sign * 100.2e-6}] 0.7 [expr {$sign * 99.5e-6}]] vcas {0.0 0.52 0.7 0.52}] \
+        {0.1 0.2 0.3 0.4 0.5 0.6}
+}
+
+test mirror-1 {resistor, ramp current and the voltage that gives it over the resistor} -body {
+    rounded [oscmeas::mirror_figures [mirror_sweep] 0.3] 7
+} -result {r 6312.625 current 0.0001 vrep 0.6312625 mirror_pct 0.2004008 vcas 0.52}
+
+test mirror-2 {the current follows the level} -body {
+    format %.4g [dict get [oscmeas::mirror_figures [mirror_sweep] 0.7] current]
+} -result 9.96e-05
+
+test mirror-3 {currents out of the ramp nodes fail} -body {
+    oscmeas::mirror_figures [mirror_sweep -1] 0.3
+} -returnCodes error -result {i_a reads -0.0001001 A at 0.3 V, not a current into its node}
+
+test mirror-4 {a level outside the sweep fails} -body {
+    oscmeas::mirror_figures [mirror_sweep] 0.8
+} -returnCodes error -result {level 0.8 V is outside the sweep from 0.0 to 0.7 V}
+
+# start level: 3 mV on ramp a, then 5 mV on ramp b, at 0.15 V/ns against the partner
+
+proc start_run {} {
+    signals time [dict create v(sup) {0.0 1.2 20e-9 1.2} \
+        rst_a {0.0 1.2 1.975e-9 1.2 2.025e-9 0.0 8e-9 0.0 8.05e-9 1.2 20e-9 1.2} \
+        rst_b {0.0 1.2 11.975e-9 1.2 12.025e-9 0.0 18e-9 0.0 18.05e-9 1.2 20e-9 1.2} \
+        ramp_a {0.0 0.0 1.999e-9 0.0 2e-9 0.003 6e-9 0.603 8e-9 0.0 12e-9 0.0 16e-9 0.6 18e-9 0.0 20e-9 0.0} \
+        ramp_b {0.0 0.0 2e-9 0.0 6e-9 0.6 8e-9 0.0 11.999e-9 0.0 12e-9 0.005 16e-9 0.605 18e-9 0.0 20e-9 0.0}]
+}
+
+set start_cycles {{ramp a reference b release 2e-9} {ramp b reference a release 12e-9}}
+
+test start-1 {each ramp against its partner, in the order run} -body {
+    lmap value [oscmeas::start_levels [start_run] $start_cycles 0.6 5e-9] {format %.4g $value}
+} -result {0.003 0.005}
+
+test start-2 {a release away from the driven time fails} -body {
+    oscmeas::start_levels [start_run] {{ramp a reference b release 5e-9}} 0.6 5e-9
+} -returnCodes error -result {no release within 0.3 ns of 5 ns}
+
+test start-3 {a partner that does not reach half the level in the window fails} -body {
+    oscmeas::start_levels [start_run] $start_cycles 0.6 1e-9
+} -returnCodes error -result {reference ramp b does not reach 0.3 V within the window after the release at 2 ns}
+
+# latch runs: b released first at 2 ns, then a at 7 ns (4 ns ramp), b at 12 ns (4.2 ns), a at 17 ns
+
+proc latch_run {{first a} {second b}} {
+    set run [signals time [dict create v(sup) {0.0 1.2 30e-9 1.2} \
+        rst_$first {0.0 1.2 6.975e-9 1.2 7.025e-9 0.0 11.975e-9 0.0 12.025e-9 1.2 16.975e-9 1.2
+            17.025e-9 0.0 21.975e-9 0.0 22.025e-9 1.2 30e-9 1.2} \
+        rst_$second {0.0 1.2 1.975e-9 1.2 2.025e-9 0.0 6.975e-9 0.0 7.025e-9 1.2 11.975e-9 1.2
+            12.025e-9 0.0 16.975e-9 0.0 17.025e-9 1.2 30e-9 1.2} \
+        ramp_$first {0.0 0.0 7e-9 0.0 12e-9 0.75 12.1e-9 0.0 17e-9 0.0 22e-9 0.75 22.1e-9 0.0 30e-9 0.0} \
+        ramp_$second {0.0 0.0 2e-9 0.0 7e-9 0.7 7.1e-9 0.0 12e-9 0.0 16.2e-9 0.6 17e-9 0.7
+            17.1e-9 0.0 30e-9 0.0}]]
+}
+
+proc ramp_summary {ramps} {
+    lmap ramp $ramps {list [dict get $ramp code] [dict get $ramp ramp] [in_ns [dict get $ramp time]]}
+}
+
+test latch-1 {the first release of a run is left out} -body {
+    ramp_summary [oscmeas::latch_ramps [latch_run] {{code 16 start 1e-9 stop 29e-9}} 0.6]
+} -result {{16 a 4} {16 b 4.2} {16 a 4}}
+
+test latch-2 {ramp a first} -body {
+    ramp_summary [oscmeas::latch_ramps [latch_run b a] {{code 16 start 1e-9 stop 29e-9}} 0.6]
+} -result {{16 b 4} {16 a 4.2} {16 b 4}}
+
+test latch-3 {a run with no running release of one ramp fails} -body {
+    set run [latch_run]
+    dict set run rst_b [sample {0.0 1.2 1.975e-9 1.2 2.025e-9 0.0 6.975e-9 0.0 7.025e-9 1.2 30e-9 1.2} \
+        [dict get $run time]]
+    oscmeas::latch_ramps $run {{code 31 start 1e-9 stop 14e-9}} 0.6
+} -returnCodes error -result {no running release of ramp b between 1 and 14 ns}
+
+test latch-4 {a run that has not stopped by its end fails} -body {
+    oscmeas::latch_ramps [latch_run] {{code 31 start 1e-9 stop 16e-9}} 0.6
+} -returnCodes error -result {ramp b is still released at 16 ns, where the run at code 31 must have stopped}
+
+test latch-5 {a ramp that does not reach the level before its reset fails} -body {
+    set run [latch_run]
+    dict set run ramp_b [lmap value [dict get $run ramp_b] {expr {0.5 * $value}}]
+    oscmeas::latch_ramps $run {{code 31 start 1e-9 stop 29e-9}} 0.6
+} -returnCodes error -result {ramp b released at 12 ns does not reach 0.6 V before 29 ns}
+
+# capacitance bit by bit, in fF: 500 fixed, then 12, 24.5, 49, 98 and 198 per bit
+
+set by_code [dict create 31 500e-15 30 512e-15 29 524.5e-15 27 549e-15 23 598e-15 15 698e-15]
+
+test bits-1 {each bit from its own code against code 31} -body {
+    dict map {name value} [oscmeas::bit_capacitances $by_code] {format %.4g [expr {$value * 1e15}]}
+} -result {cfix 500 cbit0 12 cbit1 24.5 cbit2 49 cbit3 98 cbit4 198}
+
+test bits-2 {mid code, code 0 and code 31 from the bits} -body {
+    set bits [oscmeas::bit_capacitances $by_code]
+    lmap code {16 0 31 15} {format %.4g [expr {[oscmeas::code_capacitance $bits $code] * 1e15}]}
+} -result {683.5 881.5 500 698}
+
+test bits-3 {a missing code fails} -body {
+    oscmeas::bit_capacitances [dict remove $by_code 23]
+} -returnCodes error -result {no ramp capacitance at code 23}
+
+test bits-4 {a garbled capacitance fails} -body {
+    oscmeas::bit_capacitances [dict replace $by_code 29 nan]
+} -returnCodes error -result {ramp capacitance at code 29 reads "nan"}
+
+test bits-5 {a code outside the trim fails} -body {
+    oscmeas::code_capacitance [oscmeas::bit_capacitances $by_code] 32
+} -returnCodes error -result {trim code 32 is outside 0..31}
+
+# loop delay: 4.4 ns ramps, 0.55 ns from a crossing to b's release, 0.65 ns back
+
+proc running {{first a} {second b} {periods 8}} {
+    set columns [dict create v(sup) [list 0.0 1.2 [expr {$periods * 10e-9 + 10e-9}] 1.2]]
+    foreach name [list rst_$first rst_$second ramp_$first ramp_$second] {
+        dict set columns $name {0.0 0.0}
+    }
+    for {set k 0} {$k < $periods} {incr k} {
+        set t [expr {$k * 10e-9 + 1e-9}]
+        set cross_first [expr {$t + 4.4e-9}]
+        set release_second [expr {$cross_first + 0.55e-9}]
+        set cross_second [expr {$release_second + 4.4e-9}]
+        set next [expr {$t + 10e-9}]
+        dict lappend columns rst_$first [expr {$t - 25e-12}] 1.2 [expr {$t + 25e-12}] 0.0 \
+            [expr {$release_second + 25e-12}] 0.0 [expr {$release_second + 75e-12}] 1.2
+        dict lappend columns rst_$second [expr {$release_second - 25e-12}] 1.2 \
+            [expr {$release_second + 25e-12}] 0.0 [expr {$next + 25e-12}] 0.0 [expr {$next + 75e-12}] 1.2
+        dict lappend columns ramp_$first $t 0.0 $cross_first 0.6 \
+            [expr {$release_second + 0.05e-9}] 0.675 [expr {$release_second + 0.15e-9}] 0.0
+        dict lappend columns ramp_$second $release_second 0.0 $cross_second 0.6 \
+            [expr {$next + 0.05e-9}] 0.69 [expr {$next + 0.15e-9}] 0.0
+    }
+    foreach name [list rst_$first rst_$second ramp_$first ramp_$second] {
+        dict set columns $name [lsort -real -stride 2 -index 0 [dict get $columns $name]]
+    }
+    signals time $columns
+}
+
+proc delay_summary {figures} {
+    list [in_ns [dict get $figures td]] [in_ns [dict get $figures td_a]] [in_ns [dict get $figures td_b]] \
+        [in_ns [dict get $figures ramp_a]] [in_ns [dict get $figures ramp_b]] \
+        [dict get $figures count_a] [dict get $figures count_b]
+}
+
+test delay-1 {both ramps' delays and their mean, from the fifth crossing on} -body {
+    delay_summary [oscmeas::loop_delay [running] 0.6]
+} -result {0.6 0.55 0.65 4.4 4.4 4 3}
+
+test delay-2 {the ramps the other way round} -body {
+    delay_summary [oscmeas::loop_delay [running b a] 0.6]
+} -result {0.6 0.65 0.55 4.4 4.4 3 4}
+
+test delay-3 {a level that the ramps never reach fails} -body {
+    oscmeas::loop_delay [running] 0.8
+} -returnCodes error -result {ramp a has no crossing of 0.8 V followed by a release of ramp b from crossing 5 on}
+
+test delay-4 {a run too short for the fifth crossing fails} -body {
+    oscmeas::loop_delay [running a b 4] 0.6
+} -returnCodes error -result {ramp a has no crossing of 0.6 V followed by a release of ramp b from crossing 5 on}
+
+# supply level over whole periods
+
+proc clocked {periods} {
+    set clock {0.0 0.0}
+    for {set k 0} {$k < $periods} {incr k} {
+        set rise [expr {25e-9 + $k * 10e-9}]
+        lappend clock [expr {$rise - 25e-12}] 0.0 [expr {$rise + 25e-12}] 1.2 \
+            [expr {$rise + 4.975e-9}] 1.2 [expr {$rise + 5.025e-9}] 0.0
+    }
+    signals time [dict create v(sup) {0.0 1.2 200e-9 1.2} v(clk) $clock \
+        v(vdd_ip) {0.0 1.0 60e-9 1.0 61e-9 1.195 200e-9 1.195}]
+}
+
+test supply-1 {mean supply from the fifth clk rise on and the half period} -body {
+    rounded [oscmeas::supply_level [clocked 12]]
+} -result {level 1.195 half 5e-09}
+
+test supply-2 {too few clk edges fail} -body {
+    oscmeas::supply_level [clocked 4]
+} -returnCodes error -result {4 rising clk edges, 6 needed}
+
+# agreement
+
+test agree-1 {distance from the transistors in both directions} -body {
+    lmap pair {{101 100} {99 100} {100 100}} {format %.4g [oscmeas::agreement {*}$pair]}
+} -result {1 1 0}
+
+test agree-2 {a frequency that is not positive fails} -body {
+    list [catch {oscmeas::agreement 0 100} message] $message [catch {oscmeas::agreement 100 nan}]
+} -result {1 {frequencies must be positive (0, 100)} 1}
+
+# model in the harness
+
+test harness-1 {the model takes the place of the transistor IP} -body {
+    set channel [open [file join $root benches harness.inc] r]
+    set text [oscmeas::model_harness [read $channel]]
+    close $channel
+    list [regexp -all -line {^ndut vdd_ip 0 en trim4 trim3 trim2 trim1 trim0 clk osc$} $text] \
+        [regexp -all {xdut|\.ic} $text] [regexp -all -line {^xclk clk_out clk vdd_logic 0 sg13g2_buf_8$} $text]
+} -result {1 0 1}
+
+test harness-2 {a harness without the IP, or with two, fails} -body {
+    list [catch {oscmeas::model_harness "rsup sup sup_r 10"} message] $message \
+        [catch {oscmeas::model_harness "xdut a osc_top\nxdut b osc_top"} message] $message
+} -result {1 {the harness instantiates osc_top 0 times, once expected} 1 {the harness instantiates osc_top 2 times, once expected}}
+
+# parameter sets
+
+set params_text "r = 6302.4\nvrep = 0.626683\nvtrip = 0.626303\nv0 = 0.00181924\ntd = 5.94138e-10
+cfix = 5.05343e-13\ncbit0 = 1.22971e-14\ncbit1 = 2.43848e-14\ncbit2 = 4.94473e-14
+cbit3 = 1.01491e-13\ncbit4 = 1.99612e-13\n"
+
+test params-1 {a parameter file reads into its names} -body {
+    set figures [oscmeas::read_figures "# comment\n$params_text" [oscmeas::model_names]]
+    list [dict size $figures] [dict get $figures r] [dict get $figures cbit4]
+} -result {11 6302.4 1.99612e-13}
+
+test params-2 {a missing, garbled, repeated or unreadable line fails} -body {
+    lmap text [list [string map {"td = 5.94138e-10\n" ""} $params_text] \
+            [string map {0.626683 nan} $params_text] "$params_text\nr = 6000" "$params_text\nr: 6000"] {
+        catch {oscmeas::read_figures $text [oscmeas::model_names]} message
+        set message
+    }
+} -result {{no td} {line 2: vrep reads "nan", not a number} {line 13: r is given twice} {line 13 is not "name = number": r: 6000}}
+
+test params-3 {the run's conditions from its header} -body {
+    set header "* tt temp=27 vdd=1.2\n.lib models mos_tt\n.option seed=1\n.temp 27\n.param vdd=1.2\n"
+    list [oscmeas::header_conditions $header] \
+        [catch {oscmeas::header_conditions [string map {".temp 27" ""} $header]} message] $message
+} -result {{corner tt temp 27 vdd 1.2} 1 {the header sets no .temp}}
+
+test params-3a {a header without its corner line fails} -body {
+    oscmeas::header_conditions ".temp 27\n.param vdd=1.2\n"
+} -returnCodes error -result {the header does not begin with its corner}
+
+test params-4 {the file written for a parameter set} -body {
+    oscmeas::param_text "run X" [oscmeas::read_figures $params_text [oscmeas::model_names]]
+} -result "# generated by make model-params: run X\n$params_text"
+
+# the bench script in a scratch project, with a stand-in for ngspice
+
+proc scratch_project {with_model} {
+    set project [makeDirectory model_project]
+    file delete -force {*}[glob -nocomplain -directory $project *]
+    foreach folder {tcl benches cells} {
+        file link -symbolic [file join $project $folder] [file join $::root $folder]
+    }
+    file mkdir [file join $project build model] [file join $project run]
+    if {$with_model} {
+        close [open [file join $project build model osc_top.osdi] w]
+    }
+    set kit [file join $project kit ihp-sg13g2 libs.ref sg13g2_stdcell spice]
+    file mkdir $kit
+    close [open [file join $kit sg13g2_stdcell.spice] w]
+    foreach name {header.spice cells.spice} {
+        close [open [file join $project $name] w]
+    }
+    set bin [file join $project bin]
+    file mkdir $bin
+    set channel [open [file join $bin ngspice] w]
+    puts $channel "#!/bin/sh\necho 'Error: unknown subckt: osc_core'"
+    close $channel
+    file attributes [file join $bin ngspice] -permissions 0755
+    return $project
+}
+
+proc run_bench {project {settings {}}} {
+    set settings [dict merge [dict create SIGNOFF_DIR [file join $project run] \
+        PDK_ROOT [file join $project kit] SIGNOFF_HEADER [file join $project header.spice] \
+        SIGNOFF_NETLIST [file join $project cells.spice] PATH [file join $project bin]:$::env(PATH)] \
+        $settings]
+    set saved {}
+    dict for {name value} $settings {
+        if {[info exists ::env($name)]} {
+            dict set saved $name $::env($name)
+        }
+        if {$value eq ""} {
+            unset -nocomplain ::env($name)
+        } else {
+            set ::env($name) $value
+        }
+    }
+    set here [pwd]
+    cd $project
+    set status [catch {exec [info nameofexecutable] benches/model.tcl 2>@1} output]
+    cd $here
+    dict for {name value} $settings {
+        if {[dict exists $saved $name]} {
+            set ::env($name) [dict get $saved $name]
+        } else {
+            unset -nocomplain ::env($name)
+        }
+    }
+    list $status $output
+}
+
+test bench-1 {an ngspice error stops the bench with the log line} -body {
+    run_bench [scratch_project 1]
+} -match glob -result {1 {model: */run/delay.log: Error: unknown subckt: osc_core*}}
+
+test bench-2 {a missing compiled model stops the bench before any run} -body {
+    set project [scratch_project 0]
+    list [run_bench $project] [glob -nocomplain -directory [file join $project run] *]
+} -match glob -result {{1 {model: */build/model/osc_top.osdi: no such file*}} {}}
+
+test bench-3 {a missing corner header stops the bench} -body {
+    run_bench [scratch_project 1] {SIGNOFF_HEADER {}}
+} -match glob -result {1 {model: SIGNOFF_HEADER is not set*}}
+
+cleanupTests
