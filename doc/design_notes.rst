@@ -334,3 +334,130 @@ Fix
    core_ramp closes its reference switch before ramp b reaches vrep. jitter closes the loop
    through 1 Gohm and holds the input with 1 mF. headroom leaves out the replica's input
    stage, which is saturated by construction because its gate and drain meet through Rf.
+
+Bias held in a false state by its start-up
+------------------------------------------
+
+Symptom
+   In a sweep of the osc bench over temperature at tt (``make temp-sweep``, design of commit
+   d866272), the point at 1.2 V and 10 C read 99.39 MHz, 1.6 % under the line through its
+   neighbours, and drew 7 uA more than at 27 C. The ramp slope was 2.4 % low, and node x sat
+   11.7 mV under vrep, because the V-to-I amplifier's tail had risen to 0.51 V. The trim
+   bench's slow code 23 at the crossing of ff transistors and wcs passives (crossing:trim_ff_wcs
+   in the crossing table) showed the same signature, 115 ps a period slower and 12 uA more.
+
+Cause
+   The bias had started in a second stable state, with nbias at 0.08 V. The start-up device
+   xst2 fed rtop, which turned xm1 on hard, held rbot at 0.10 V and xm2 off, so pd stayed high
+   and xst1 could not charge sense against the re-arm leak xst3. xst2 then stayed on, and its
+   own current through the bias resistor held the state. Each bench starts from an operating
+   point, and at some temperatures and corners the solver found this state. A bias block
+   operating point from a nodeset in that state kept it at -40, 10 and 27 C at tt and at 27 C
+   with ff transistors and wcs passives.
+
+Fix
+   xst2 feeds rbot instead. Its current then turns xm2 on, pd falls and xst1 charges sense,
+   which turns the start-up off, so no state can hold xst2 on. From the same nodesets the bias
+   block came to its one state (nbias 0.305, 0.288, 0.283 and 0.265 V at -40, 10, 27 and 85 C
+   at tt, 0.243 V at ff with wcs), and it started from a supply ramp at tt, slow and fast as
+   before.
+
+Model without an operating point
+--------------------------------
+
+Symptom
+   The model deck reported a singular matrix on the phase node with en low, gmin and source
+   stepping failed, and ngspice fell back to a transient operating point.
+
+Cause
+   Newton's early steps pass through en high or a high phase, where the phase equation does
+   not depend on the phase. analysis("static") reads false at the operating point with OpenVAF
+   and ngspice, so it cannot tell the operating point apart.
+
+Fix
+   At time zero ($abstime) the phase is held at the cycle start. Operating points with en low
+   and with en high now converge directly.
+
+Model fast by the ramp partner's discharge
+------------------------------------------
+
+Symptom
+   The first model bench read 104.9 MHz against 100.7 MHz on the transistors at tt. The
+   model's ramp time was 4.20 ns against the IP's 4.39 ns from release to crossing, while td
+   agreed.
+
+Cause
+   The block bench released each ramp with its partner long in reset. In the IP the partner
+   discharges from about 0.70 V about 0.1 ns after the release, and the extracted ramps are
+   coupled by 20.8 fF, so the ramp just released stays flat for about 0.2 ns (about 15 fC).
+   Another 0.4 % came from the supply, because the IP's 457 uA through the harness's 10 ohm
+   leaves its replica voltage and current 0.4 % below those of blocks fed at 1.2 V. A last
+   0.4 % at fast came from loading each ramp with an off copy of the cascode, as core_ramp does,
+   in place of the saturated device of the IP.
+
+Fix
+   The ramp times come from the core with the latch, so that each ramp is released as in the
+   IP, and each ramp is loaded by a copy of the V-to-I cascode biased at its own gate voltage.
+   The block benches run at the IP's mean supply, taken from the delay run. Agreement went from
+   4.1 % to 0.18, 0.23 and 0.30 % at tt, slow and fast (model bench).
+
+Search longer than estimated
+----------------------------
+
+Symptom
+   In the trimlogic bench done rose near 399 us, not after the 250 us first estimated.
+
+Cause
+   osc_trim drops the reference window after each code change, so a search takes 13 reference
+   periods after the first reference edge, and up to 14 (427 us) at other phases of the
+   reference.
+
+Fix
+   The bench stops at a fixed 420 us, with the first reference edge 1 us after the release.
+   The stop holds for that phase only, which the bench's deck fixes.
+
+Reset that never fired in the search testbench
+----------------------------------------------
+
+Symptom
+   In tests/search_tb.sv the first case's reset check read trim and done as x.
+
+Cause
+   rst_n was declared with the value 0, which gives no falling edge in simulation, so the
+   edge-triggered asynchronous reset never fired.
+
+Fix
+   The testbench starts rst_n at x, so the assertion is an x-to-0 edge. The d_cosim deck drives
+   a real falling edge on rst_n after time zero for the same reason.
+
+Co-simulation time spent in the kernel
+--------------------------------------
+
+Symptom
+   The trimlogic runs spent about as much system time as user time.
+
+Cause
+   The Icarus side of d_cosim hands control to ngspice and back on every time step through
+   thread hand-offs (1.19 M futex calls in a 40 us run of 98 000 steps).
+
+Fix
+   None. The step is held at 20 points a period of the fastest code, and the three cases take
+   about 80 s, two at a time.
+
+Co-simulation that lost its logic in a clone
+--------------------------------------------
+
+Symptom
+   In the CI run of commit bf391bc the trimlogic bench had not finished after 30 minutes. The
+   slow case's log read "osc_trim_cosim.vvp: Unable to open input file" under a lowercased
+   path, and the fast case warned of 3/0 and 6/0 co-simulator port counts and ran on.
+
+Cause
+   ngspice lowercases the .model line, so the absolute path of the compiled logic in sim_args
+   broke in a folder with capitals (the clone's temporary folder). The bench then waited for
+   every case before it reported the failure, and the fast case, with no logic, did not end.
+
+Fix
+   The deck names the compiled logic by its bare, lowercase name, and ngspice runs in the run
+   folder. A port-count warning is an error, and a failed case stops the others. The bench
+   passed from a clone in a folder with capitals (failures = 0, 70 s).

@@ -102,9 +102,9 @@ schematics.
      - The trim logic has no stated clock period. The fastest untrimmed clock is about 8.2 ns
        with fast passives, slow devices and drift, so logic closed at 10 ns can miscount.
      - serious
-     - Not built yet. The rule is written into the pending entry of the trim logic: constrain
-       the flow to the fastest untrimmed clock that the search can meet (about 7.5 ns).
-     - listed in signoff/pending (trim_logic)
+     - The flow constrains clk to 7.5 ns, the fastest untrimmed clock that the search can
+       meet, at its slow and fast corners with a 5 % derate.
+     - flow bench (flow_setup, flow_hold, flow_route); doc/trim_logic.rst
    * - 15
      - The replica is not three inverters in unity feedback, as the block description says.
        Around three stages A0 is 77 to 91 dB and fp2 3.7 to 65 MHz, which needs a filter of
@@ -181,9 +181,10 @@ schematics.
      - The planned model fault would not be caught: a fixed capacitor 20 % small moves the
        frequency by only about 5 %, and a fit of C(code) between codes 0 and 31 hides a switch slip.
      - serious
-     - Taken up with the model. The fixed part is now about 40 % of the ramp capacitance, so the
-       slip must still be checked against the design as it stands, and C is to be taken bit by bit.
-     - listed in signoff/pending (fault_model_slip)
+     - The model bench takes C bit by bit at the code in use (codes 31, 30, 29, 27, 23 and 15),
+       never from a fit. The planted slip is the V-to-I resistor drawn a quarter short, which
+       moves the model to 130.3 MHz at tt (model bench on a patched copy).
+     - [[fault]] tests/faults/vtoi_resistor_short.patch, caught by model_freq_typ
    * - R6
      - The bias start-up may not re-arm after a dip. sense has no discharge path, so a dip
        that stops the beta multiplier while sense stays charged would leave xst2 off.
@@ -191,9 +192,11 @@ schematics.
      - Not shown. The bias kept running down to 0.5 V at slow, and where it stopped (0.3 V and
        0 V) sense fell with the supply and the bias restarted. A 0.15/100 NMOS from sense to
        vss with its gate at vdd (0.21 to 0.26 uA, 7 to 16 % of the mirror current) now drains
-       sense whenever the mirror is off.
-     - startup bench at every corner (startup and bias_start rows); dips to 0 V and 0.3 V in
-       doc/dips.rst
+       sense whenever the mirror is off. With that leak, a start-up that fed rtop could hold the
+       bias in a false state, so xst2 now feeds rbot (doc/design_notes.rst, "Bias held in a
+       false state by its start-up").
+     - startup bench at every corner (startup and bias_start rows); dips to 0 V, 0.3 V and
+       0.6 V in doc/dips.rst; the crossing table
    * - R7
      - CI time underestimated: the plan's benches sum to 39 simulated us at 0.4 to 0.6 us a CPU
        minute, before extraction, the dip bench, the model and the flow.

@@ -379,6 +379,279 @@ which is too little to rank them by their error.
      - 115.15
      - 448
 
+Sweep on the drawn core
+----------------------
+
+The sweep above ran before the core was drawn. On the drawn and extracted core the dips were run
+in three parts, each on a clean copy of one commit with ``tclsh benches/dip_sweep.tcl``. The
+clock came back in every case that ran, and every error is under 0.01 %.
+
+The final design, commit 91a95ad, with the bias start-up feeding rbot (doc/design_notes.rst,
+"Bias held in a false state by its start-up"), ran the three dip levels for 1 us with en from
+the logic supply at every corner, three runs at a time
+(``-corners "tt slow fast" -levels "0 0.3 0.6" -lengths 1u -en steady``):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 10 10 12 14 14 10
+
+   * - Corner
+     - Level (V)
+     - Length
+     - en supply
+     - Error (%)
+     - Before (MHz)
+     - After (MHz)
+     - Run (s)
+   * - tt
+     - 0
+     - 1 us
+     - logic
+     - 0.005
+     - 100.71
+     - 100.70
+     - 651
+   * - tt
+     - 0.3
+     - 1 us
+     - logic
+     - 0.003
+     - 100.71
+     - 100.70
+     - 657
+   * - tt
+     - 0.6
+     - 1 us
+     - logic
+     - 0.003
+     - 100.71
+     - 100.70
+     - 676
+   * - slow
+     - 0
+     - 1 us
+     - logic
+     - 0.002
+     - 83.06
+     - 83.06
+     - 1082
+   * - slow
+     - 0.3
+     - 1 us
+     - logic
+     - 0.001
+     - 83.06
+     - 83.06
+     - 1088
+   * - slow
+     - 0.6
+     - 1 us
+     - logic
+     - 0.002
+     - 83.06
+     - 83.06
+     - 1130
+   * - fast
+     - 0
+     - 1 us
+     - logic
+     - 0.007
+     - 120.73
+     - 120.72
+     - 650
+   * - fast
+     - 0.3
+     - 1 us
+     - logic
+     - 0.008
+     - 120.73
+     - 120.72
+     - 642
+   * - fast
+     - 0.6
+     - 1 us
+     - logic
+     - 0.008
+     - 120.73
+     - 120.72
+     - 762
+
+Before that fix, the drawn core of commit 1ee12ea ran all twelve dips at tt
+(``-corners tt -jobs 8``), and commit d866272 ran six of the twelve at slow before the sweep was
+stopped for the fix (``-corners "slow fast" -jobs 3``). The other slow cases and the fast ones
+were not run on those commits. Their start-up fed rtop, and these runs started in the bias's
+running state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 10 10 12 14 14 10
+
+   * - Corner
+     - Level (V)
+     - Length
+     - en supply
+     - Error (%)
+     - Before (MHz)
+     - After (MHz)
+     - Run (s)
+   * - tt
+     - 0
+     - 100 ns
+     - logic
+     - 0.004
+     - 100.71
+     - 100.70
+     - 593
+   * - tt
+     - 0
+     - 100 ns
+     - IP
+     - 0.003
+     - 100.71
+     - 100.70
+     - 621
+   * - tt
+     - 0
+     - 1 us
+     - logic
+     - 0.004
+     - 100.71
+     - 100.70
+     - 734
+   * - tt
+     - 0
+     - 1 us
+     - IP
+     - 0.003
+     - 100.71
+     - 100.70
+     - 735
+   * - tt
+     - 0.3
+     - 100 ns
+     - logic
+     - 0.003
+     - 100.71
+     - 100.70
+     - 610
+   * - tt
+     - 0.3
+     - 100 ns
+     - IP
+     - 0.003
+     - 100.71
+     - 100.70
+     - 652
+   * - tt
+     - 0.3
+     - 1 us
+     - logic
+     - 0.003
+     - 100.71
+     - 100.70
+     - 789
+   * - tt
+     - 0.3
+     - 1 us
+     - IP
+     - 0.003
+     - 100.71
+     - 100.70
+     - 785
+   * - tt
+     - 0.6
+     - 100 ns
+     - logic
+     - 0.004
+     - 100.71
+     - 100.70
+     - 692
+   * - tt
+     - 0.6
+     - 100 ns
+     - IP
+     - 0.003
+     - 100.71
+     - 100.70
+     - 685
+   * - tt
+     - 0.6
+     - 1 us
+     - logic
+     - 0.005
+     - 100.71
+     - 100.70
+     - 755
+   * - tt
+     - 0.6
+     - 1 us
+     - IP
+     - 0.003
+     - 100.71
+     - 100.70
+     - 753
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 10 10 12 14 14 10
+
+   * - Corner
+     - Level (V)
+     - Length
+     - en supply
+     - Error (%)
+     - Before (MHz)
+     - After (MHz)
+     - Run (s)
+   * - slow
+     - 0
+     - 100 ns
+     - logic
+     - 0.001
+     - 83.06
+     - 83.06
+     - 1252
+   * - slow
+     - 0
+     - 100 ns
+     - IP
+     - 0.001
+     - 83.06
+     - 83.06
+     - 1225
+   * - slow
+     - 0
+     - 1 us
+     - logic
+     - 0.001
+     - 83.06
+     - 83.06
+     - 1380
+   * - slow
+     - 0
+     - 1 us
+     - IP
+     - 0.001
+     - 83.06
+     - 83.06
+     - 1476
+   * - slow
+     - 0.3
+     - 100 ns
+     - logic
+     - 0.002
+     - 83.06
+     - 83.06
+     - 1266
+   * - slow
+     - 0.3
+     - 100 ns
+     - IP
+     - 0.001
+     - 83.06
+     - 83.06
+     - 1260
+
 Without the fix
 ---------------
 

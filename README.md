@@ -7,7 +7,9 @@ voltage sets the threshold and the current, and each half period is R·C plus th
 The frequency then rests on one rppd resistor and the ramp capacitor. The replica bias follows the
 heartbeat detector of "Research on the Circuit Design of the LSI for an RFID Tag for Biomedical
 Signal Measurement" (T. Yamakawa, 2008), section 5.2.2, and its one-inverter bias generator of
-section 5.6.1.
+section 5.6.1. A Verilog-A model of the oscillator (model/osc_top.va) takes its parameters from
+block simulations, and the trim-search logic (rtl/osc_trim.sv) finds the trim code against a
+32.768 kHz crystal reference. doc/datasheet.rst is the reference manual.
 
 ```
  vdd ──┬───────────────────────────────────────────────────────────────────┐
@@ -51,12 +53,17 @@ supply dip the clock comes back to its frequency (doc/dips.rst).
 
 ## Results
 
-Every figure below comes from the sign-off run of commit 9be0330 (`signoff run
-signoff/osc.toml`, 2026-12-23), which ended SIGNOFF OPEN, and names its bench. In every
-whole-IP bench and in offset, osc_core is the netlist extracted from its drawn layout. The bias,
-V-to-I and latch blocks are schematics with estimated wire loads, because they are not drawn, and
-signoff therefore labels these figures as schematic ones. The V-to-I and replica loop benches
-simulate their blocks alone (schematic V-to-I, extracted core).
+Every figure below comes from the sign-off run that CI made on a clean clone of commit bf391bc
+(`signoff run signoff/osc.toml`, 2026-12-23), and names its bench. That run ended SIGNOFF FAIL
+only because the trimlogic bench could not load its logic from the clone's folder (see
+Simulation time). The trim_logic figure therefore comes from `signoff sim signoff/osc.toml
+trimlogic` on commit 40a0048, which mends the bench, run from a clone in a folder with capitals.
+In every whole-IP bench and in offset, osc_core is the netlist extracted from its drawn layout.
+The bias, V-to-I and latch blocks are schematics with estimated wire loads, because they are not
+drawn, and signoff therefore labels these figures as schematic ones. The V-to-I and replica loop
+benches simulate their blocks alone (schematic V-to-I, extracted core). The model rows compare
+the Verilog-A model with those transistors, and the logic rows judge the RTL (Icarus, around the
+model) and its routed layout (OpenROAD).
 
 | row | limit | tt | slow | fast | bench |
 | --- | --- | --- | --- | --- | --- |
@@ -71,17 +78,24 @@ simulate their blocks alone (schematic V-to-I, extracted core).
 | drift_tight (stretch) | at most 1.5 % | 3.20 | 3.59 | 3.05 | drift |
 | offset | at most 10 mV | 0.25 | 0.96 | 1.03 | offset |
 | offset_mismatch (20 samples) | at most 10 mV | worst 5.09 of 60 | | | offset |
-| startup | at most 2 % | 0.0004 | 0.0009 | 0.0007 | startup |
-| bias_start | 90 to 110 % | 100.1 | 100.1 | 100.0 | startup |
+| startup | at most 2 % | 0.0007 | 0.0006 | 0.0008 | startup |
+| bias_start | 90 to 110 % | 100.05 | 100.07 | 100.11 | startup |
 | vtoi_stability | at least 45 deg | 70.9 | 71.7 | 71.6 | vtoi_loop |
 | replica_stability | at least 45 deg | 78.2 | 86.3 | 88.3 | replica_loop |
 | saturation (code 31) | at least 0 mV | | 57.2 (xvtoi.xm8c) | | headroom |
 | jitter (stretch, estimate from .noise) | at most 10 ps | 9.75 | | | jitter |
 | enable_pulse (own row) | at least 45 % | 49.3 | 48.8 | 49.4 | enable |
-| supply_dip (own row) | at most 2 % | 0.003 | 0.002 | 0.008 | dip |
+| supply_dip (own row) | at most 2 % | 0.003 | 0.001 | 0.008 | dip |
 | delay (own row, stretch) | at most 0.32 ns | 0.59 | 0.95 | 0.43 | osc |
 | ramp_start (own row, stretch) | -1 to 1 % | 0.48 | 0.58 | 0.54 | core_ramp |
 | cmim_share (own row, stretch) | at least 75 % | 74.7 | 77.9 | 71.3 | ramp_cap |
+| model_agreement (model against transistors) | at most 2 % | 0.18 | 0.23 | 0.30 | model |
+| model_freq_typ (model, mid code) | 95 to 105 MHz | 100.53 | | | model |
+| trim_logic (RTL around the model) | at most 0 failures | 0 (codes 16, 25, 2 for the tt, slow and fast parameter sets) | | | trimlogic |
+| reset_known (Icarus) | at most 0 | 0 | | | reset |
+| flow_setup (slow and fast Liberty, 7.5 ns, 5 % derate) | at least 0 ns | 2.95 | | | flow |
+| flow_hold | at least 0 ns | 0.12 | | | flow |
+| flow_route | at most 0 violations | 0 | | | flow |
 
 Figures in parentheses are printed for information only, because their row is judged at tt
 alone. An empty cell is not run at that corner. The drift figures are the worst of the four
@@ -94,20 +108,26 @@ Before the core was drawn, the schematic with estimated wire loads gave a drift 
 2.39 % at tt and 2.18 % at fast (drift bench with `signoff sim`). The drawn comparator is slower
 than its schematic, which accounts for most of the difference (doc/design_notes.rst). Each
 block's shortest bench was also run at the crossings of process, passives, supply and
-temperature (doc/crossings.rst, `make crossings`). There, trim_landing misses with fast
-transistors and slow passives (1.53 %), the ramp cascode leaves saturation at the ramp's peak at
-three low-supply crossings, and the stretch row ramp_start reads 1.04 % at ss with bcs passives,
-1.08 V. The binding misses are listed in signoff/pending. The supply dips of doc/dips.rst were
-run with `make dips`. The Verilog-A model, the trim-search logic and two of the planted faults are
-not built yet. signoff/pending lists them with every row that is not met, and CI prints that
-list.
+temperature (doc/crossings.rst, `make crossings` on commit 91a95ad). There, the ramp cascode
+leaves saturation at the ramp's peak at three low-supply crossings, and the stretch row
+ramp_start reads 1.04 % at ss with bcs passives, 1.08 V. The binding miss is listed in
+signoff/pending. An earlier trim_landing miss at fast transistors with slow passives came from a
+false state of the bias start-up, which is mended (doc/design_notes.rst). The supply dips of
+doc/dips.rst were run with benches/dip_sweep.tcl. The datasheet has not been brought up to the
+model and the logic yet, and its curves are not drawn. signoff/pending lists that with every row
+that is not met, and CI prints that list.
 
 ## Set-up and use
 
 The project needs the sign-off command `signoff`, which is installed on the design machines and in
-CI, together with ngspice 45, Magic, tclsh 8.6 with tcllib, a Python with KLayout's module in
-`$PYTHON_EXE`, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line reads SIGNOFF
-PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list.
+CI, together with ngspice 45, OpenVAF, Magic, Icarus Verilog, Yosys, OpenROAD with the OpenROAD
+flow scripts in `$FLOW_HOME`, patch, tclsh 8.6 with tcllib, a Python with KLayout's module in
+`$PYTHON_EXE`, and the IHP SG13G2 kit under `$PDK_ROOT`. The datasheet curves also need gnuplot
+(Debian's gnuplot-nox). Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF
+OPEN means that every failure is on the pending list.
+
+On a fresh machine `make` runs the main job, the whole oscillator at the typical corner, and
+`.ci/run` installs what it uses and passes the tests (`make check`).
 
 | command | what it does |
 | --- | --- |
@@ -116,8 +136,13 @@ PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list
 | `make bench BENCH=drift CORNER=slow` | runs one bench at one corner while designing |
 | `make layout` | draws osc_core into build/layout/osc_core.gds |
 | `make layout-png` | draws doc/osc_core_layout.png from that layout |
-| `make crossings` | runs each block's shortest bench at the crossings and writes doc/crossings.rst (about 12 minutes) |
-| `make dips` | runs the 36 supply dips of doc/dips.rst (over an hour) |
+| `make model` | compiles the Verilog-A model into build/model/osc_top.osdi |
+| `make model-params` | writes model/params/{tt,slow,fast}.txt from the model bench at 1.2 V and 27 C (3 to 5 minutes a corner) |
+| `make test-logic` | runs the trim-logic tests in Icarus |
+| `make crossings` | runs each block's shortest bench at the crossings and writes doc/crossings.rst (about 30 minutes) |
+| `make dips` | runs the 36 supply dips of doc/dips.rst (over two hours) |
+| `make temp-sweep` | runs the osc bench at tt over six temperatures and three supplies (about 40 minutes) |
+| `make curves` | draws the datasheet curves in doc/curves/ from build/signoff/osc and build/temp_sweep |
 
 `.ci/run` installs the packages that it uses, draws the core and calls `make check`.
 
@@ -126,7 +151,14 @@ PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list
 The whole IP with the extracted core simulates at about 0.3 to 0.6 us of circuit time per CPU
 minute. The longest benches are trim (eight to nine whole-IP runs of 0.35 to 0.45 us a corner,
 about 10 minutes a corner), drift (two runs at each of twelve points), dip (4.5 us, 3 to 7
-minutes a corner) and startup (4 us, about 7 minutes a corner). CI_TIME
+minutes a corner) and startup (4 us, about 7 minutes a corner). The CI run of commit c9504f1 on a clean clone with an empty HOME passed in 2633 s
+(43 min 53 s) on 8 cores, against the 30 minutes that CI aims at, and the two sign-off runs take
+most of it. The CI run of commit bf391bc failed after 4644 s, because the trimlogic bench could not load
+its compiled logic from the clone's folder and timed out (doc/design_notes.rst, "Co-simulation
+that lost its logic in a clone"). With the bench mended, the CI run of commit 606e805 on a clean
+clone with an empty HOME passed in 2373 s (39 min 33 s), and both sign-off runs ended SIGNOFF
+PASS. The model
+bench takes 3 to 5 minutes a corner, the trimlogic bench about 70 s and the flow about 2 minutes.
 
 ## Layout of the repository
 
@@ -138,5 +170,9 @@ minutes a corner) and startup (4 us, about 7 minutes a corner). CI_TIME
 | tests/ | tcltest suites, their input decks in tests/cases, planted faults in tests/faults |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | layout/ | the Magic script of osc_core, the EXTBlock fix and the picture script |
+| model/ | the Verilog-A model, its parameter sets and their generator |
+| rtl/, flow/ | the trim-search logic and its OpenROAD flow set-up |
+| tcl/trimlogic/, tcl/logicmeas/ | procedures of the trim-logic, reset and flow benches |
+| plots/, tcl/curves/ | the datasheet curve generator |
 | sweeps/, tcl/crossings/ | the crossing runs and their table |
-| doc/ | datasheet, design review, design notes, crossings, supply dips and the layout picture |
+| doc/ | datasheet, trim logic, design review, design notes, crossings, supply dips, curves and the layout picture |
