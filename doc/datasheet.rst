@@ -1,103 +1,259 @@
 lla-replica-rc-oscillator datasheet
 ===================================
 
-The IP is a 100 MHz relaxation oscillator for a microcontroller clock on IHP SG13G2. Two
-cap_cmim ramps are charged in turn by I = Vrep/R and each ends when its comparator trips. The
-comparator threshold and the current come from one replica voltage, so the half period is
-R·C (Vtrip/Vrep) + td, which is R·C + td. A 5-bit capacitor trim sets the frequency within 1 %
-of 100 MHz at every process corner and spans 20 % below to 33 % above the mid-code frequency.
+The IP is a 100 MHz relaxation oscillator for a microcontroller clock on IHP SG13G2, built
+from 1.2 V sg13_lv devices. Two cap_cmim ramps are charged in turn by I = Vrep/R and each
+ends when its comparator trips. The comparator threshold and the current come from one replica
+voltage Vrep, so the half period is R·C·(Vtrip − V0)/Vrep + td, which is close to R·C + td. A
+5-bit capacitor trim brings the frequency within 1 % of 100 MHz at every process corner, and
+the trim-search logic osc_trim finds that code against a 32.768 kHz crystal. A Verilog-A model
+of the oscillator, with parameters taken from block simulations of the transistors, stands in
+for it in long runs.
 
 Ports
 -----
 
-=========== ========= ============================================================
+osc_top, the analog IP (cells/osc_top.spice, model/osc_top.va):
+
+=========== ========= ===================================================================
 Port        Direction Description
-=========== ========= ============================================================
+=========== ========= ===================================================================
 vdd         supply    1.08 to 1.32 V
 vss         supply    ground
-en          input     high runs the clock, low stops it low
-trim4..0    input     static trim code, higher code gives higher frequency
+en          input     high runs the clock, low stops it low (CMOS level from a kit cell)
+trim4..0    input     static trim code, a higher code gives a higher frequency
 clk         output    rail-to-rail clock, sized to drive a kit sg13g2_buf_8
-=========== ========= ============================================================
+=========== ========= ===================================================================
+
+osc_trim, the trim-search logic (rtl/osc_trim.sv, standard cells, described in full in
+doc/trim_logic.rst):
+
+=========== ========= ===================================================================
+Port        Direction Description
+=========== ========= ===================================================================
+clk         input     the oscillator's clk
+rst_n       input     active low, asserted asynchronously, released through two flip-flops
+ref_clk     input     32.768 kHz crystal reference, asynchronous to clk
+trim[4:0]   output    to trim4..trim0 of osc_top, 16 from reset on
+done        output    high once the search has ended and trim holds the chosen code
+=========== ========= ===================================================================
 
 Operation
 ---------
 
-With en low both ramps are held at vss, the latch holds clk low, and bias, replica and V-to-I
-stay on. When en rises, ramp B starts and the first rising clk edge follows one half period
-later. When en falls, the run bit is cleared during the next high phase, that phase ends
-normally, and clk stays low. No clk pulse is shorter than a half period for any phase of en
-(enable bench). At power-up with en low the latch and the run bit may start in either
-state, so at most one whole clk cycle comes out before clk stays low. Trim pins are static. A code change disturbs at most the period in which it
-happens.
+Enable. With en low both ramps are held at vss, the latch holds clk low, and the bias, the
+replica and the V-to-I converter stay on. When en rises, ramp B starts and the first rising clk
+edge follows one half period later. When en falls, the run bit is cleared during the next high
+phase, that phase ends normally, and clk stays low. No clk pulse is shorter than a half period
+for any phase of en (enable bench, shortest pulse 48.8 to 49.4 % of the period).
 
-A supply dip can leave both ramps charged and both comparators tripped, a state in which the
-latch would release both ramps for good. A nor of the two comparator outputs discharges both
-ramps whenever both are tripped, which never happens in normal running, so the clock returns
-to its frequency after any dip (dip bench, doc/dips.rst). The bias start-up node is drained
-whenever the bias is off, so the start-up re-arms after a dip.
+Power-up. The bias is a self-biased beta multiplier with a start-up branch that releases itself.
+At power-up with en low, the latch and the run bit may start in either state, so at most one
+whole clk cycle comes out before clk stays low. With en high, the clock is within 0.001 % of its
+final frequency 2 us after the supply reaches 1.08 V, from a supply ramped from zero in 1 us
+(startup bench and the start-up curve below).
 
-Mid code 16 (binary 10000) leaves 15 of the 31 trim units connected. A set bit opens the
-switches of its 2^i units.
+Trim. Mid code 16 (binary 10000) leaves 15 of the 31 trim units on each ramp connected. A set
+bit opens the switches of its 2^i units, so a higher code gives a higher frequency. Trim pins
+are static. A code change disturbs at most the period in which it happens.
+
+Trim search. osc_trim runs on the oscillator's own clk. After rst_n is released it counts clk
+cycles over one period of ref_clk (target 3052 counts) and decides the five bits by successive
+approximation, MSB first, then measures the two neighbours of the result and keeps the code whose
+count is nearest the target. The window after each code change is dropped, so a search takes at
+most 14 reference periods (427 us), after which done rises and trim holds the code. Connect
+trim to trim4..trim0, and hold the clock's consumers in reset until done. The logic is timed on a
+7.5 ns clock, the fastest clock that the untrimmed oscillator gives (doc/trim_logic.rst).
+
+Supply dips. A supply dip can leave both ramps charged and both comparators tripped, a state in
+which the latch would release both ramps for good. A nor of the two comparator outputs
+discharges both ramps whenever both are tripped, which never happens in normal running, and a
+weak NMOS drains the bias start-up node whenever the bias is off, so that the start-up re-arms.
+The clock comes back to its frequency after dips to 0, 0.3 and 0.6 V (dip bench, doc/dips.rst).
 
 Electrical characteristics
 --------------------------
 
-Simulation with kit models, with 10 ohm and 1 nH in the supply, en and trim from kit
-sg13g2_buf_1 cells and clk into a kit sg13g2_buf_8 with 50 fF. The core (osc_core) is the
-netlist extracted from its drawn layout, with wiring capacitance. The bias, V-to-I and latch
-blocks are schematics with estimated wire loads, because they are not drawn. The corners are tt
-(1.2 V, 27 C), slow (ss, 1.08 V, -40 C, resistors and MIM wcs) and fast (ff, 1.32 V, 85 C, bcs).
-The figures come from the sign-off run of commit 9be0330, and the bench that made each one is
-named.
+Simulation with the kit's models, with 10 ohm and 1 nH in the supply, en and trim from kit
+sg13g2_buf_1 cells on a separate logic supply, and clk into a kit sg13g2_buf_8 with 50 fF. The
+corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, resistors and MIM wcs) and fast (ff,
+1.32 V, 85 C, bcs). The trim rows are judged at 1.2 V and 27 C with each corner's process and
+passives, as the specification states them.
 
-=============================================== =========== =========== =========== ==============
-Parameter                                       tt          slow        fast        Bench
-=============================================== =========== =========== =========== ==============
-Frequency at mid code                           100.7 MHz   83.1 MHz    120.7 MHz   osc
-Frequency error after trim (1.2 V, 27 C)        0.72 %      0.06 %      0.57 %      trim
-Trim code found                                 16          25          3           trim
-Code 0 below and code 31 above mid code         20.6 %,                             trim
-(1.2 V, 27 C)                                   32.7 %
-Duty cycle                                      50.7 %      51.0 %      50.6 %      osc
-Supply current                                  457 uA      296 uA      674 uA      osc
-Drift at fixed code over 1.08 to 1.32 V and     3.20 %      3.59 %      3.05 %      drift
--40 to 85 C
-Replica voltage                                 0.629 V     0.528 V     0.750 V     offset
-Replica against comparator trip, worst of       5.1 mV (all three corners)          offset
-20 mismatch samples at each corner
-Loop delay td                                   0.59 ns     0.95 ns     0.43 ns     osc
-Ramp capacitance at the crossing                720 fF      755 fF      679 fF      ramp_cap
-Share of cap_cmim in it                         74.7 %      77.9 %      71.3 %      ramp_cap
-Frequency error 2 us after a supply dip         0.003 %     0.002 %     0.008 %     dip
-to 0.3 V for 1 us
-Period jitter, estimate from .noise             9.7 ps                              jitter
-=============================================== =========== =========== =========== ==============
+Every figure comes from the sign-off run that CI made on a clean clone of commit 8dd2331
+(``signoff run signoff/osc.toml``, 2026-12-23), and names its bench. Four runs of it timed out
+(trim at slow and fast, startup and dip at slow), so those figures come from ``signoff sim`` of
+the same benches on the same commit (README, Results). The Source column says what
+was simulated:
+
+* extracted: the whole IP with osc_core as the netlist extracted from its drawn layout, and the
+  bias, V-to-I and latch blocks as schematics with estimated wire loads, because they are not
+  drawn. signoff labels these figures as schematic ones, since part of the circuit is.
+* schematic: a block bench on schematics (the V-to-I loop, with the extracted core where the
+  block includes it).
+* core: the drawn core alone, extracted (``signoff run signoff/core.toml`` in the same CI run).
+* model: the Verilog-A model with the parameters measured in the same run.
+* logic: the RTL in Icarus, or its layout from the kit's OpenROAD flow.
+
+=============================================== ========== ========== ========== ========== =========
+Parameter                                       tt         slow       fast       Source     Bench
+=============================================== ========== ========== ========== ========== =========
+Frequency at mid code (95 to 105 MHz at tt)     100.72 MHz 83.07 MHz  120.73 MHz extracted  osc
+Frequency error after trim (1.2 V, 27 C,        0.72 %     0.06 %     0.57 %     extracted  trim
+at most 1 %)
+Trim code found                                 16         25         3          extracted  trim
+Code 0 below and code 31 above mid code         20.6 %,                          extracted  trim
+(1.2 V, 27 C, at least 20 % each)               32.7 %
+Duty cycle (45 to 55 %)                         50.74 %    50.95 %    50.61 %    extracted  osc
+Clock swing at the buffer input                 102.9 %    108.2 %    101.4 %    extracted  osc
+(at least 95 % of the supply)
+Supply current (at most 500 uA at tt)           457.0 uA   295.6 uA   674.3 uA   extracted  osc
+Drift at fixed code over 1.08 to 1.32 V and     3.20 %     3.59 %     3.05 %     extracted  drift
+-40 to 85 C (at most 4 %)
+Replica against comparator trip                 0.25 mV    0.96 mV    1.03 mV    extracted  offset
+(at most 10 mV)
+The same, worst of 20 mismatch samples at each  5.09 mV (all three corners)      extracted  offset
+corner (at most 10 mV)
+The same on the core alone, worst of 20         3.67 mV                          core       offset
+samples (at most 10 mV)
+Frequency error 2 us after power-up             0.0007 %   0.0006 %   0.0008 %   extracted  startup
+(at most 2 %)
+Bias current 1 us after power-up, share of      100.05 %   100.07 %   100.11 %   extracted  startup
+final (90 to 110 %)
+Frequency error 2 us after a supply dip to      0.003 %    0.001 %    0.008 %    extracted  dip
+0.3 V for 1 us (at most 2 %)
+Shortest clk pulse for any en phase             49.3 %     48.8 %     49.4 %     extracted  enable
+(at least 45 % of the period)
+V-to-I loop phase margin (at least 45 deg)      70.9 deg   71.7 deg   71.6 deg   schematic  vtoi_loop
+Replica loop phase margin (at least 45 deg)     78.2 deg   86.3 deg   88.3 deg   extracted  replica_loop
+Least saturation margin, code 31 (at least      57.2 mV                          extracted  headroom
+0 mV at slow)                                   at slow
+Loop delay td (stretch: at most 0.32 ns)        0.59 ns    0.95 ns    0.43 ns    extracted  osc
+Ramp start V0 against Vtrip (stretch: within    0.48 %     0.58 %     0.54 %     extracted  core_ramp
+1 %)
+Share of cap_cmim in the ramp capacitance       74.7 %     77.9 %     71.3 %     extracted  ramp_cap
+(stretch: at least 75 %)
+Period jitter, estimate from .noise (stretch:   9.75 ps                          extracted  jitter
+at most 10 ps)
+Model frequency at mid code (95 to 105 MHz)     100.53 MHz                       model      model
+Model against transistors at mid code           0.18 %     0.23 %     0.30 %     model      model
+(at most 2 %)
+Trim search: codes that miss 1 % or the best    0 (codes 16, 25, 2)              logic      trimlogic
+code, tt, slow and fast model sets
+Unknown output bits after reset                 0                                logic      reset
+Setup slack, slow and fast Liberty, 7.5 ns,     2.95 ns                          logic      flow
+5 % derate (at least 0 ns)
+Hold slack (at least 0 ns)                      0.12 ns                          logic      flow
+Routing violations (none)                       0                                logic      flow
+=============================================== ========== ========== ========== ========== =========
+
+The frequency at mid code is judged at tt alone, so slow and fast are printed for information,
+as is the supply current away from tt. An empty cell was not run at that corner. The drift figure
+is the worst of the four supply and temperature crossings at each process corner. Three stretch
+rows are not met: the loop delay, the share of cap_cmim at tt and fast, and the drift within
+1.5 % (3.59 % at slow). signoff/pending records them with their attempts. The jitter figure is an
+estimate from .noise, since ngspice has no periodic noise analysis and its devices are silent in
+transient. In the trim search's tt and slow model sets the code found is the one that the
+transistor trim bench finds. At fast the model set puts code 2 nearest to 100 MHz where the
+transistors put code 3, and both land within 1 %.
+
+Curves
+------
+
+The curves are drawn by plots/curves.tcl with gnuplot (``make curves``). They were drawn from the
+run folders of the CI run of commit 8dd2331 (trim at tt, startup at tt, model), the trim runs at
+slow and fast of ``signoff sim`` on that commit, and ``make temp-sweep`` on commit 0fd4a14, which
+differs from 8dd2331 only in the header lines of model/params.
+
+.. figure:: curves/freq_code.png
+
+   Frequency against trim code at 1.2 V and 27 C: the transistors at the codes that the trim
+   bench simulates (extracted, trim bench) and the model at every code, from model/params.
+
+.. figure:: curves/freq_temp.png
+
+   Frequency at mid code against temperature at tt, at 1.08, 1.2 and 1.32 V (extracted, osc
+   bench, ``make temp-sweep``).
+
+.. figure:: curves/startup.png
+
+   Start-up at tt: the supply, clk and the bias current, and the frequency of each period
+   (extracted, startup bench).
+
+.. figure:: curves/model.png
+
+   The model against the transistors at mid code at each corner (model bench).
+
+.. figure:: osc_core_layout.png
+
+   osc_core as drawn by layout/osc_core.tcl (``make layout-png``). Comparator A, the replica
+   and comparator B sit in one row between two dummy inverters, the two trim arrays below are
+   interleaved and mirrored about the replica's axis, and Rf and Cf sit to the left.
+
+Behavioural model
+-----------------
+
+model/osc_top.va has the ports of osc_top. A phase state integrates the rate
+
+    f = 1 / (2 (R·C(code)·(Vtrip − V0)/Vrep + td))
+
+through a ddt branch, and clk is a smooth rail-to-rail function of that phase. The capacitance
+C(code) is the ramp capacitance at code 31 plus what each cleared bit adds, bit by bit, so a
+switch that slips shows in the model. en low holds the phase and clk low, and en high starts
+with the half period of ramp B. The model uses no cross, timer, transition, idtmod or absdelay.
+
+The model bench measures the parameters from block simulations at the corner in the same run: R
+and Vrep from the V-to-I block, Vtrip and V0 from the core, C(code) from the ramp with the
+extracted core's capacitance, and td from the loop delay of the whole IP. It then runs the model
+and the transistor osc bench at that corner. The parameter sets below are model/params, written
+by ``make model-params`` at 1.2 V and 27 C with each corner's process and passives, for the trim
+search's bench.
+
+=============================================== ========== ========== ==========
+Parameter                                       tt         slow       fast
+=============================================== ========== ========== ==========
+r, V-to-I resistor                              6302 ohm   6929 ohm   5676 ohm
+vrep, replica voltage                           0.6267 V   0.6144 V   0.6411 V
+vtrip, comparator trip point                    0.6263 V   0.6140 V   0.6408 V
+v0, ramp start                                  1.85 mV    1.98 mV    2.21 mV
+td, loop delay                                  0.594 ns   0.757 ns   0.470 ns
+cfix, ramp capacitance at code 31               509.6 fF   538.5 fF   481.2 fF
+cbit0 to cbit4, capacitance of each cleared     12.3, 24.4, 13.6, 27.0, 11.0, 21.8,
+bit                                             49.5,      54.6,      44.3,
+                                                101.5,     112.0,     91.1,
+                                                199.7 fF   220.5 fF   178.9 fF
+=============================================== ========== ========== ==========
+
+From model/params/tt.txt the model gives 80.29, 100.53 and 131.76 MHz at codes 0, 16 and 31,
+where the trim bench's transistors give 79.99, 100.72 and 133.67 MHz. The model is 1.4 % low at
+code 31, and its cause was not analysed. The trim search counts the clock itself, so in the
+product the model's error does not enter it.
 
 Port note
 ---------
 
-The replica bias comes from the heartbeat pulse detector of "Research on the Circuit Design of
-the LSI for an RFID Tag for Biomedical Signal Measurement" (T. Yamakawa, 2008), section 5.2.2,
-a 0.35 um, 3 V design in which a replica of a three-inverter comparator, closed in feedback,
-generates the comparator's own threshold as a bias voltage. Three things changed in the port to
-1.2 V SG13G2.
+The technique is the auto-biasing of the heartbeat pulse detector in "Research on the Circuit
+Design of the LSI for an RFID Tag for Biomedical Signal Measurement" (T. Yamakawa, 2008),
+section 5.2.2: a 0.35 um, 3 V design in which a replica of a three-inverter comparator, closed
+in feedback, generates the comparator's own threshold as a bias voltage. Three things changed
+in the port to 1.2 V SG13G2, each backed by a simulation.
 
-Skewed plain inverters replace biased loads. The original inverters have biased loads to set
-the comparator threshold. Here every inverter is a plain CMOS pair and the first stage is skewed
-by sizing (PMOS 14/0.25 against NMOS 2.8/0.8) to trip near 0.52 vdd. The offset bench gives a
-replica voltage of 0.629 V at 1.2 V and a replica-to-trip offset below 1.1 mV at every corner,
-and the replica draws 90 uA at tt (replica_loop bench). As in section 5.6.1 of the same work, the bias
-loop is closed around the first inverter only, because the three-stage loop needs a filter far
-beyond on-chip size (doc/design_notes.rst).
+Skewed plain inverters replace biased loads at 1.2 V. The original inverters have biased loads
+that set the comparator threshold. Here every inverter is a plain CMOS pair and the first stage
+is skewed by sizing to trip near 0.52 vdd. The offset bench gives a replica voltage of 0.629 V at 1.2 V and a replica-to-trip
+offset of at most 1.03 mV at every corner, and 5.09 mV in the worst of 60 mismatch samples. As in
+section 5.6.1 of the same work, the bias loop is closed around the first inverter only, because
+the three-stage loop would need a filter far beyond on-chip size (doc/design_notes.rst). Its
+phase margin is 78 to 88 deg (replica_loop bench).
 
 A fast ramp makes delay a main error. At 100 MHz the ramp crosses the threshold at about
 0.13 V/ns, and the comparator, latch and reset release take 0.59 ns at tt and 0.95 ns at slow
-(osc bench), 12 to 16 % of the half period. Its change with supply and temperature is the
-largest term of the 3.1 to 3.6 % drift (drift bench), and the fixed ramp capacitor and the trim
-unit were chosen from the measured delay so that the trim covers every corner (trim bench).
+(osc bench), 10 to 16 % of the half period at the three corners. The delay's change with supply and temperature is
+the largest term of the 3.05 to 3.59 % drift (drift bench), and the fixed ramp capacitor and
+the trim unit were chosen from the measured delay so that the trim covers every corner (trim
+bench).
 
 The replica voltage now also defines the current. The V-to-I converter forces Vrep across one
 rppd, so Vrep cancels between the threshold and the current. Vrep moves from 0.528 V at slow,
 1.08 V to 0.750 V at fast, 1.32 V (offset bench), 42 %, while the frequency at a fixed code
-moves by at most 3.6 % over supply and temperature at each corner (drift bench).
+moves by at most 3.59 % over supply and temperature at each corner (drift bench).

@@ -339,10 +339,10 @@ Bias held in a false state by its start-up
 ------------------------------------------
 
 Symptom
-   In a sweep of the osc bench over temperature at tt (``make temp-sweep``, design of commit
-   d866272), the point at 1.2 V and 10 C read 99.39 MHz, 1.6 % under the line through its
-   neighbours, and drew 7 uA more than at 27 C. The ramp slope was 2.4 % low, and node x sat
-   11.7 mV under vrep, because the V-to-I amplifier's tail had risen to 0.51 V. The trim
+   In a sweep of the osc bench over temperature at tt (``make temp-sweep`` on the drawn core
+   with the start-up feeding rtop, a commit after c9504f1 that the history does not keep), the
+   point at 1.2 V and 10 C read 99.39 MHz, 1.6 % under the line through its neighbours, and
+   drew 7 uA more than at 27 C. The ramp slope was 2.4 % low, and node x sat 11.7 mV under vrep, because the V-to-I amplifier's tail had risen to 0.51 V. The trim
    bench's slow code 23 at the crossing of ff transistors and wcs passives (crossing:trim_ff_wcs
    in the crossing table) showed the same signature, 115 ps a period slower and 12 uA more.
 
@@ -448,9 +448,9 @@ Co-simulation that lost its logic in a clone
 --------------------------------------------
 
 Symptom
-   In the CI run of commit bf391bc the trimlogic bench had not finished after 30 minutes. The
-   slow case's log read "osc_trim_cosim.vvp: Unable to open input file" under a lowercased
-   path, and the fast case warned of 3/0 and 6/0 co-simulator port counts and ran on.
+   In a CI run before this fix, on a commit that the history does not keep, the trimlogic bench
+   had not finished after 30 minutes. The slow case's log read "osc_trim_cosim.vvp: Unable to
+   open input file" under a lowercased path, and the fast case warned of 3/0 and 6/0 co-simulator port counts and ran on.
 
 Cause
    ngspice lowercases the .model line, so the absolute path of the compiled logic in sim_args
@@ -461,3 +461,23 @@ Fix
    The deck names the compiled logic by its bare, lowercase name, and ngspice runs in the run
    folder. A port-count warning is an error, and a failed case stops the others. The bench
    passed from a clone in a folder with capitals (failures = 0, 70 s).
+
+Slow-corner runs at the time-out
+--------------------------------
+
+Symptom
+   The CI run of commit 8dd2331 ended SIGNOFF FAIL with four runs that had not finished after
+   the 30-minute default: trim at slow and fast, and startup and dip at slow. The machine also
+   carried the crossing, temperature and dip sweeps, up to six simulations beside the CI's own.
+
+Cause
+   These runs are close to the limit even with a moderate load. Run again on the same commit
+   with four to seven simulations on the 8 cores, trim took 1213 s at slow and 1391 s at fast,
+   startup 1486 s at slow and the slow dips 1515 to 1523 s each (``signoff sim`` and
+   benches/dip_sweep.tcl). In the dip sweep of doc/dips.rst a slow dip takes about 1.7 times as
+   long as a tt one.
+
+Fix
+   trim, startup and dip get 45 minutes a run in signoff/osc.toml. The design is unchanged.
+   Shortening the slow-corner runs is left open, since it is also what keeps CI above its
+   30-minute aim.

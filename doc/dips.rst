@@ -386,10 +386,11 @@ The sweep above ran before the core was drawn. On the drawn and extracted core t
 in three parts, each on a clean copy of one commit with ``tclsh benches/dip_sweep.tcl``. The
 clock came back in every case that ran, and every error is under 0.01 %.
 
-The final design, commit 91a95ad, with the bias start-up feeding rbot (doc/design_notes.rst,
+The final design, commit 8dd2331, with the bias start-up feeding rbot (doc/design_notes.rst,
 "Bias held in a false state by its start-up"), ran the three dip levels for 1 us with en from
-the logic supply at every corner, three runs at a time
-(``-corners "tt slow fast" -levels "0 0.3 0.6" -lengths 1u -en steady``):
+the logic supply at every corner (``-corners "tt slow fast" -levels "0 0.3 0.6" -lengths 1u -en
+steady``). The runs were made in three parts, two to three at a time beside other simulations,
+so their run times vary with the load. The slow 0.3 V case is the CI case at slow.
 
 .. list-table::
    :header-rows: 1
@@ -410,7 +411,7 @@ the logic supply at every corner, three runs at a time
      - 0.005
      - 100.71
      - 100.70
-     - 651
+     - 1696
    * - tt
      - 0.3
      - 1 us
@@ -418,7 +419,7 @@ the logic supply at every corner, three runs at a time
      - 0.003
      - 100.71
      - 100.70
-     - 657
+     - 1623
    * - tt
      - 0.6
      - 1 us
@@ -426,7 +427,7 @@ the logic supply at every corner, three runs at a time
      - 0.003
      - 100.71
      - 100.70
-     - 676
+     - 770
    * - slow
      - 0
      - 1 us
@@ -434,7 +435,7 @@ the logic supply at every corner, three runs at a time
      - 0.002
      - 83.06
      - 83.06
-     - 1082
+     - 1523
    * - slow
      - 0.3
      - 1 us
@@ -442,7 +443,7 @@ the logic supply at every corner, three runs at a time
      - 0.001
      - 83.06
      - 83.06
-     - 1088
+     - 1515
    * - slow
      - 0.6
      - 1 us
@@ -450,7 +451,7 @@ the logic supply at every corner, three runs at a time
      - 0.002
      - 83.06
      - 83.06
-     - 1130
+     - 1522
    * - fast
      - 0
      - 1 us
@@ -458,7 +459,7 @@ the logic supply at every corner, three runs at a time
      - 0.007
      - 120.73
      - 120.72
-     - 650
+     - 766
    * - fast
      - 0.3
      - 1 us
@@ -466,7 +467,7 @@ the logic supply at every corner, three runs at a time
      - 0.008
      - 120.73
      - 120.72
-     - 642
+     - 778
    * - fast
      - 0.6
      - 1 us
@@ -474,13 +475,13 @@ the logic supply at every corner, three runs at a time
      - 0.008
      - 120.73
      - 120.72
-     - 762
+     - 854
 
 Before that fix, the drawn core of commit 1ee12ea ran all twelve dips at tt
-(``-corners tt -jobs 8``), and commit d866272 ran six of the twelve at slow before the sweep was
-stopped for the fix (``-corners "slow fast" -jobs 3``). The other slow cases and the fast ones
-were not run on those commits. Their start-up fed rtop, and these runs started in the bias's
-running state.
+(``-corners tt -jobs 8``), and the drawn core with the same start-up, on a later commit that
+the history does not keep, ran six of the twelve at slow before the sweep was stopped for the
+fix (``-corners "slow fast" -jobs 3``). The other slow cases and the fast ones were not run on
+those commits. Their start-up fed rtop, and these runs started in the bias's running state.
 
 .. list-table::
    :header-rows: 1

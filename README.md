@@ -32,7 +32,8 @@ mirrored about the replica's axis, each unit with its own switch under its plate
 ramp capacitors sit at the two sides. Rf (16 rppd segments) and Cf (four 26 x 26 um cap_cmim)
 are placed to the left. The core measures 14 239 um² (osc_core.area_um2) and carries 436 fF of
 wiring capacitance in all (osc_core.wiring_fF), about 53 fF of it on each ramp. These figures come
-from the sign-off run of signoff/core.toml on commit db5e89f, which ended SIGNOFF PASS.
+from the sign-off run of signoff/core.toml in the CI run of commit 8dd2331, which ended SIGNOFF
+PASS.
 
 ![osc_core as drawn](doc/osc_core_layout.png)
 
@@ -53,11 +54,14 @@ supply dip the clock comes back to its frequency (doc/dips.rst).
 
 ## Results
 
-Every figure below comes from the sign-off run that CI made on a clean clone of commit bf391bc
+Every figure below comes from the sign-off run that CI made on a clean clone of commit 8dd2331
 (`signoff run signoff/osc.toml`, 2026-12-23), and names its bench. That run ended SIGNOFF FAIL
-only because the trimlogic bench could not load its logic from the clone's folder (see
-Simulation time). The trim_logic figure therefore comes from `signoff sim signoff/osc.toml
-trimlogic` on commit 40a0048, which mends the bench, run from a clone in a folder with capitals.
+only because four runs had not finished after 30 minutes while the machine also carried the
+crossing, temperature and dip sweeps (see Simulation time). Those figures (trim at slow and fast,
+startup and bias_start at slow) come from `signoff sim signoff/osc.toml BENCH --corner CORNER
+-j 1` on a clean work tree of the same commit, and supply_dip at slow from the same dip, 0.3 V for
+1 us with en from the logic supply, in the dip sweep of doc/dips.rst on that commit. Every other
+figure of that run equals the one of the earlier CI runs of the same circuit.
 In every whole-IP bench and in offset, osc_core is the netlist extracted from its drawn layout.
 The bias, V-to-I and latch blocks are schematics with estimated wire loads, because they are not
 drawn, and signoff therefore labels these figures as schematic ones. The V-to-I and replica loop
@@ -108,14 +112,14 @@ Before the core was drawn, the schematic with estimated wire loads gave a drift 
 2.39 % at tt and 2.18 % at fast (drift bench with `signoff sim`). The drawn comparator is slower
 than its schematic, which accounts for most of the difference (doc/design_notes.rst). Each
 block's shortest bench was also run at the crossings of process, passives, supply and
-temperature (doc/crossings.rst, `make crossings` on commit 91a95ad). There, the ramp cascode
+temperature (doc/crossings.rst, `make crossings` on commit 0fd4a14). There, the ramp cascode
 leaves saturation at the ramp's peak at three low-supply crossings, and the stretch row
 ramp_start reads 1.04 % at ss with bcs passives, 1.08 V. The binding miss is listed in
 signoff/pending. An earlier trim_landing miss at fast transistors with slow passives came from a
 false state of the bias start-up, which is mended (doc/design_notes.rst). The supply dips of
-doc/dips.rst were run with benches/dip_sweep.tcl. The datasheet has not been brought up to the
-model and the logic yet, and its curves are not drawn. signoff/pending lists that with every row
-that is not met, and CI prints that list.
+doc/dips.rst were run with benches/dip_sweep.tcl. signoff/pending lists every row that is not
+met, and CI prints that list. doc/datasheet.rst gives the same figures as a reference manual,
+with the curves of doc/curves/ and the model's parameters.
 
 ## Set-up and use
 
@@ -141,7 +145,7 @@ On a fresh machine `make` runs the main job, the whole oscillator at the typical
 | `make test-logic` | runs the trim-logic tests in Icarus |
 | `make crossings` | runs each block's shortest bench at the crossings and writes doc/crossings.rst (about 30 minutes) |
 | `make dips` | runs the 36 supply dips of doc/dips.rst (over two hours) |
-| `make temp-sweep` | runs the osc bench at tt over six temperatures and three supplies (about 40 minutes) |
+| `make temp-sweep` | runs the osc bench at tt over six temperatures and three supplies into build/temp_sweep (about 25 minutes with two runs at a time); signoff sim reports idd missed at 1.32 V, where its row does not apply, and the stretch row delay missed, so make ends in an error after the runs |
 | `make curves` | draws the datasheet curves in doc/curves/ from build/signoff/osc and build/temp_sweep |
 
 `.ci/run` installs the packages that it uses, draws the core and calls `make check`.
@@ -149,16 +153,19 @@ On a fresh machine `make` runs the main job, the whole oscillator at the typical
 ## Simulation time
 
 The whole IP with the extracted core simulates at about 0.3 to 0.6 us of circuit time per CPU
-minute. The longest benches are trim (eight to nine whole-IP runs of 0.35 to 0.45 us a corner,
-about 10 minutes a corner), drift (two runs at each of twelve points), dip (4.5 us, 3 to 7
-minutes a corner) and startup (4 us, about 7 minutes a corner). The CI run of commit c9504f1 on a clean clone with an empty HOME passed in 2633 s
-(43 min 53 s) on 8 cores, against the 30 minutes that CI aims at, and the two sign-off runs take
-most of it. The CI run of commit bf391bc failed after 4644 s, because the trimlogic bench could not load
-its compiled logic from the clone's folder and timed out (doc/design_notes.rst, "Co-simulation
-that lost its logic in a clone"). With the bench mended, the CI run of commit 606e805 on a clean
-clone with an empty HOME passed in 2373 s (39 min 33 s), and both sign-off runs ended SIGNOFF
-PASS. The model
-bench takes 3 to 5 minutes a corner, the trimlogic bench about 70 s and the flow about 2 minutes.
+minute, and the slow corner is the slowest. The longest runs are those at slow: trim (eight to
+nine whole-IP runs of 0.35 to 0.45 us) took 1213 s, startup (4 us) 1486 s and dip (4.5 us) 1515
+to 1523 s, each with four to seven simulations on the 8 cores (`signoff sim` and
+benches/dip_sweep.tcl on commit 8dd2331). trim at fast took 1391 s. signoff/osc.toml gives these
+three benches 45 minutes a run, because the 30-minute default was too close
+(doc/design_notes.rst, "Slow-corner runs at the time-out"). In the CI run of commit 8dd2331,
+under the extra load, the model bench took 7 to 10 minutes a corner, trimlogic about 2 minutes
+and the flow about 5.
+
+The CI run of commit c9504f1 on a clean clone with an empty HOME passed in 2633 s (43 min 53 s)
+on 8 cores, against the 30 minutes that CI aims at, and the two sign-off runs take most of it.
+The CI run of commit 8dd2331, which adds the model, the logic and the flow, took 4632 s beside
+the sweeps and failed on the four time-outs above, with every figure that it did measure met.
 
 ## Layout of the repository
 
