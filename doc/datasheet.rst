@@ -112,8 +112,8 @@ Drift at fixed code over 1.08 to 1.32 V and     3.20 %     3.59 %     3.05 %    
 -40 to 85 C (at most 4 %)
 Replica against comparator trip                 0.25 mV    0.96 mV    1.03 mV    extracted  offset
 (at most 10 mV)
-The same, worst of 20 mismatch samples at each  5.09 mV (all three corners)      extracted  offset
-corner (at most 10 mV)
+The same, worst of 20 mismatch samples at each  5.09 mV                          extracted  offset
+of the three corners (at most 10 mV)
 The same on the core alone, worst of 20         3.67 mV                          core       offset
 samples (at most 10 mV)
 Frequency error 2 us after power-up             0.0007 %   0.0006 %   0.0008 %   extracted  startup
@@ -126,8 +126,8 @@ Shortest clk pulse for any en phase             49.3 %     48.8 %     49.4 %    
 (at least 45 % of the period)
 V-to-I loop phase margin (at least 45 deg)      70.9 deg   71.7 deg   71.6 deg   schematic  vtoi_loop
 Replica loop phase margin (at least 45 deg)     78.2 deg   86.3 deg   88.3 deg   extracted  replica_loop
-Least saturation margin, code 31 (at least      57.2 mV                          extracted  headroom
-0 mV at slow)                                   at slow
+Least saturation margin, code 31 (at least                 57.2 mV               extracted  headroom
+0 mV at slow)
 Loop delay td (stretch: at most 0.32 ns)        0.59 ns    0.95 ns    0.43 ns    extracted  osc
 Ramp start V0 against Vtrip (stretch: within    0.48 %     0.58 %     0.54 %     extracted  core_ramp
 1 %)
@@ -138,8 +138,9 @@ at most 10 ps)
 Model frequency at mid code (95 to 105 MHz)     100.53 MHz                       model      model
 Model against transistors at mid code           0.18 %     0.23 %     0.30 %     model      model
 (at most 2 %)
-Trim search: codes that miss 1 % or the best    0 (codes 16, 25, 2)              logic      trimlogic
-code, tt, slow and fast model sets
+Trim search: codes that miss 1 % or the best    0                                logic      trimlogic
+code over the tt, slow and fast model sets
+(codes found 16, 25 and 2)
 Unknown output bits after reset                 0                                logic      reset
 Setup slack, slow and fast Liberty, 7.5 ns,     2.95 ns                          logic      flow
 5 % derate (at least 0 ns)
@@ -148,7 +149,9 @@ Routing violations (none)                       0                               
 =============================================== ========== ========== ========== ========== =========
 
 The frequency at mid code is judged at tt alone, so slow and fast are printed for information,
-as is the supply current away from tt. An empty cell was not run at that corner. The drift figure
+as is the supply current away from tt. An empty cell was not run at that corner, and a row
+with one figure for all corners (the mismatch worst and the logic rows) gives it in the tt
+column. The drift figure
 is the worst of the four supply and temperature crossings at each process corner. Three stretch
 rows are not met: the loop delay, the share of cap_cmim at tt and fast, and the drift within
 1.5 % (3.59 % at slow). signoff/pending records them with their attempts. The jitter figure is an
@@ -218,10 +221,11 @@ vtrip, comparator trip point                    0.6263 V   0.6140 V   0.6408 V
 v0, ramp start                                  1.85 mV    1.98 mV    2.21 mV
 td, loop delay                                  0.594 ns   0.757 ns   0.470 ns
 cfix, ramp capacitance at code 31               509.6 fF   538.5 fF   481.2 fF
-cbit0 to cbit4, capacitance of each cleared     12.3, 24.4, 13.6, 27.0, 11.0, 21.8,
-bit                                             49.5,      54.6,      44.3,
-                                                101.5,     112.0,     91.1,
-                                                199.7 fF   220.5 fF   178.9 fF
+cbit0, added when bit 0 is cleared              12.3 fF    13.6 fF    11.0 fF
+cbit1, added when bit 1 is cleared              24.4 fF    27.0 fF    21.8 fF
+cbit2, added when bit 2 is cleared              49.5 fF    54.6 fF    44.3 fF
+cbit3, added when bit 3 is cleared              101.5 fF   112.0 fF   91.1 fF
+cbit4, added when bit 4 is cleared              199.7 fF   220.5 fF   178.9 fF
 =============================================== ========== ========== ==========
 
 From model/params/tt.txt the model gives 80.29, 100.53 and 131.76 MHz at codes 0, 16 and 31,
@@ -235,23 +239,23 @@ Port note
 The technique is the auto-biasing of the heartbeat pulse detector in "Research on the Circuit
 Design of the LSI for an RFID Tag for Biomedical Signal Measurement" (T. Yamakawa, 2008),
 section 5.2.2: a 0.35 um, 3 V design in which a replica of a three-inverter comparator, closed
-in feedback, generates the comparator's own threshold as a bias voltage. Three things changed
-in the port to 1.2 V SG13G2, each backed by a simulation.
+in feedback, generates the comparator's own threshold as a bias voltage. Three things changed in
+the port to 1.2 V SG13G2, each backed by a simulation.
 
 Skewed plain inverters replace biased loads at 1.2 V. The original inverters have biased loads
 that set the comparator threshold. Here every inverter is a plain CMOS pair and the first stage
-is skewed by sizing to trip near 0.52 vdd. The offset bench gives a replica voltage of 0.629 V at 1.2 V and a replica-to-trip
-offset of at most 1.03 mV at every corner, and 5.09 mV in the worst of 60 mismatch samples. As in
-section 5.6.1 of the same work, the bias loop is closed around the first inverter only, because
-the three-stage loop would need a filter far beyond on-chip size (doc/design_notes.rst). Its
-phase margin is 78 to 88 deg (replica_loop bench).
+is skewed by sizing to trip near 0.52 vdd. The offset bench gives a replica voltage of 0.629 V
+at 1.2 V and a replica-to-trip offset of at most 1.03 mV at every corner, and 5.09 mV in the
+worst of 60 mismatch samples. As in section 5.6.1 of the same work, the bias loop is closed
+around the first inverter only, because the three-stage loop would need a filter far beyond
+on-chip size (doc/design_notes.rst). Its phase margin is 78 to 88 deg (replica_loop bench).
 
-A fast ramp makes delay a main error. At 100 MHz the ramp crosses the threshold at about
-0.13 V/ns, and the comparator, latch and reset release take 0.59 ns at tt and 0.95 ns at slow
-(osc bench), 10 to 16 % of the half period at the three corners. The delay's change with supply and temperature is
-the largest term of the 3.05 to 3.59 % drift (drift bench), and the fixed ramp capacitor and
-the trim unit were chosen from the measured delay so that the trim covers every corner (trim
-bench).
+A fast ramp makes delay a main error. At 100 MHz the ramp rises to the threshold in about 4.4 ns
+at tt, about 0.14 V/ns (model bench), and the comparator, latch and reset release take 0.59 ns
+at tt and 0.95 ns at slow (osc bench), 10 to 16 % of the half period at the three corners. The
+delay's change with supply and temperature is the largest term of the 3.05 to 3.59 % drift
+(drift bench), and the fixed ramp capacitor and the trim unit were chosen from the measured
+delay so that the trim covers every corner (trim bench).
 
 The replica voltage now also defines the current. The V-to-I converter forces Vrep across one
 rppd, so Vrep cancels between the threshold and the current. Vrep moves from 0.528 V at slow,

@@ -66,7 +66,7 @@ schematics.
    * - 8
      - OTA output-side input device near triode at slow (pgate 0.40 V).
      - serious
-     - Pass device and mirrors 160/2 with |Vov| under 0.1 V, pgate 0.55 V at slow.
+     - Pass device and mirrors 160/2 with \|Vov\| under 0.1 V, pgate 0.55 V at slow.
      - headroom bench at slow; vtoi_dc bench
    * - 9
      - V-to-I loop opened at a node that is not low-impedance.

@@ -380,7 +380,7 @@ which is too little to rank them by their error.
      - 448
 
 Sweep on the drawn core
-----------------------
+-----------------------
 
 The sweep above ran before the core was drawn. On the drawn and extracted core the dips were run
 in three parts, each on a clean copy of one commit with ``tclsh benches/dip_sweep.tcl``. The
