@@ -1,37 +1,14 @@
 lappend auto_path [file join [pwd] tcl]
 package require oscmeas
 
-proc setting {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        error "$name is not set"
-    }
-    return $::env($name)
-}
-
-proc read_text {path} {
-    if {![file isfile $path]} {
-        error "$path: no such file"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
 proc simulate {folder name text} {
     set base [file join $folder $name]
     file delete $base.txt
-    write_text $base.sp $text
+    oscmeas::write_text $base.sp $text
     if {[catch {exec ngspice -b $base.sp >& $base.log} message]} {
         error "$base.sp: ngspice failed ($message), see $base.log"
     }
-    set problems [oscmeas::spice_errors [read_text $base.log]]
+    set problems [oscmeas::spice_errors [oscmeas::read_text $base.log]]
     if {[llength $problems] > 0} {
         error "$base.log: [lindex $problems 0]"
     }
@@ -282,7 +259,7 @@ proc model_deck {setup parameters data} {
     set lines [list "Verilog-A model at mid code from its operating point, en raised at 20 ns"]
     lappend lines {*}[includes $setup {header stdcell}] \
         ".model osc osc_top [join $values]" \
-        [oscmeas::model_harness [read_text [dict get $setup harness]]] \
+        [oscmeas::model_harness [oscmeas::read_text [dict get $setup harness]]] \
         "" \
         "vsup sup 0 {vdd}" \
         "ven en_drv 0 pwl(0 0 20n 0 20.1n {vdd})"
@@ -295,19 +272,19 @@ proc model_deck {setup parameters data} {
 
 proc main {} {
     set root [pwd]
-    set folder [file normalize [setting SIGNOFF_DIR]]
+    set folder [file normalize [oscmeas::setting SIGNOFF_DIR]]
     # wrdata keeps quotes as part of the file name, so the paths go bare
     if {[regexp {\s} $folder]} {
         error "$folder: ngspice cannot write to a path with spaces"
     }
-    set stdcell [file join [setting PDK_ROOT] ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
+    set stdcell [file join [oscmeas::setting PDK_ROOT] ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
     set setup [dict create \
-        header [file normalize [setting SIGNOFF_HEADER]] \
-        netlist [file normalize [setting SIGNOFF_NETLIST]] \
+        header [file normalize [oscmeas::setting SIGNOFF_HEADER]] \
+        netlist [file normalize [oscmeas::setting SIGNOFF_NETLIST]] \
         stdcell $stdcell \
         harness [file join $root benches harness.inc] \
         osdi [file join $root build model osc_top.osdi] \
-        top [read_text [file join $root cells osc_top.spice]]]
+        top [oscmeas::read_text [file join $root cells osc_top.spice]]]
     foreach key {header netlist stdcell harness osdi} {
         if {![file isfile [dict get $setup $key]]} {
             error "[dict get $setup $key]: no such file"
@@ -407,7 +384,7 @@ proc main {} {
     set values [lmap name [oscmeas::model_names] {
         format "%s = %.7g" $name [dict get $parameters $name]
     }]
-    write_text [file join $folder params.txt] [join $values \n]\n
+    oscmeas::write_text [file join $folder params.txt] [join $values \n]\n
 }
 
 if {[catch main message]} {

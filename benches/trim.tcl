@@ -1,38 +1,15 @@
 lappend auto_path [file join [pwd] tcl]
 package require oscmeas
 
-proc setting {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        error "$name is not set"
-    }
-    return $::env($name)
-}
-
-proc read_text {path} {
-    if {![file isfile $path]} {
-        error "$path: no such file"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
 proc simulate {setup folder code} {
     set base [file join $folder trim_code_$code]
     file delete $base.txt
-    write_text $base.sp [oscmeas::trim_deck $setup $code $base.txt]
+    oscmeas::write_text $base.sp [oscmeas::trim_deck $setup $code $base.txt]
 
     if {[catch {exec ngspice -b $base.sp >& $base.log} message]} {
         error "$base.sp: ngspice failed ($message), see $base.log"
     }
-    set problems [oscmeas::spice_errors [read_text $base.log]]
+    set problems [oscmeas::spice_errors [oscmeas::read_text $base.log]]
     if {[llength $problems] > 0} {
         error "$base.log: [lindex $problems 0]"
     }
@@ -44,14 +21,14 @@ proc simulate {setup folder code} {
 
 proc main {} {
     set root [pwd]
-    set folder [file normalize [setting SIGNOFF_DIR]]
-    set stdcell [file join [setting PDK_ROOT] ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
+    set folder [file normalize [oscmeas::setting SIGNOFF_DIR]]
+    set stdcell [file join [oscmeas::setting PDK_ROOT] ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
     set setup [dict create \
-        header [file normalize [setting SIGNOFF_HEADER]] \
-        netlist [file normalize [setting SIGNOFF_NETLIST]] \
+        header [file normalize [oscmeas::setting SIGNOFF_HEADER]] \
+        netlist [file normalize [oscmeas::setting SIGNOFF_NETLIST]] \
         stdcell $stdcell \
         harness [file join $root benches harness.inc] \
-        top [read_text [file join $root cells osc_top.spice]]]
+        top [oscmeas::read_text [file join $root cells osc_top.spice]]]
     foreach key {header netlist stdcell harness} {
         if {![file isfile [dict get $setup $key]]} {
             error "[dict get $setup $key]: no such file"

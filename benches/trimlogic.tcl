@@ -12,29 +12,6 @@ set search [dict create stop 420e-6 settle 0.5e-6 periods 1000 target 100e6 \
     landing_pct 1.0 agree_pct 0.1]
 set ref_delay 2.0037e-6
 
-proc setting {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        error "$name is not set"
-    }
-    return $::env($name)
-}
-
-proc read_text {path} {
-    if {![file isfile $path]} {
-        error "$path: no such file"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
 proc compile_logic {folder} {
     set sources {benches/osc_trim_cosim.sv rtl/osc_trim.sv}
     foreach source $sources {
@@ -51,7 +28,7 @@ proc compile_logic {folder} {
     if {![file isfile $logic]} {
         error "iverilog wrote no $logic"
     }
-    set warnings [string trim [read_text $log]]
+    set warnings [string trim [oscmeas::read_text $log]]
     if {$warnings ne ""} {
         puts stderr $warnings
     }
@@ -66,7 +43,7 @@ proc start_case {name folder setup params} {
     dict set setup name $name
     dict set setup events $base.events.txt
     dict set setup step [trimlogic::step_limit $params]
-    write_text $base.sp [trimlogic::deck $params $setup]
+    oscmeas::write_text $base.sp [trimlogic::deck $params $setup]
     # the deck names the compiled logic from the run folder
     set here [pwd]
     cd $folder
@@ -94,7 +71,7 @@ proc finish_case {run stop} {
     }
     puts stderr [format "%s: %.0f s" $name [expr {([clock milliseconds] - $started) / 1000.0}]]
 
-    set text [read_text $log]
+    set text [oscmeas::read_text $log]
     set problems [trimlogic::log_problems $text]
     if {[llength $problems] > 0} {
         error "$log: [lindex $problems 0]"
@@ -113,7 +90,7 @@ proc finish_case {run stop} {
 
 proc main {} {
     global cases jobs search ref_delay
-    set folder [file normalize [setting SIGNOFF_DIR]]
+    set folder [file normalize [oscmeas::setting SIGNOFF_DIR]]
     set osdi [file normalize build/model/osc_top.osdi]
     if {![file isfile $osdi]} {
         error "$osdi: no such file (make model builds it)"

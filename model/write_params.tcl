@@ -1,16 +1,6 @@
 lappend auto_path [file join [pwd] tcl]
 package require oscmeas
 
-proc read_text {path} {
-    if {![file isfile $path]} {
-        error "$path: no such file"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 proc main {corner} {
     if {$corner ni {tt slow fast}} {
         error "corner must be tt, slow or fast, not \"$corner\""
@@ -29,7 +19,7 @@ proc main {corner} {
         error "$out: [llength $runs] model runs, one expected"
     }
     set run [lindex $runs 0]
-    set conditions [oscmeas::header_conditions [read_text [file join $run header.spice]]]
+    set conditions [oscmeas::header_conditions [oscmeas::read_text [file join $run header.spice]]]
     if {[dict get $conditions corner] ne $corner || [dict get $conditions vdd] != 1.2
             || [dict get $conditions temp] != 27} {
         error "$run ran at [dict get $conditions corner], [dict get $conditions vdd] V and [dict get $conditions temp] C, not $corner, 1.2 V and 27 C"
@@ -38,7 +28,7 @@ proc main {corner} {
     if {![file isfile $path]} {
         error "the model bench wrote no $path[expr {$status ? " ($message)" : ""}]"
     }
-    if {[catch {oscmeas::read_figures [read_text $path] [oscmeas::model_names]} parameters]} {
+    if {[catch {oscmeas::read_figures [oscmeas::read_text $path] [oscmeas::model_names]} parameters]} {
         error "$path: $parameters"
     }
 

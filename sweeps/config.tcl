@@ -2,7 +2,7 @@ lappend auto_path [file join [pwd] tcl]
 package require crossings
 
 proc main {corners project output} {
-    set text [crossings::run_config [crossings::read_text $corners] [crossings::read_text $project]]
+    set text [crossings::run_config [oscmeas::read_text $corners] [oscmeas::read_text $project]]
     set channel [open $output w]
     puts -nonewline $channel "# written by make crossings from $corners and the benches of $project\n$text"
     close $channel

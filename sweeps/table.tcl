@@ -47,7 +47,7 @@ proc quantity {count noun} {
 }
 
 proc stamp {folder name} {
-    set text [string trim [crossings::read_text [file join $folder $name]]]
+    set text [string trim [oscmeas::read_text [file join $folder $name]]]
     if {$text eq ""} {
         error "[file join $folder $name] is empty"
     }
@@ -93,7 +93,7 @@ proc main {folder output corner_file row_files runs} {
     set started [stamp $folder started]
     set commit [stamp $folder commit]
     set changes {}
-    foreach line [split [crossings::read_text [file join $folder changes]] \n] {
+    foreach line [split [oscmeas::read_text [file join $folder changes]] \n] {
         if {[string trim $line] ne ""} {
             lappend changes [string range $line 3 end]
         }

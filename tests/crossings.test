@@ -44,7 +44,7 @@ proc row {name} {
 
 test crossings-1 {the run configuration is the corners and the project's benches} -body {
     crossings::run_config "kind = \"models\"\n\n\[\[corner\]\]\nname = \"ff_hot_low\"\n" \
-        [crossings::read_text [case crossing_project.toml]]
+        [oscmeas::read_text [case crossing_project.toml]]
 } -result {kind = "models"
 
 [[corner]]
@@ -106,29 +106,29 @@ test crossings-8 {rows at tt alone or over samples do not apply at a crossing} -
 # printed figures
 
 test crossings-9 {signoff's line gives the state and the names of the figures} -body {
-    crossings::summary [crossings::read_text [case crossing_osc.log]] osc ss_cold_low
+    crossings::summary [oscmeas::read_text [case crossing_osc.log]] osc ss_cold_low
 } -result {state ok message {} names {t_start t_stop i_avg idd_ua t_cross t_release td_ns freq_mhz period_ns duty_pct swing_pct}}
 
 test crossings-10 {a figure printed more than once reads as its range} -body {
-    set summary [crossings::summary [crossings::read_text [case crossing_headroom.log]] headroom ff_hot_low]
+    set summary [crossings::summary [oscmeas::read_text [case crossing_headroom.log]] headroom ff_hot_low]
     list [dict get $summary names] [crossings::numbers 0.057175..0.88463]
 } -result {{t_peak ramp_peak m margin_mv} {0.057175 0.88463}}
 
 test crossings-11 {a line cut short keeps the names it shows} -body {
-    set summary [crossings::summary [crossings::read_text [case crossing_cut.log]] core_ramp ff_hot_low]
+    set summary [crossings::summary [oscmeas::read_text [case crossing_cut.log]] core_ramp ff_hot_low]
     list [llength [dict get $summary names]] [lindex [dict get $summary names] end]
 } -result {30 step_16_15_ps}
 
 test crossings-12 {a failure printed in place of figures is kept} -body {
-    crossings::summary [crossings::read_text [case crossing_failed.log]] offset ss_cold_low
+    crossings::summary [oscmeas::read_text [case crossing_failed.log]] offset ss_cold_low
 } -match glob -result {state failed message {the measure trip_a found nothing, *run.log} names {}}
 
 test crossings-13 {a figure that is not a number fails} -body {
-    crossings::summary [crossings::read_text [case crossing_garbled.log]] osc ss_cold_low
+    crossings::summary [oscmeas::read_text [case crossing_garbled.log]] osc ss_cold_low
 } -returnCodes error -result {td_ns: "nan" is neither a number nor a range}
 
 test crossings-14 {the line of another bench or corner is not taken} -body {
-    set text [crossings::read_text [case crossing_osc.log]]
+    set text [oscmeas::read_text [case crossing_osc.log]]
     list [catch {crossings::summary $text osc ss_cold} first] $first \
         [catch {crossings::summary $text os ss_cold_low} second] $second
 } -result {1 {no line for osc at ss_cold} 1 {no line for os at ss_cold_low}}
@@ -167,14 +167,14 @@ test crossings-19 {a command's header gives its corner too} -body {
 
 test crossings-20 {a header without its temperature fails} -body {
     set folder [makeDirectory settings_cut]
-    set lines [split [crossings::read_text [case crossing_header.txt]] \n]
+    set lines [split [oscmeas::read_text [case crossing_header.txt]] \n]
     makeFile [join [lsearch -all -inline -not $lines {.temp*}] \n] header.spice $folder
     crossings::settings $folder
 } -returnCodes error -match glob -result {*header.spice: no setting of temp}
 
 test crossings-21 {two different supplies in one deck fail} -body {
     set folder [makeDirectory settings_twice]
-    makeFile "[crossings::read_text [case crossing_settings.txt]].param vdd=1.2\n" run.sp $folder
+    makeFile "[oscmeas::read_text [case crossing_settings.txt]].param vdd=1.2\n" run.sp $folder
     crossings::settings $folder
 } -returnCodes error -match glob -result {*run.sp: conflicting settings of vdd}
 

@@ -269,4 +269,36 @@ test enable-10 {a pulse is measured against the nominal period given} -body {
     rounded [oscmeas::enable_figures $table 20e-9]
 } -result {min_pulse_pct 15.0000 pulses 19}
 
+# files and settings of the bench scripts
+
+test text-1 {written text reads back unchanged, without a newline added} -setup {
+    set path [makeFile {} text_round.txt]
+} -body {
+    oscmeas::write_text $path "a = 1\nb = 2"
+    oscmeas::read_text $path
+} -cleanup {
+    removeFile text_round.txt
+} -result "a = 1\nb = 2"
+
+test text-2 {a missing file fails} -body {
+    oscmeas::read_text [file join [temporaryDirectory] no_such_file.txt]
+} -returnCodes error -match glob -result {*no_such_file.txt: no such file}
+
+test setting-1 {a set variable is returned} -setup {
+    set ::env(OSCMEAS_TEST_SETTING) /tmp/header.spice
+} -body {
+    oscmeas::setting OSCMEAS_TEST_SETTING
+} -cleanup {
+    unset ::env(OSCMEAS_TEST_SETTING)
+} -result /tmp/header.spice
+
+test setting-2 {an unset or empty variable fails} -setup {
+    set ::env(OSCMEAS_TEST_SETTING) ""
+} -body {
+    list [catch {oscmeas::setting OSCMEAS_TEST_SETTING} empty] $empty \
+        [catch {oscmeas::setting OSCMEAS_TEST_UNSET} unset] $unset
+} -cleanup {
+    unset ::env(OSCMEAS_TEST_SETTING)
+} -result {1 {OSCMEAS_TEST_SETTING is not set} 1 {OSCMEAS_TEST_UNSET is not set}}
+
 cleanupTests

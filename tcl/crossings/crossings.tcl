@@ -4,16 +4,6 @@ package provide crossings 1.0
 
 namespace eval crossings {}
 
-proc crossings::read_text {path} {
-    if {![file isfile $path]} {
-        error "$path: no such file"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # configuration files
 
 proc crossings::split_toml {text} {
@@ -101,7 +91,7 @@ proc crossings::toml_value {text} {
 }
 
 proc crossings::spec_rows {path} {
-    lassign [split_toml [read_text $path]] top tables
+    lassign [split_toml [oscmeas::read_text $path]] top tables
     set rows {}
     foreach table $tables {
         lassign $table name body
@@ -183,7 +173,7 @@ proc crossings::netlists {text} {
 proc crossings::printed {path} {
     set figures [dict create]
     set number 0
-    foreach line [split [read_text $path] \n] {
+    foreach line [split [oscmeas::read_text $path] \n] {
         incr number
         if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)} $line -> name value]} continue
         if {![oscmeas::is_number $value]} {
@@ -210,7 +200,7 @@ proc crossings::settings {where} {
         error "$where: no run.sp or header.spice"
     }
     set path [lindex $decks 0]
-    set text [read_text $path]
+    set text [oscmeas::read_text $path]
     set patterns {
         process {^\.lib\s+\S*cornerMOSlv\.lib\s+mos_(\w+)\s*$}
         res {^\.lib\s+\S*cornerRES\.lib\s+res_(\w+)\s*$}
@@ -279,7 +269,7 @@ proc crossings::figures {where names} {
 
 proc crossings::device {where} {
     set path [file join $where run.log]
-    if {![regexp -line {^least margin in (\S+)\s*$} [read_text $path] -> device]} {
+    if {![regexp -line {^least margin in (\S+)\s*$} [oscmeas::read_text $path] -> device]} {
         error "$path: no device named for the least margin"
     }
     return $device
@@ -295,12 +285,12 @@ proc crossings::read_run {folder bench corner expected {device false}} {
         dict set run message "not run"
         return $run
     }
-    if {[catch {read_text [file join $folder status]} status]} {
+    if {[catch {oscmeas::read_text [file join $folder status]} status]} {
         dict set run message "no exit status, the run did not finish"
         return $run
     }
     set status [string trim $status]
-    if {[catch {read_text $log} text]} {
+    if {[catch {oscmeas::read_text $log} text]} {
         dict set run message $text
         return $run
     }
@@ -468,7 +458,7 @@ proc crossings::table_line {widths cells} {
 }
 
 proc crossings::corners {path} {
-    lassign [split_toml [read_text $path]] top tables
+    lassign [split_toml [oscmeas::read_text $path]] top tables
     set corners {}
     foreach table $tables {
         lassign $table name body

@@ -879,3 +879,28 @@ proc oscmeas::param_text {origin parameters} {
     }
     return [join $lines \n]\n
 }
+
+# files and settings of the bench scripts
+
+proc oscmeas::setting {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "$name is not set"
+    }
+    return $::env($name)
+}
+
+proc oscmeas::read_text {path} {
+    if {![file isfile $path]} {
+        error "$path: no such file"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc oscmeas::write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
