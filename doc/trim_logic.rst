@@ -110,8 +110,8 @@ the flow's own metrics.
      - 6686
      - 40 % of the core
 
-The figures come from ``signoff sim signoff/osc.toml flow -j 1``, whose two runs took 121 s and
-150 s of wall time with the flow on two cores. The flow's ``make lvs`` is not used.
+The figures come from the flow bench in the CI run of commit d8b3edd on a clean clone, which
+took 169 s of wall time with the flow on two cores. The flow's ``make lvs`` is not used.
 
 Verification
 ------------
