@@ -13,12 +13,16 @@ vsup sup 0 pwl(0 {vdd} {dip_start} {vdd} {dip_start + 0.1u} {dip_level}
 + {dip_start + 0.1u + dip_length} {dip_level} {dip_end} {vdd})
 ven en_drv 0 pwl(0 0 20n 0 20.1n {vdd})
 
+* maximum time step, from the time-step study in doc/design_notes.rst
+.param tmax=20p
+.csparam tmax={tmax}
+
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
 save v(sup) v(en) v(clk)
-tran 5p $&stop_time 0 20p
+tran 5p $&stop_time 0 $&tmax
 wrdata dip.txt v(sup) v(en) v(clk)
 quit
 .endc

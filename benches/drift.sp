@@ -6,6 +6,10 @@ whole IP at mid code at one supply and temperature, then at 1.2 V and 27 C in th
 vsup sup 0 {vdd}
 ven en_drv 0 pwl(0 0 20n 0 20.1n {vdd})
 
+* maximum time step, from the time-step study in doc/design_notes.rst
+.param tmax=10p
+.csparam tmax={tmax}
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -13,7 +17,7 @@ option numdgt=7
 save v(sup) v(en) v(clk)
 
 * the point
-tran 2p 350n 0 10p
+tran 2p 350n 0 $&tmax
 wrdata point.txt v(sup) v(en) v(clk)
 
 * the reference, on the same process and mismatch draw
@@ -21,7 +25,7 @@ alterparam vdd=1.2
 reset
 option temp=27
 save v(sup) v(en) v(clk)
-tran 2p 350n 0 10p
+tran 2p 350n 0 $&tmax
 wrdata ref.txt v(sup) v(en) v(clk)
 quit
 .endc

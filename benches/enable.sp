@@ -6,6 +6,10 @@ en toggled across every phase of a cycle and in 10 ps steps around ramp b's cros
 vsup sup 0 {vdd}
 ven en_drv 0 pwl(0 0 20n 0 20.1n {vdd})
 
+* maximum time step, from the time-step study in doc/design_notes.rst
+.param tmax=10p
+.csparam tmax={tmax}
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -13,7 +17,7 @@ option numdgt=10
 
 * steady clock: nominal period and the time from en to ramp b's first crossing
 save v(sup) v(en) v(clk) v(xdut.cmp_b)
-tran 2p 60n 0 10p
+tran 2p 60n 0 $&tmax
 wrdata calibration.txt v(sup) v(en) v(clk)
 let supply = v(sup)[0]
 let half = 0.5 * supply
@@ -78,7 +82,7 @@ let stop = start
 alter @ven[pwl] = schedule
 
 save v(sup) v(en) v(clk)
-tran 2p $&stop 0 10p
+tran 2p $&stop 0 $&tmax
 wrdata enable.txt v(sup) v(en) v(clk)
 quit
 .endc

@@ -6,12 +6,16 @@ whole IP at mid code from its operating point, en raised at 20 ns
 vsup sup 0 {vdd}
 ven en_drv 0 pwl(0 0 20n 0 20.1n {vdd})
 
+* maximum time step, from the time-step study in doc/design_notes.rst
+.param tmax=10p
+.csparam tmax={tmax}
+
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save v(sup) v(en) v(clk) i(vsup) v(xdut.ramp_a) v(xdut.vrep) v(xdut.rst_b)
-tran 2p 350n 0 10p
+tran 2p 350n 0 $&tmax
 wrdata osc.txt v(sup) v(en) v(clk)
 
 * supply current over periods 6 to 25

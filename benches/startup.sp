@@ -6,12 +6,16 @@ whole IP from a supply ramped from zero in 1 us, en high
 vsup sup 0 pwl(0 0 1u {vdd})
 ven en_drv 0 {vdd}
 
+* maximum time step, from the time-step study in doc/design_notes.rst
+.param tmax=20p
+.csparam tmax={tmax}
+
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
 save v(sup) v(clk) v(xdut.xbias.rtop) v(xdut.xbias.rbot)
-tran 5p 4u 0 20p
+tran 5p 4u 0 $&tmax
 let bias = v(xdut.xbias.rtop) - v(xdut.xbias.rbot)
 wrdata startup.txt v(sup) v(clk) bias
 quit

@@ -1,7 +1,10 @@
 package require Tcl 8.6
 package provide oscmeas 1.0
 
-namespace eval oscmeas {}
+namespace eval oscmeas {
+    # maximum time step of every whole-IP transient, from the time-step study
+    variable whole_step 10p
+}
 
 # reading wrdata tables
 
@@ -517,6 +520,7 @@ proc oscmeas::trim_deck {setup code data} {
         "ven en_drv 0 pwl(0 0 20n 0 20.1n {vdd})"
 
     # same time step as the osc bench, so code 16 reads as it does there
+    variable whole_step
     # The lowest codes run near 65 MHz at slow, which needs 450 ns for 25 periods after en.
     set stop [expr {$code < 8 ? "450n" : "350n"}]
     lappend lines \
@@ -530,7 +534,7 @@ proc oscmeas::trim_deck {setup code data} {
         "alterparam code=$code" \
         "reset" \
         "save v(sup) v(en) v(clk)" \
-        "tran 2p $stop 0 10p" \
+        "tran 2p $stop 0 $whole_step" \
         "wrdata $data v(sup) v(en) v(clk)" \
         "quit" \
         ".endc" \
