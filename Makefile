@@ -2,6 +2,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/osc.toml
 CONFIGS := $(wildcard signoff/*.toml)
 CORNER ?= tt
+STEP_JOBS ?= 4
 
 CROSS := build/crossings
 CROSSINGS := ss_cold_low ff_hot_low ff_wcs_low ff_wcs_high ss_bcs_low ss_bcs_high
@@ -14,7 +15,7 @@ RUNS := $(foreach bench,$(BLOCK_BENCHES),$(addprefix $(bench)-,$(CROSSINGS))) \
 # long runs first, so the two slots finish together
 RUN_ORDER := $(filter trim-%,$(RUNS)) $(filter osc-%,$(RUNS)) $(filter-out trim-% osc-%,$(RUNS))
 
-.PHONY: all osc test test-logic check bench layout layout-png model model-params dips clean crossings curves temp-sweep
+.PHONY: all osc test test-logic check bench layout layout-png model model-params dips clean crossings curves temp-sweep steps
 
 all: osc
 
@@ -60,6 +61,14 @@ dips:
 temp-sweep: layout
 	$(SIGNOFF) sim $(CONFIG) osc --corner tt --at vdd=1.08,1.2,1.32 \
 	  --at temp=-40,-15,10,27,55,85 -j 2 --out build/temp_sweep
+
+# maximum time step of the whole-IP benches against a 5 ps reference
+steps: layout
+	rm -rf build/steps
+	mkdir -p build/steps
+	git rev-parse --short=12 HEAD > build/steps/commit
+	tclsh sweeps/steps.tcl commands build/steps | xargs -d '\n' -n 1 -P $(STEP_JOBS) sh -c
+	tclsh sweeps/steps.tcl report build/steps doc/time_steps.rst
 
 # datasheet curves from a sign-off run of $(CONFIG) and the temperature sweep
 curves:

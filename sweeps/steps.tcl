@@ -1,0 +1,222 @@
+lappend auto_path [file join [pwd] tcl]
+package require oscmeas
+
+# whole-IP cases: bench, corner and the settings beside the time step
+set cases {
+    startup-tt   {bench startup corner tt   at {}}
+    startup-slow {bench startup corner slow at {}}
+    dip-tt       {bench dip     corner tt   at {}}
+    dip-slow     {bench dip     corner slow at {}}
+    enable-tt    {bench enable  corner tt   at {}}
+    enable-slow  {bench enable  corner slow at {}}
+    drift-tt     {bench drift   corner tt   at {vdd 1.32 temp 85}}
+    drift-slow   {bench drift   corner slow at {vdd 1.08 temp -40}}
+    osc-tt-16    {bench osc     corner tt   at {code 16}}
+    osc-tt-0     {bench osc     corner tt   at {code 0}}
+    osc-tt-31    {bench osc     corner tt   at {code 31}}
+    osc-slow-16  {bench osc     corner slow at {code 16}}
+    osc-slow-25  {bench osc     corner slow at {code 25}}
+}
+set reference 5p
+set candidates {20p 30p 40p}
+
+# bounds against the reference: relative in percent, or absolute in points
+set bounds {
+    freq_mhz        {relative 0.02}
+    freq_point_mhz  {relative 0.02}
+    freq_ref_mhz    {relative 0.02}
+    freq_before_mhz {relative 0.02}
+    freq_after_mhz  {relative 0.02}
+    td_ns           {relative 2}
+    idd_ua          {relative 0.1}
+    duty_pct        {points 0.05}
+    swing_pct       {points 0.05}
+    min_pulse_pct   {points 0.05}
+    bias_pct        {points 0.1}
+    dev_pct         {points 0.04}
+    error_pct       {points 0.04}
+}
+
+proc case_name {case step} {
+    return $case-$step
+}
+
+# one shell command a run, longest first
+proc commands {out} {
+    global cases reference candidates
+    set out [file normalize $out]
+    set root [pwd]
+    set lines {}
+    foreach step [concat $reference $candidates] {
+        foreach {case setup} $cases {
+            set name [case_name $case $step]
+            set folder [file join $out $name]
+            set arguments [list signoff sim signoff/osc.toml [dict get $setup bench] \
+                --corner [dict get $setup corner] -j 1 --at tmax=$step]
+            dict for {key value} [dict get $setup at] {
+                lappend arguments --at $key=$value
+            }
+            lappend arguments --out [file join $folder signoff]
+            lappend lines [format {mkdir -p %s && cd %s && /usr/bin/time -f "%%e %%U" -o %s %s > %s 2>&1; echo $? > %s} \
+                $folder $root [file join $folder time] [join $arguments] \
+                [file join $folder sim.log] [file join $folder status]]
+        }
+    }
+    join $lines \n
+}
+
+# figures from the line that signoff sim prints for the run
+proc figures {text bench} {
+    set found {}
+    foreach line [split $text \n] {
+        if {![regexp "^$bench \[^:\]*: (.*)$" $line -> pairs]} continue
+        foreach pair [split $pairs ,] {
+            if {[regexp {^\s*(\w+)=([-+0-9.eE]+)\s*$} $pair -> name value]} {
+                dict set found $name $value
+            }
+        }
+    }
+    return $found
+}
+
+proc outcome {folder bench} {
+    foreach file {status sim.log time} {
+        if {![file exists [file join $folder $file]]} {
+            return [dict create error "no $file"]
+        }
+    }
+    set status [string trim [oscmeas::read_text [file join $folder status]]]
+    set found [figures [oscmeas::read_text [file join $folder sim.log]] $bench]
+    if {$status ne "0" || [dict size $found] == 0} {
+        return [dict create error "exit status $status, [dict size $found] figures"]
+    }
+    lassign [oscmeas::read_text [file join $folder time]] wall cpu
+    dict create figures $found cpu $cpu
+}
+
+# distance from the reference in the bound's own terms
+proc distance {name value base} {
+    global bounds
+    lassign [dict get $bounds $name] kind limit
+    if {$kind eq "relative"} {
+        if {$base == 0} {
+            error "$name is zero at the reference"
+        }
+        set distance [expr {100.0 * abs($value / $base - 1.0)}]
+    } else {
+        set distance [expr {abs($value - $base)}]
+    }
+    list $distance [expr {$distance <= $limit}]
+}
+
+proc judge {base figures} {
+    global bounds
+    set worst {}
+    set met 1
+    dict for {name value} $base {
+        if {![dict exists $bounds $name]} continue
+        if {![dict exists $figures $name]} {
+            return [list 0 "$name missing"]
+        }
+        lassign [distance $name [dict get $figures $name] $value] gap ok
+        if {!$ok} {
+            set met 0
+            lappend worst "$name [format %.3g $gap]"
+        }
+    }
+    list $met [join $worst ", "]
+}
+
+proc report {out document} {
+    global cases reference candidates bounds
+    set commit [string trim [oscmeas::read_text [file join $out commit]]]
+    set rows {}
+    set largest {}
+    foreach {case setup} $cases {
+        set bench [dict get $setup bench]
+        set base [outcome [file join $out [case_name $case $reference]] $bench]
+        if {[dict exists $base error]} {
+            lappend rows [list $case $reference "" "" "reference failed: [dict get $base error]"]
+            dict set largest $bench none
+            continue
+        }
+        set shown [lmap name [dict keys [dict get $base figures]] {
+            if {![dict exists $bounds $name]} continue
+            format "%s %s" $name [dict get $base figures $name]
+        }]
+        lappend rows [list $case $reference [dict get $base cpu] "reference" [join $shown ", "]]
+        set passing $reference
+        set holding 1
+        foreach step $candidates {
+            set run [outcome [file join $out [case_name $case $step]] $bench]
+            if {[dict exists $run error]} {
+                lappend rows [list $case $step "" "failed" [dict get $run error]]
+                set holding 0
+                continue
+            }
+            lassign [judge [dict get $base figures] [dict get $run figures]] met worst
+            lappend rows [list $case $step [dict get $run cpu] [expr {$met ? "within" : "outside"}] $worst]
+            set holding [expr {$holding && $met}]
+            if {$holding} {
+                set passing $step
+            }
+        }
+        if {![dict exists $largest $bench] || [steps_below $passing [dict get $largest $bench]]} {
+            dict set largest $bench $passing
+        }
+    }
+
+    set lines [list \
+        ".. generated by make steps (sweeps/steps.tcl) from the runs of commit $commit" \
+        "" \
+        "Time-step study" \
+        "===============" \
+        "" \
+        "Each case is one signoff sim of a whole-IP bench, run once with a 5 ps maximum time step as the" \
+        "reference and again with each candidate. Bounds against the reference: frequencies 0.02 %," \
+        "duty cycle, swing and pulse shares 0.05 points, td 2 %, supply current 0.1 %, bias share 0.1 points," \
+        "and the frequency errors and drift 0.04 points (two frequencies, each within 0.02 %)." \
+        "A bench's step is the largest candidate that holds every bound in all of its cases, with every" \
+        "smaller candidate also holding." \
+        "" \
+        ".. list-table::" \
+        "   :header-rows: 1" \
+        "" \
+        "   * - case" \
+        "     - step" \
+        "     - CPU s" \
+        "     - result" \
+        "     - figures at the reference, or those outside their bound"]
+    foreach row $rows {
+        lassign $row case step cpu result detail
+        lappend lines "   * - $case" "     - $step" "     - $cpu" "     - $result" "     - $detail"
+    }
+    lappend lines "" ".. list-table::" "   :header-rows: 1" "" "   * - bench" "     - largest step within bounds"
+    dict for {bench step} $largest {
+        lappend lines "   * - $bench" "     - $step"
+    }
+    oscmeas::write_text $document [join $lines \n]
+    puts [join $lines \n]
+}
+
+# true when step a is smaller than step b, with none the smallest
+proc steps_below {a b} {
+    if {$a eq "none"} {return 1}
+    if {$b eq "none"} {return 0}
+    expr {[scan $a %d] < [scan $b %d]}
+}
+
+if {[llength $argv] < 2} {
+    puts stderr "usage: tclsh sweeps/steps.tcl commands OUT | report OUT DOCUMENT"
+    exit 2
+}
+if {[catch {
+    switch -- [lindex $argv 0] {
+        commands {puts [commands [lindex $argv 1]]}
+        report {report [lindex $argv 1] [lindex $argv 2]}
+        default {error "unknown action [lindex $argv 0]"}
+    }
+} message]} {
+    puts stderr "steps: $message"
+    exit 1
+}
