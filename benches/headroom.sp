@@ -32,9 +32,15 @@ meas tran t_peak when v(xdut.rst_a)=$&tenth rise=6
 meas tran ramp_peak find v(xdut.ramp_a) at=$&t_peak
 
 * PSP gives vsat = vds - vdss as a magnitude for either polarity
-let margin = 10
+* A read that fails leaves m at -1 V, and an empty list leaves the margin there,
+* so neither can pass the row.
+let margin = -1
+foreach dev $nmos $pmos
+  let margin = 10
+end
 set worst = none
 foreach dev $nmos
+  let m = -1
   meas tran m find @n.xdut.{$dev}.nsg13_lv_nmos[vsat] at=$&t_peak
   if m < margin
     let margin = m
@@ -42,6 +48,7 @@ foreach dev $nmos
   end
 end
 foreach dev $pmos
+  let m = -1
   meas tran m find @n.xdut.{$dev}.nsg13_lv_pmos[vsat] at=$&t_peak
   if m < margin
     let margin = m

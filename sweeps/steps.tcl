@@ -2,11 +2,12 @@ lappend auto_path [file join [pwd] tcl]
 package require oscmeas
 
 # whole-IP cases: bench, corner and the settings beside the time step
+# startup and dip ran at 20 ps before the study, so only larger steps are tried there
 set cases {
-    startup-tt   {bench startup corner tt   at {}}
-    startup-slow {bench startup corner slow at {}}
-    dip-tt       {bench dip     corner tt   at {}}
-    dip-slow     {bench dip     corner slow at {}}
+    startup-tt   {bench startup corner tt   at {} steps {30p 40p}}
+    startup-slow {bench startup corner slow at {} steps {30p 40p}}
+    dip-tt       {bench dip     corner tt   at {} steps {30p 40p}}
+    dip-slow     {bench dip     corner slow at {} steps {30p 40p}}
     enable-tt    {bench enable  corner tt   at {}}
     enable-slow  {bench enable  corner slow at {}}
     drift-tt     {bench drift   corner tt   at {vdd 1.32 temp 85}}
@@ -19,6 +20,13 @@ set cases {
 }
 set reference 5p
 set candidates {20p 30p 40p}
+
+proc case_steps {setup} {
+    if {[dict exists $setup steps]} {
+        return [dict get $setup steps]
+    }
+    return $::candidates
+}
 
 # bounds against the reference: relative in percent, or absolute in points
 set bounds {
@@ -47,20 +55,34 @@ proc commands {out} {
     set out [file normalize $out]
     set root [pwd]
     set lines {}
-    foreach step [concat $reference $candidates] {
-        foreach {case setup} $cases {
-            set name [case_name $case $step]
-            set folder [file join $out $name]
-            set arguments [list signoff sim signoff/osc.toml [dict get $setup bench] \
-                --corner [dict get $setup corner] -j 1 --at tmax=$step]
-            dict for {key value} [dict get $setup at] {
-                lappend arguments --at $key=$value
+    # references first, then the short benches' candidates, then the long ones'
+    set order {}
+    foreach {case setup} $cases {
+        lappend order [list $case $reference]
+    }
+    foreach pass {short long} {
+        foreach step $candidates {
+            foreach {case setup} $cases {
+                set long [dict exists $setup steps]
+                if {($pass eq "long") != $long || $step ni [case_steps $setup]} continue
+                lappend order [list $case $step]
             }
-            lappend arguments --out [file join $folder signoff]
-            lappend lines [format {mkdir -p %s && cd %s && /usr/bin/time -f "%%e %%U" -o %s %s > %s 2>&1; echo $? > %s} \
-                $folder $root [file join $folder time] [join $arguments] \
-                [file join $folder sim.log] [file join $folder status]]
         }
+    }
+    foreach item $order {
+        lassign $item case step
+        set setup [dict get $cases $case]
+        set name [case_name $case $step]
+        set folder [file join $out $name]
+        set arguments [list signoff sim signoff/osc.toml [dict get $setup bench] \
+            --corner [dict get $setup corner] -j 1 --at tmax=$step]
+        dict for {key value} [dict get $setup at] {
+            lappend arguments --at $key=$value
+        }
+        lappend arguments --out [file join $folder signoff]
+        lappend lines [format {mkdir -p %s && cd %s && /usr/bin/time -f "%%e %%U" -o %s %s > %s 2>&1; echo $? > %s} \
+            $folder $root [file join $folder time] [join $arguments] \
+            [file join $folder sim.log] [file join $folder status]]
     }
     join $lines \n
 }
@@ -147,7 +169,7 @@ proc report {out document} {
         lappend rows [list $case $reference [dict get $base cpu] "reference" [join $shown ", "]]
         set passing $reference
         set holding 1
-        foreach step $candidates {
+        foreach step [case_steps $setup] {
             set run [outcome [file join $out [case_name $case $step]] $bench]
             if {[dict exists $run error]} {
                 lappend rows [list $case $step "" "failed" [dict get $run error]]
