@@ -6,9 +6,13 @@ loop delay of the whole IP split into comparator and latch parts, mid code
 vsup sup 0 {vdd}
 ven en_drv 0 pwl(0 0 20n 0 20.1n {vdd})
 
+* maximum time step, from the time-step study in doc/design_notes.rst
+.param tmax=10p
+.csparam tmax={tmax}
+
 .control
 save v(sup) v(clk) v(xdut.ramp_a) v(xdut.ramp_b) v(xdut.vrep) v(xdut.cmp_a) v(xdut.cmp_b) v(xdut.rst_a) v(xdut.rst_b)
-tran 2p 120n 0 10p
+tran 2p 120n 0 $&tmax
 let half = 0.5 * v(sup)[0]
 
 * ramp a crossing to ramp b release

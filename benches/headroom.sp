@@ -6,6 +6,10 @@ saturation margin of the bias and signal devices at code 31, ramp a at its peak 
 vsup sup 0 {vdd}
 ven en_drv 0 pwl(0 0 20n 0 20.1n {vdd})
 
+* maximum time step, from the time-step study in doc/design_notes.rst
+.param tmax=20p
+.csparam tmax={tmax}
+
 .control
 * the steepest ramp, so the highest peak
 alterparam code=31
@@ -24,7 +28,7 @@ end
 foreach dev $pmos
   save @n.xdut.{$dev}.nsg13_lv_pmos[vsat]
 end
-tran 5p 120n 0 20p
+tran 5p 120n 0 $&tmax
 
 * ramp a peaks where its reset starts, at the end of the fifth high phase
 let tenth = 0.1 * v(sup)[0]

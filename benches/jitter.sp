@@ -26,9 +26,13 @@ voff iramp_off 0 {0.3*vdd}
 
 btemp temperature 0 v=temper
 
+* maximum time step, from the time-step study in doc/design_notes.rst
+.param tmax=10p
+.csparam tmax={tmax}
+
 .control
 save v(sup) v(xdut.ramp_a) v(xdut.vrep) v(xdut.rst_a)
-tran 2p 120n 0 10p
+tran 2p 120n 0 $&tmax
 let half = 0.5 * v(sup)[0]
 
 * slope of ramp a at its crossing, and its charging time

@@ -9,6 +9,10 @@ ven en_drv 0 pwl(0 0 20n 0 20.1n {vdd})
 * the kit's cap_cmim area capacitance in fF/um2, as a node voltage
 bcarea carea 0 v={cap_carea*1e15}
 
+* maximum time step, from the time-step study in doc/design_notes.rst
+.param tmax=10p
+.csparam tmax={tmax}
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -16,7 +20,7 @@ option numdgt=7
 
 * as drawn
 save v(xdut.ramp_a) v(xdut.vrep) @n.xdut.xvtoi.xm8c.nsg13_lv_pmos[ids] v(carea)
-tran 2p 90n 0 10p
+tran 2p 90n 0 $&tmax
 let i_ramp = @n.xdut.xvtoi.xm8c.nsg13_lv_pmos[ids]
 wrdata nominal.txt v(xdut.ramp_a) v(xdut.vrep) i_ramp v(carea)
 
@@ -27,7 +31,7 @@ set scaled = $&scaled
 alterparam cap_carea = {$scaled}e-15
 reset
 save v(xdut.ramp_a) v(xdut.vrep) @n.xdut.xvtoi.xm8c.nsg13_lv_pmos[ids] v(carea)
-tran 2p 90n 0 10p
+tran 2p 90n 0 $&tmax
 let i_ramp = @n.xdut.xvtoi.xm8c.nsg13_lv_pmos[ids]
 wrdata scaled.txt v(xdut.ramp_a) v(xdut.vrep) i_ramp v(carea)
 quit
