@@ -908,3 +908,33 @@ proc oscmeas::write_text {path text} {
     puts -nonewline $channel $text
     close $channel
 }
+
+# simulation time
+
+# seconds from a run folder's first file to its last, from the files' times
+proc oscmeas::run_seconds {folder} {
+    set times [lmap path [glob -nocomplain -type f -directory $folder *] {file mtime $path}]
+    if {[llength $times] == 0} {
+        error "$folder holds no files"
+    }
+    expr {[tcl::mathfunc::max {*}$times] - [tcl::mathfunc::min {*}$times]}
+}
+
+# runs and summed seconds of each bench under SPEC/BENCH/RUN, longest first
+proc oscmeas::bench_times {spec} {
+    set benches [glob -nocomplain -type d -directory $spec *]
+    if {[llength $benches] == 0} {
+        error "$spec holds no bench folders"
+    }
+    set rows {}
+    foreach bench $benches {
+        set runs [glob -nocomplain -type d -directory $bench *]
+        if {[llength $runs] == 0} continue
+        set seconds 0
+        foreach run $runs {
+            incr seconds [run_seconds $run]
+        }
+        lappend rows [list [file tail $bench] [llength $runs] $seconds]
+    }
+    lsort -integer -decreasing -index 2 $rows
+}
