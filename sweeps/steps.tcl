@@ -71,6 +71,11 @@ proc commands {out {only {}}} {
     set out [file normalize $out]
     set root [pwd]
     set lines {}
+
+    # a 5 ps startup or dip run takes over an hour, past the benches' own time-outs
+    set config [file join $out study.toml]
+    file mkdir $out
+    oscmeas::write_text $config "include = \"signoff/osc.toml\"\npatience = 4\n"
     # references first, then the short benches' candidates, then the long ones'
     set order {}
     foreach {case setup} $cases {
@@ -91,7 +96,7 @@ proc commands {out {only {}}} {
         set setup [dict get $cases $case]
         set name [case_name $case $step]
         set folder [file join $out $name]
-        set arguments [list signoff sim signoff/osc.toml [dict get $setup bench] \
+        set arguments [list signoff sim $config [dict get $setup bench] \
             --corner [dict get $setup corner] -j 1 --at tmax=$step]
         dict for {key value} [dict get $setup at] {
             lappend arguments --at $key=$value
