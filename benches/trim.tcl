@@ -1,26 +1,85 @@
 lappend auto_path [file join [pwd] tcl]
 package require oscmeas
 
-proc simulate {setup folder code} {
-    set base [file join $folder trim_code_$code]
-    file delete $base.txt
-    oscmeas::write_text $base.sp [oscmeas::trim_deck $setup $code $base.txt]
+# the span rows are judged at these corners only
+set span_corners {tt}
 
-    if {[catch {exec ngspice -b $base.sp >& $base.log} message]} {
-        error "$base.sp: ngspice failed ($message), see $base.log"
+# each ngspice runs on one thread, so three at once take three cores
+set parallel 3
+
+proc start_run {base} {
+    set channel [open |[list ngspice -b $base.sp 2>@1] r]
+    fconfigure $channel -blocking 0
+    dict set ::runs $channel [dict create base $base output {}]
+    fileevent $channel readable [list collect_run $channel]
+}
+
+proc collect_run {channel} {
+    dict with ::runs $channel {
+        append output [read $channel]
     }
-    set problems [oscmeas::spice_errors [oscmeas::read_text $base.log]]
-    if {[llength $problems] > 0} {
-        error "$base.log: [lindex $problems 0]"
+    if {![eof $channel]} return
+
+    # only a blocking close waits for ngspice and reports its exit status
+    fconfigure $channel -blocking 1
+    set base [dict get $::runs $channel base]
+    set failed [catch {close $channel} message]
+    oscmeas::write_text $base.log [dict get $::runs $channel output]
+    dict unset ::runs $channel
+    if {$failed && $::failure eq ""} {
+        set ::failure "$base.sp: ngspice failed ($message), see $base.log"
     }
 
-    set figures [oscmeas::measure_file $base.txt {v(sup) v(en) v(clk)} oscmeas::clock_figures]
-    puts stderr [format "code %2d: %.4f MHz" $code [dict get $figures freq_mhz]]
-    dict get $figures freq_mhz
+    if {$::failure eq "" && [llength $::queue] > 0} {
+        start_run [lindex $::queue 0]
+        set ::queue [lrange $::queue 1 end]
+    }
+    incr ::finished
+}
+
+# A failed run stops the queue, and the runs already started are let finish
+# before the bench fails.
+proc run_decks {bases} {
+    set ::runs [dict create]
+    set ::failure ""
+    set ::finished 0
+    set ::queue [lrange $bases $::parallel end]
+    foreach base [lrange $bases 0 [expr {$::parallel - 1}]] {
+        start_run $base
+    }
+    while {[dict size $::runs] > 0} {
+        vwait ::finished
+    }
+    if {$::failure ne ""} {
+        error $::failure
+    }
+}
+
+proc simulate {setup folder codes} {
+    set bases {}
+    foreach code $codes {
+        set base [file join $folder trim_code_$code]
+        file delete $base.txt
+        oscmeas::write_text $base.sp [oscmeas::trim_deck $setup $code $base.txt]
+        lappend bases $base
+    }
+
+    run_decks $bases
+
+    lmap code $codes base $bases {
+        set problems [oscmeas::spice_errors [oscmeas::read_text $base.log]]
+        if {[llength $problems] > 0} {
+            error "$base.log: [lindex $problems 0]"
+        }
+        set figures [oscmeas::measure_file $base.txt {v(sup) v(en) v(clk)} oscmeas::clock_figures]
+        puts stderr [format "code %2d: %.4f MHz" $code [dict get $figures freq_mhz]]
+        dict get $figures freq_mhz
+    }
 }
 
 proc main {} {
     set root [pwd]
+    set corner [oscmeas::setting SIGNOFF_CORNER]
     set folder [file normalize [oscmeas::setting SIGNOFF_DIR]]
     set stdcell [file join [oscmeas::setting PDK_ROOT] ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
     set setup [dict create \
@@ -35,17 +94,30 @@ proc main {} {
         }
     }
 
+    # the span codes also serve the prediction where they are run
     set command [list simulate $setup $folder]
-    set result [oscmeas::trim_search $command]
-    set measured [dict get $result measured]
-    set span [oscmeas::trim_span $command measured]
+    set measured [dict create]
+    set span {}
+    if {$corner in $::span_corners} {
+        set span [oscmeas::trim_span $command measured]
+    }
+    set result [oscmeas::trim_search $command measured]
+
     set lines [list \
         [format "error_pct = %.6g" [dict get $result error_pct]] \
-        [format "code = %d" [dict get $result code]] \
-        [oscmeas::figure_lines $span {span_low_pct span_high_pct}]]
+        [format "code = %d" [dict get $result code]]]
+    foreach name {step_down_pct step_up_pct} {
+        if {[dict exists $result $name]} {
+            lappend lines [format "%s = %.6g" $name [dict get $result $name]]
+        }
+    }
+    if {$span ne ""} {
+        lappend lines [oscmeas::figure_lines $span {span_low_pct span_high_pct}]
+    }
     dict for {code frequency} [lsort -integer -stride 2 -index 0 $measured] {
         lappend lines [format "freq_code_%d_mhz = %.6g" $code $frequency]
     }
+    puts stderr "[dict size $measured] whole-IP runs"
     puts [join $lines \n]
 }
 

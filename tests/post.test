@@ -131,7 +131,7 @@ test post-14 {dip_post fails on a garbled file} -body {
     list [run_script dip_post.tcl $folder] [viewFile stderr.log $folder]
 } -match glob -result {{1 {}} {*dip.txt line 3: "nan" is not a number}}
 
-# trim, with a stand-in for ngspice that answers 80 MHz + 1.3 MHz per code
+# trim, with a stand-in for ngspice whose period is 12.5 ns less 0.16 ns per code
 
 set spice_text {#!/usr/bin/env tclsh
 set deck [lindex $argv end]
@@ -144,7 +144,11 @@ if {[info exists env(SPICE_STAND_IN_ERROR)]} {
 }
 regexp {alterparam code=(\d+)} $text -> code
 regexp {wrdata (\S+)} $text -> data
-set period [expr {1e-6 / (80.0 + 1.3 * $code)}]
+if {[info exists env(SPICE_STAND_IN_CRASH)] && $code == $env(SPICE_STAND_IN_CRASH)} {
+    puts "segmentation fault"
+    exit 1
+}
+set period [expr {(12.5 - 0.16 * $code) * 1e-9}]
 set rows [list " time v(sup) v(en) v(clk)" "0.0 1.2 0.0 0.0" "19.975e-9 1.2 0.0 0.0" "20.025e-9 1.2 1.2 0.0"]
 for {set k 0} {$k < 30} {incr k} {
     set rise [expr {25e-9 + $k * $period}]
@@ -168,29 +172,50 @@ close [open [file join $kit ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdc
 set header [makeFile "* corner" header.spice]
 set netlist [makeFile "* cells" cells.spice]
 set trim_settings [dict create PATH $bin:$env(PATH) PDK_ROOT $kit \
-    SIGNOFF_HEADER $header SIGNOFF_NETLIST $netlist]
+    SIGNOFF_HEADER $header SIGNOFF_NETLIST $netlist SIGNOFF_CORNER tt]
 
-test trim-1 {trim runs a deck a code and prints the search} -body {
+test trim-1 {trim at tt predicts from the span codes and prints the span} -body {
     set folder [run_folder trim {}]
     set result [run_script trim.tcl $folder $trim_settings]
-    list $result [lsort [glob -tails -directory $folder trim_code_*.sp]]
-} -result {{0 {error_pct = 0.5
-code = 15
-span_low_pct = 20.6349
-span_high_pct = 19.3452
+    list $result [lsort -dictionary [glob -tails -directory $folder trim_code_*.sp]]
+} -result {{0 {error_pct = 0.603622
+code = 16
+step_down_pct = 1.58416
+step_up_pct = 1.63599
+span_low_pct = 20.48
+span_high_pct = 31.8302
 freq_code_0_mhz = 80
-freq_code_8_mhz = 90.4
-freq_code_12_mhz = 95.6
-freq_code_14_mhz = 98.2
-freq_code_15_mhz = 99.5
-freq_code_16_mhz = 100.8
-freq_code_31_mhz = 120.3}} {trim_code_0.sp trim_code_12.sp trim_code_14.sp trim_code_15.sp trim_code_16.sp trim_code_31.sp trim_code_8.sp}}
+freq_code_15_mhz = 99.0099
+freq_code_16_mhz = 100.604
+freq_code_17_mhz = 102.249
+freq_code_31_mhz = 132.626}} {trim_code_0.sp trim_code_15.sp trim_code_16.sp trim_code_17.sp trim_code_31.sp}}
+
+test trim-1a {trim away from tt predicts from codes 8 and 24 and prints no span} -body {
+    set folder [run_folder trim {}]
+    set result [run_script trim.tcl $folder [dict merge $trim_settings {SIGNOFF_CORNER slow}]]
+    list $result [lsort -dictionary [glob -tails -directory $folder trim_code_*.log]]
+} -result {{0 {error_pct = 0.603622
+code = 16
+step_down_pct = 1.58416
+step_up_pct = 1.63599
+freq_code_8_mhz = 89.1266
+freq_code_15_mhz = 99.0099
+freq_code_16_mhz = 100.604
+freq_code_17_mhz = 102.249
+freq_code_24_mhz = 115.473}} {trim_code_8.log trim_code_15.log trim_code_16.log trim_code_17.log trim_code_24.log}}
 
 test trim-2 {trim fails on an ngspice error} -body {
     set folder [run_folder trim {}]
     set result [run_script trim.tcl $folder [dict merge $trim_settings {SPICE_STAND_IN_ERROR 1}]]
     list $result [viewFile stderr.log $folder]
-} -match glob -result {{1 {}} {*trim_code_16.log: Error: no such vector clk}}
+} -match glob -result {{1 {}} {*trim_code_0.log: Error: no such vector clk}}
+
+test trim-2a {trim fails when one of the runs side by side exits non-zero} -body {
+    set folder [run_folder trim {}]
+    set result [run_script trim.tcl $folder [dict merge $trim_settings {SPICE_STAND_IN_CRASH 16}]]
+    list $result [viewFile stderr.log $folder] [viewFile trim_code_16.log $folder] \
+        [file exists [file join $folder trim_code_31.txt]]
+} -match glob -result {{1 {}} {trim: *trim_code_16.sp: ngspice failed (child process exited abnormally), see *trim_code_16.log} {segmentation fault} 1}
 
 test trim-3 {trim fails without the corner header} -body {
     set folder [run_folder trim {}]

@@ -3,74 +3,159 @@ namespace import -force tcltest::*
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tcl]
 package require oscmeas
 
-# fake oscillators, each keeping the codes it was asked for
+# fake oscillators, each keeping the batches of codes it was asked for
 
-proc linear {offset step code} {
-    lappend ::asked $code
-    expr {$offset + $step * $code}
+proc linear {offset step codes} {
+    lappend ::asked $codes
+    lmap code $codes {expr {$offset + $step * $code}}
 }
 
-proc listed {frequencies code} {
-    lappend ::asked $code
-    lindex $frequencies $code
+# period linear in the code, as in the oscillator
+proc periodic {fixed unit codes} {
+    lappend ::asked $codes
+    lmap code $codes {expr {1e3 / ($fixed - $unit * $code)}}
 }
 
-proc search {command {target 100.0}} {
+proc listed {frequencies codes} {
+    lappend ::asked $codes
+    lmap code $codes {lindex $frequencies $code}
+}
+
+proc search {command {target 100.0} {measured {}}} {
     set ::asked {}
-    set result [oscmeas::trim_search $command $target]
+    set result [oscmeas::trim_search $command measured $target]
     list [dict get $result code] [format %.4f [dict get $result error_pct]] \
-        [dict keys [dict get $result measured]] $::asked
+        [lsort -integer [dict keys $measured]] $::asked
 }
+
+proc line_of {offset step} {
+    lmap code [lsearch -all [lrange [lrepeat 32 x] 0 31] x] {expr {$offset + $step * $code}}
+}
+
+# prediction
+
+test predict-1 {a period linear in the code is predicted exactly} -body {
+    oscmeas::trim_predict [list 8 [expr {1e3 / 11.2}] 24 [expr {1e3 / 8.8}]] 100.0
+} -result 16
+
+test predict-2 {the pair around the target is used, not the end points} -body {
+    set measured [dict create 0 80.0 16 100.0 31 150.0]
+    oscmeas::trim_predict $measured 90.0
+} -result 9
+
+test predict-3 {a target outside the measured codes extends the nearer pair and is clamped} -body {
+    set measured [dict create 8 90.0 24 110.0]
+    list [oscmeas::trim_predict $measured 200.0] [oscmeas::trim_predict $measured 10.0] \
+        [oscmeas::trim_predict $measured 112.0]
+} -result {31 0 25}
+
+test predict-4 {a flat trim gives no prediction} -body {
+    oscmeas::trim_predict {8 100.0 24 100.0} 100.0
+} -returnCodes error -result {codes 8 and 24 measured the same frequency, no trim slope}
+
+test predict-5 {one code is not enough} -body {
+    oscmeas::trim_predict {8 100.0} 100.0
+} -returnCodes error -result {trim prediction needs two measured codes, got 1}
 
 # search
 
-test sar-1 {bits decided from the top, best code below the target} -body {
-    search {linear 80.0 1.3}
-} -result {15 0.5000 {8 12 14 15 16} {16 8 12 14 15}}
+test search-1 {a linear period lands on the prediction, its neighbours in one batch} -body {
+    search {periodic 12.5 0.16}
+} -result {16 0.6036 {8 15 16 17 24} {{8 24} {15 16 17}}}
 
-test sar-2 {the neighbour above beats the search result} -body {
-    search {linear 81.0 1.3}
-} -result {15 0.5000 {8 12 13 14 15 16} {16 8 12 14 15 13}}
+test search-2 {a slightly curved trim still lands on the nearest code} -body {
+    set frequencies [lmap code [line_of 0 1] {expr {80.0 + 1.3 * $code + 0.01 * $code * $code}}]
+    search [list listed $frequencies]
+} -result {14 0.1600 {8 13 14 15 24} {{8 24} {13 14 15}}}
 
-test sar-3 {every code too fast lands on 0} -body {
+test search-3 {every code too fast lands on 0} -body {
     search {linear 100.4 1.3}
-} -result {0 0.4000 {0 1 2 4 8 16} {16 8 4 2 1 0}}
+} -result {0 0.4000 {0 1 8 24} {{8 24} {0 1}}}
 
-test sar-4 {every code too slow lands on 31} -body {
+test search-4 {every code too slow lands on 31} -body {
     search {linear 59.0 1.3}
-} -result {31 0.7000 {16 24 28 30 31} {16 24 28 30 31}}
+} -result {31 0.7000 {8 24 28 29 30 31} {{8 24} {28 29 30} 31}}
 
-test sar-5 {code 31 as the neighbour above} -body {
-    search {linear 60.0 1.3}
-} -result {31 0.3000 {16 24 28 29 30 31} {16 24 28 30 31 29}}
+test search-5 {a target nearer the code below} -body {
+    search {linear 80.0 1.3} 99.8
+} -result {15 0.3006 {8 14 15 16 17 24} {{8 24} {15 16 17} 14}}
 
-test sar-6 {other targets} -body {
+test search-6 {a target nearer the code above} -body {
+    search {linear 80.0 1.3} 100.5
+} -result {16 0.2985 {8 15 16 17 18 24} {{8 24} {16 17 18} 15}}
+
+test search-7 {a target halfway between two codes goes to the lower one} -body {
+    search {linear 80.0 1.0} 95.5
+} -result {15 0.5236 {8 14 15 16 17 24} {{8 24} {15 16 17} 14}}
+
+test search-8 {a neighbour better than the prediction moves the walk until it settles} -body {
+    set frequencies [line_of 80.0 1.3]
+    lset frequencies 16 95.0
+    lset frequencies 17 99.9
+    search [list listed $frequencies]
+} -result {17 0.1000 {8 15 16 17 18 24} {{8 24} {15 16 17} 18}}
+
+test search-9 {a walk over several codes} -body {
+    set frequencies [lmap code [line_of 0 1] {
+        expr {$code < 13 ? 80.0 + 1.3 * $code : 99.9 + 0.5 * ($code - 13)}
+    }]
+    search [list listed $frequencies]
+} -result {13 0.1000 {8 12 13 14 15 16 17 18 19 20 24} {{8 24} {18 19 20} 17 16 15 14 13 12}}
+
+test search-10 {the span codes serve as the prediction points} -body {
+    set ::asked {}
+    set measured [dict create]
+    oscmeas::trim_span {periodic 12.5 0.16} measured
+    set result [oscmeas::trim_search {periodic 12.5 0.16} measured]
+    list [dict get $result code] [lsort -integer [dict keys $measured]] $::asked
+} -result {16 {0 15 16 17 31} {{0 16 31} {15 17}}}
+
+test search-11 {other targets} -body {
     list [lindex [search {linear 80.0 1.3} 90.0] 0] [lindex [search {linear 80.0 1.3} 110.0] 0]
 } -result {8 23}
 
-test sar-7 {the neighbour below beats the search result} -body {
-    set frequencies [lmap code [lsearch -all [lrepeat 32 x] x] {expr {80.0 + 1.3 * $code}}]
-    lset frequencies 14 100.0
-    search [list listed $frequencies]
-} -result {14 0.0000 {8 12 14 15 16} {16 8 12 14 15}}
+test search-12 {the landing steps to the codes below and above} -body {
+    set measured [dict create 15 99.0 16 100.0 17 101.5]
+    set result [oscmeas::trim_landing $measured 16 100.0]
+    lmap name {code error_pct step_down_pct step_up_pct} {format %.4g [dict get $result $name]}
+} -result {16 0 1 1.5}
 
-test sar-8 {a failed measurement stops the search} -body {
-    oscmeas::trim_search {error "no clock"}
+test search-13 {a landing at an end has a step on one side only} -body {
+    list [dict keys [oscmeas::trim_landing {0 99.0 1 100.0} 0 100.0]] \
+        [dict keys [oscmeas::trim_landing {30 99.0 31 100.0} 31 100.0]]
+} -result {{code error_pct step_up_pct} {code error_pct step_down_pct}}
+
+test search-14 {a failed measurement stops the search} -body {
+    set measured [dict create]
+    oscmeas::trim_search {error "no clock"} measured
 } -returnCodes error -result {no clock}
 
-test sar-9 {a measurement that is not a frequency fails} -body {
-    oscmeas::trim_search {listed {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 nan}}
-} -returnCodes error -result {code 16 measured "nan", not a positive frequency}
+test search-15 {a measurement that is not a frequency fails} -body {
+    set frequencies [line_of 80.0 1.3]
+    lset frequencies 24 nan
+    set measured [dict create]
+    oscmeas::trim_search [list listed $frequencies] measured
+} -returnCodes error -result {code 24 measured "nan", not a positive frequency}
+
+test search-16 {a run that returns too few frequencies fails} -body {
+    set measured [dict create]
+    oscmeas::trim_search {apply {codes {return 90.0}}} measured
+} -returnCodes error -result {codes 8 24 measured "90.0", not one frequency each}
+
+test search-17 {a garbled result fails} -body {
+    set measured [dict create]
+    oscmeas::trim_search {apply {codes {return "\{90.0 110.0"}}} measured
+} -returnCodes error -result "codes 8 24 measured \"\{90.0 110.0\", not one frequency each"
 
 # range
 
-test span-1 {codes 0 and 31 against mid code, measured once each} -body {
+test span-1 {codes 0, 16 and 31 in one batch, each measured once} -body {
     set ::asked {}
     set measured [dict create 16 100.8]
     set span [oscmeas::trim_span {linear 80.0 1.3} measured]
     list [format %.4f [dict get $span span_low_pct]] [format %.4f [dict get $span span_high_pct]] \
         $::asked [lsort -integer [dict keys $measured]]
-} -result {20.6349 19.3452 {0 31} {0 16 31}}
+} -result {20.6349 19.3452 {{0 31}} {0 16 31}}
 
 test span-2 {a trim that runs the wrong way gives negative spans} -body {
     set measured [dict create]

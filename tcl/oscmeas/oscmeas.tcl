@@ -448,52 +448,128 @@ proc oscmeas::cmim_share {nominal scaled} {
 
 # trim search
 
-proc oscmeas::trim_search {command {target 100.0}} {
-    # a set bit is kept while its trial frequency is at or below the target,
-    # because a higher code gives a higher frequency
-    set measured [dict create]
-    set code 0
-    for {set bit 4} {$bit >= 0} {incr bit -1} {
-        set trial [expr {$code | (1 << $bit)}]
-        if {[trim_measure $command $trial measured] <= $target} {
-            set code $trial
+# The period is close to a + b * code, so the code nearest the target is
+# predicted from the two measured codes around it, then checked against its
+# neighbours and walked towards the better one.
+proc oscmeas::trim_search {command measured_name {target 100.0}} {
+    upvar 1 $measured_name measured
+    if {[dict size $measured] < 2} {
+        trim_measure $command {8 24} measured
+    }
+
+    set centre [trim_predict $measured $target]
+    for {set walk 0} {$walk < 32} {incr walk} {
+        set codes [trim_neighbours $centre]
+        trim_measure $command $codes measured
+        set best [trim_nearest $measured $codes $target]
+        if {$best == $centre} {
+            return [trim_landing $measured $best $target]
+        }
+        set centre $best
+    }
+    error "trim search walked 32 codes without settling"
+}
+
+proc oscmeas::trim_predict {measured target} {
+    set points [lsort -integer -stride 2 -index 0 $measured]
+    if {[llength $points] < 4} {
+        error "trim prediction needs two measured codes, got [expr {[llength $points] / 2}]"
+    }
+
+    # interpolate between the pair around the target, else extend the end pair nearer to it
+    set pair {}
+    foreach {c1 f1} [lrange $points 0 end-2] {c2 f2} [lrange $points 2 end] {
+        if {($f1 - $target) * ($f2 - $target) <= 0} {
+            set pair [list $c1 $f1 $c2 $f2]
+            break
+        }
+    }
+    if {$pair eq ""} {
+        set first [lrange $points 0 3]
+        set last [lrange $points end-3 end]
+        if {abs([lindex $points 1] - $target) <= abs([lindex $points end] - $target)} {
+            set pair $first
+        } else {
+            set pair $last
         }
     }
 
-    set best {}
-    foreach candidate [list [expr {$code - 1}] $code [expr {$code + 1}]] {
+    lassign $pair c1 f1 c2 f2
+    set slope [expr {(1.0 / $f2 - 1.0 / $f1) / ($c2 - $c1)}]
+    if {$slope == 0} {
+        error "codes $c1 and $c2 measured the same frequency, no trim slope"
+    }
+    set code [expr {round($c1 + (1.0 / $target - 1.0 / $f1) / $slope)}]
+    expr {min(31, max(0, $code))}
+}
+
+proc oscmeas::trim_neighbours {code} {
+    lmap candidate [list [expr {$code - 1}] $code [expr {$code + 1}]] {
         if {$candidate < 0 || $candidate > 31} continue
-        set distance [expr {100.0 * abs([trim_measure $command $candidate measured] / $target - 1.0)}]
-        if {$best eq "" || $distance < $best_error} {
-            set best $candidate
-            set best_error $distance
+        set candidate
+    }
+}
+
+# ties go to the lower code
+proc oscmeas::trim_nearest {measured codes target} {
+    set best {}
+    foreach code [lsort -integer $codes] {
+        set distance [expr {abs([dict get $measured $code] / $target - 1.0)}]
+        if {$best eq "" || $distance < $best_distance} {
+            set best $code
+            set best_distance $distance
         }
     }
+    return $best
+}
 
-    dict create code $best error_pct $best_error \
-        measured [lsort -integer -stride 2 -index 0 $measured]
+proc oscmeas::trim_landing {measured code target} {
+    set frequency [dict get $measured $code]
+    set result [dict create code $code error_pct [expr {100.0 * abs($frequency / $target - 1.0)}]]
+    if {$code > 0} {
+        dict set result step_down_pct [expr {100.0 * (1.0 - [dict get $measured [expr {$code - 1}]] / $frequency)}]
+    }
+    if {$code < 31} {
+        dict set result step_up_pct [expr {100.0 * ([dict get $measured [expr {$code + 1}]] / $frequency - 1.0)}]
+    }
+    return $result
 }
 
 proc oscmeas::trim_span {command measured_name} {
     upvar 1 $measured_name measured
-    set middle [trim_measure $command 16 measured]
-    set low [trim_measure $command 0 measured]
-    set high [trim_measure $command 31 measured]
+    lassign [trim_measure $command {0 16 31} measured] low middle high
     dict create \
         span_low_pct [expr {100.0 * (1.0 - $low / $middle)}] \
         span_high_pct [expr {100.0 * ($high / $middle - 1.0)}]
 }
 
-proc oscmeas::trim_measure {command code measured_name} {
+# The command is given every code still to run at once and returns their
+# frequencies in the same order, so that it can simulate them side by side.
+proc oscmeas::trim_measure {command codes measured_name} {
     upvar 1 $measured_name measured
-    if {![dict exists $measured $code]} {
-        set frequency [{*}$command $code]
-        if {![string is double -strict $frequency] || !($frequency > 0 && $frequency < 1e300)} {
-            error "code $code measured \"$frequency\", not a positive frequency"
+    set pending {}
+    foreach code $codes {
+        if {![dict exists $measured $code] && $code ni $pending} {
+            lappend pending $code
         }
-        dict set measured $code $frequency
     }
-    dict get $measured $code
+
+    if {[llength $pending] > 0} {
+        set frequencies [{*}$command $pending]
+        if {![string is list $frequencies] || [llength $frequencies] != [llength $pending]} {
+            error "codes $pending measured \"$frequencies\", not one frequency each"
+        }
+        foreach code $pending frequency $frequencies {
+            if {![string is double -strict $frequency] || !($frequency > 0 && $frequency < 1e300)} {
+                error "code $code measured \"$frequency\", not a positive frequency"
+            }
+        }
+        foreach code $pending frequency $frequencies {
+            dict set measured $code $frequency
+        }
+    }
+
+    lmap code $codes {dict get $measured $code}
 }
 
 proc oscmeas::strip_includes {text} {
