@@ -190,7 +190,7 @@ freq_code_16_mhz = 100.604
 freq_code_17_mhz = 102.249
 freq_code_31_mhz = 132.626}} {trim_code_0.sp trim_code_15.sp trim_code_16.sp trim_code_17.sp trim_code_31.sp}}
 
-test trim-1a {trim away from tt predicts from codes 8 and 24 and prints no span} -body {
+test trim-1a {trim away from tt predicts from codes 16 and 24 and prints no span} -body {
     set folder [run_folder trim {}]
     set result [run_script trim.tcl $folder [dict merge $trim_settings {SIGNOFF_CORNER slow}]]
     list $result [lsort -dictionary [glob -tails -directory $folder trim_code_*.log]]
@@ -198,11 +198,10 @@ test trim-1a {trim away from tt predicts from codes 8 and 24 and prints no span}
 code = 16
 step_down_pct = 1.58416
 step_up_pct = 1.63599
-freq_code_8_mhz = 89.1266
 freq_code_15_mhz = 99.0099
 freq_code_16_mhz = 100.604
 freq_code_17_mhz = 102.249
-freq_code_24_mhz = 115.473}} {trim_code_8.log trim_code_15.log trim_code_16.log trim_code_17.log trim_code_24.log}}
+freq_code_24_mhz = 115.473}} {trim_code_15.log trim_code_16.log trim_code_17.log trim_code_24.log}}
 
 test trim-2 {trim fails on an ngspice error} -body {
     set folder [run_folder trim {}]

@@ -21,9 +21,10 @@ proc listed {frequencies codes} {
     lmap code $codes {lindex $frequencies $code}
 }
 
-proc search {command {target 100.0} {measured {}}} {
+proc search {command {target 100.0} {first {16 24}}} {
     set ::asked {}
-    set result [oscmeas::trim_search $command measured $target]
+    set measured [dict create]
+    set result [oscmeas::trim_search $command measured $target $first]
     list [dict get $result code] [format %.4f [dict get $result error_pct]] \
         [lsort -integer [dict keys $measured]] $::asked
 }
@@ -61,45 +62,45 @@ test predict-5 {one code is not enough} -body {
 
 test search-1 {a linear period lands on the prediction, its neighbours in one batch} -body {
     search {periodic 12.5 0.16}
-} -result {16 0.6036 {8 15 16 17 24} {{8 24} {15 16 17}}}
+} -result {16 0.6036 {15 16 17 24} {{16 24} {15 17}}}
 
 test search-2 {a slightly curved trim still lands on the nearest code} -body {
     set frequencies [lmap code [line_of 0 1] {expr {80.0 + 1.3 * $code + 0.01 * $code * $code}}]
     search [list listed $frequencies]
-} -result {14 0.1600 {8 13 14 15 24} {{8 24} {13 14 15}}}
+} -result {14 0.1600 {13 14 15 16 24} {{16 24} {13 14 15}}}
 
 test search-3 {every code too fast lands on 0} -body {
     search {linear 100.4 1.3}
-} -result {0 0.4000 {0 1 8 24} {{8 24} {0 1}}}
+} -result {0 0.4000 {0 1 16 24} {{16 24} {0 1}}}
 
 test search-4 {every code too slow lands on 31} -body {
     search {linear 59.0 1.3}
-} -result {31 0.7000 {8 24 28 29 30 31} {{8 24} {28 29 30} 31}}
+} -result {31 0.7000 {16 24 29 30 31} {{16 24} {29 30 31}}}
 
 test search-5 {a target nearer the code below} -body {
     search {linear 80.0 1.3} 99.8
-} -result {15 0.3006 {8 14 15 16 17 24} {{8 24} {15 16 17} 14}}
+} -result {15 0.3006 {14 15 16 24} {{16 24} {14 15}}}
 
 test search-6 {a target nearer the code above} -body {
     search {linear 80.0 1.3} 100.5
-} -result {16 0.2985 {8 15 16 17 18 24} {{8 24} {16 17 18} 15}}
+} -result {16 0.2985 {15 16 17 24} {{16 24} {15 17}}}
 
 test search-7 {a target halfway between two codes goes to the lower one} -body {
     search {linear 80.0 1.0} 95.5
-} -result {15 0.5236 {8 14 15 16 17 24} {{8 24} {15 16 17} 14}}
+} -result {15 0.5236 {14 15 16 24} {{16 24} {14 15}}}
 
 test search-8 {a neighbour better than the prediction moves the walk until it settles} -body {
     set frequencies [line_of 80.0 1.3]
     lset frequencies 16 95.0
     lset frequencies 17 99.9
     search [list listed $frequencies]
-} -result {17 0.1000 {8 15 16 17 18 24} {{8 24} {15 16 17} 18}}
+} -result {17 0.1000 {16 17 18 19 20 24} {{16 24} {18 19 20} 17}}
 
 test search-9 {a walk over several codes} -body {
     set frequencies [lmap code [line_of 0 1] {
         expr {$code < 13 ? 80.0 + 1.3 * $code : 99.9 + 0.5 * ($code - 13)}
     }]
-    search [list listed $frequencies]
+    search [list listed $frequencies] 100.0 {8 24}
 } -result {13 0.1000 {8 12 13 14 15 16 17 18 19 20 24} {{8 24} {18 19 20} 17 16 15 14 13 12}}
 
 test search-10 {the span codes serve as the prediction points} -body {
@@ -140,12 +141,12 @@ test search-15 {a measurement that is not a frequency fails} -body {
 test search-16 {a run that returns too few frequencies fails} -body {
     set measured [dict create]
     oscmeas::trim_search {apply {codes {return 90.0}}} measured
-} -returnCodes error -result {codes 8 24 measured "90.0", not one frequency each}
+} -returnCodes error -result {codes 16 24 measured "90.0", not one frequency each}
 
 test search-17 {a garbled result fails} -body {
     set measured [dict create]
     oscmeas::trim_search {apply {codes {return "\{90.0 110.0"}}} measured
-} -returnCodes error -result "codes 8 24 measured \"\{90.0 110.0\", not one frequency each"
+} -returnCodes error -result "codes 16 24 measured \"\{90.0 110.0\", not one frequency each"
 
 # range
 

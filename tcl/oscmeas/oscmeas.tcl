@@ -451,10 +451,12 @@ proc oscmeas::cmim_share {nominal scaled} {
 # The period is close to a + b * code, so the code nearest the target is
 # predicted from the two measured codes around it, then checked against its
 # neighbours and walked towards the better one.
-proc oscmeas::trim_search {command measured_name {target 100.0}} {
+# Codes 16 and 24 are the default prediction points because code 8 gives too
+# few clock edges at slow within its 350 ns deck.
+proc oscmeas::trim_search {command measured_name {target 100.0} {first {16 24}}} {
     upvar 1 $measured_name measured
     if {[dict size $measured] < 2} {
-        trim_measure $command {8 24} measured
+        trim_measure $command $first measured
     }
 
     set centre [trim_predict $measured $target]
