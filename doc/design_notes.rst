@@ -481,3 +481,39 @@ Fix
    trim, startup and dip get 45 minutes a run in signoff/osc.toml. The design is unchanged.
    Shortening the slow-corner runs is left open, since it is also what keeps CI above its
    30-minute aim.
+
+Trim bench as the longest run
+-----------------------------
+
+Symptom
+   The trim bench was the costliest bench in CI. It ran eight to nine whole-IP transients one
+   after another at each corner (1213 s at slow, 1391 s at fast, see the entry above).
+
+Cause
+   The successive-approximation search spent five runs before it checked the two neighbours
+   of its result, and codes 0, 16 and 31 ran at every corner although the span rows are
+   judged at tt only.
+
+Fix
+   The period is close to linear in the code, because it goes as the ramp capacitance plus a
+   fixed delay. The bench interpolates the period between two measured codes to predict the
+   code nearest 100 MHz, runs that code and both neighbours, and moves one code at a time
+   while a neighbour is nearer. At tt the span codes 0, 16 and 31 serve as the two points,
+   and elsewhere codes 16 and 24 do. Code 8 is not used, because at slow it gives 25 rising
+   clk edges within its 350 ns deck, one short of the clock figures. Runs that do not depend
+   on each other go up to three at once, each ngspice on one thread, and a failed run fails
+   the bench. The bench prints the landing code, error_pct, the step to the code below and
+   above (step_down_pct, step_up_pct), every simulated frequency, and the span only at tt.
+   Note that ``signoff sim --corner slow`` holds every row of the bench to that corner, so it
+   reports span_low and span_high as not measured and exits non-zero there. Sign-off judges
+   them at tt alone.
+   Every corner landed on the code of the earlier search (``signoff sim``, wall time with
+   seven to ten simulations on the 8 cores):
+
+   ======  ====  =========  ==============  ====  =========
+   corner  code  error_pct  step down, up   runs  wall time
+   ======  ====  =========  ==============  ====  =========
+   tt      16    0.717 %    1.53 %, 1.66 %  5     539 s
+   slow    25    0.058 %    1.98 %, 2.03 %  4     519 s
+   fast    3     0.570 %    1.29 %, 1.33 %  5     614 s
+   ======  ====  =========  ==============  ====  =========
