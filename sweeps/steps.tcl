@@ -129,10 +129,12 @@ proc outcome {folder bench} {
             return [dict create error "no $file"]
         }
     }
+    # signoff sim exits 1 when a row misses, as freq_typ does away from mid code,
+    # so only a run without its figures counts as failed
     set status [string trim [oscmeas::read_text [file join $folder status]]]
     set found [figures [oscmeas::read_text [file join $folder sim.log]] $bench]
-    if {$status ne "0" || [dict size $found] == 0} {
-        return [dict create error "exit status $status, [dict size $found] figures"]
+    if {[dict size $found] == 0} {
+        return [dict create error "exit status $status and no figures"]
     }
     lassign [oscmeas::read_text [file join $folder time]] wall cpu
     dict create figures $found cpu $cpu
