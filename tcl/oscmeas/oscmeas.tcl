@@ -206,7 +206,8 @@ proc oscmeas::enable_time {table level} {
 
 # clock
 
-proc oscmeas::clock_figures {table {skip 5} {count 20}} {
+# eight periods settle the clock to within 0.005 % of its end value, so ten after them suffice
+proc oscmeas::clock_figures {table {skip 8} {count 10}} {
     set times [dict get $table time]
     set clock [dict get $table v(clk)]
     set supply [supply $table]
@@ -599,8 +600,8 @@ proc oscmeas::trim_deck {setup code data} {
 
     # same time step as the osc bench, so code 16 reads as it does there
     variable whole_step
-    # The lowest codes run near 65 MHz at slow, which needs 450 ns for 25 periods after en.
-    set stop [expr {$code < 8 ? "450n" : "350n"}]
+    # 19 rising edges after en: codes below 12 run down to 65 MHz at slow
+    set stop [expr {$code < 12 ? "330n" : "280n"}]
     lappend lines \
         ".option method=gear reltol=1e-4" \
         "" \
