@@ -140,32 +140,33 @@ test-logic`` and ``tclsh tests/all.tcl``).
      - 100.8 MHz at code 16
      - 16
      - 16
-     - 8
+     - 31
    * - slow
      - 83 MHz at code 16
      - 26
      - 26
-     - 24
+     - 0
    * - fast
      - 121 MHz at code 16
      - 3
      - 3
-     - 7
+     - 31
    * - fast_edge
      - above 100 MHz at every code
      - 0
      - 0
-     - 7
+     - 31
    * - slow_edge
      - below 100 MHz at every code
      - 31
      - 31
-     - 24
+     - 0
    * - bumped
      - code 16 slower than code 15
      - 15
      - 15
-     - 23
+     - 0
 
-The planted fault tests/faults/sar_decision_inverted.patch inverts the decision on bit 3. The
-last column gives the codes that the search test finds with it applied to a copy.
+The planted fault tests/faults/sar_compare_reversed.patch writes the count comparison the wrong
+way round (count >= GOAL). The last column gives the codes that the search test finds with it
+applied to a copy. Every search then runs to one end of the code range.

@@ -71,11 +71,11 @@ test search-1 {every case lands on the nearest code} -body {
     codes [search_run [project_copy search_clean]]
 } -result {{typical 16 slow 26 fast 3 fast_edge 0 slow_edge 31 bumped 15} 0}
 
-test search-2 {the inverted decision moves every code found} -body {
+test search-2 {the reversed count comparison moves every code found} -body {
     set folder [project_copy search_fault]
-    exec patch -s -p1 -d $folder < [file join $::root tests faults sar_decision_inverted.patch]
+    exec patch -s -p1 -d $folder < [file join $::root tests faults sar_compare_reversed.patch]
     codes [search_run $folder]
-} -result {{typical 8 slow 24 fast 7 fast_edge 7 slow_edge 24 bumped 23} 6}
+} -result {{typical 31 slow 0 fast 31 fast_edge 31 slow_edge 0 bumped 0} 6}
 
 # reset bench
 
