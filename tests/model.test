@@ -3,6 +3,7 @@ namespace import -force tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root tcl]
 package require oscmeas
+package require blockmodel
 
 # piecewise-linear columns on one grid, sampled at every vertex
 
@@ -149,16 +150,19 @@ proc latch_run {{first a} {second b}} {
 }
 
 proc ramp_summary {ramps} {
-    lmap ramp $ramps {list [dict get $ramp code] [dict get $ramp ramp] [in_ns [dict get $ramp time]]}
+    lmap ramp $ramps {
+        list [dict get $ramp code] [dict get $ramp ramp] [in_ns [dict get $ramp time]] \
+            [in_ns [dict get $ramp delay]]
+    }
 }
 
-test latch-1 {the first release of a run is left out} -body {
+test latch-1 {the first release of a run is left out, the last ramp has no delay} -body {
     ramp_summary [oscmeas::latch_ramps [latch_run] {{code 16 start 1e-9 stop 29e-9}} 0.6]
-} -result {{16 a 4} {16 b 4.2} {16 a 4}}
+} -result {{16 a 4 1} {16 b 4.2 0.8} {16 a 4 {}}}
 
 test latch-2 {ramp a first} -body {
     ramp_summary [oscmeas::latch_ramps [latch_run b a] {{code 16 start 1e-9 stop 29e-9}} 0.6]
-} -result {{16 b 4} {16 a 4.2} {16 b 4}}
+} -result {{16 b 4 1} {16 a 4.2 0.8} {16 b 4 {}}}
 
 test latch-3 {a run with no running release of one ramp fails} -body {
     set run [latch_run]
@@ -176,6 +180,41 @@ test latch-5 {a ramp that does not reach the level before its reset fails} -body
     dict set run ramp_b [lmap value [dict get $run ramp_b] {expr {0.5 * $value}}]
     oscmeas::latch_ramps $run {{code 31 start 1e-9 stop 29e-9}} 0.6
 } -returnCodes error -result {ramp b released at 12 ns does not reach 0.6 V before 29 ns}
+
+# loop delay and ramp capacitance code by code
+
+proc ramp_entry {code ramp time delay} {
+    dict create code $code ramp $ramp time $time delay $delay
+}
+
+set code_ramps [list [ramp_entry 31 a 3e-9 0.5e-9] [ramp_entry 31 b 3e-9 0.52e-9] \
+    [ramp_entry 31 a 3e-9 {}] [ramp_entry 16 b 4e-9 0.6e-9] [ramp_entry 16 a 4e-9 0.62e-9] \
+    [ramp_entry 16 a 4e-9 0.64e-9]]
+
+test delays-1 {each code's delay is the mean of its ramps' means} -body {
+    list [dict map {code value} [oscmeas::code_delays $code_ramps] {in_ns $value}] \
+        [in_ns [dict get [oscmeas::code_delays [oscmeas::latch_ramps [latch_run] \
+            {{code 16 start 1e-9 stop 29e-9}} 0.6]] 16]]
+} -result {{16 0.615 31 0.51} 0.9}
+
+test delays-2 {a code without a delay of one ramp fails} -body {
+    oscmeas::code_delays [lreplace $code_ramps 1 1 [ramp_entry 31 b 3e-9 {}]]
+} -returnCodes error -result {no loop delay of ramp b at code 31}
+
+test delays-3 {a delay that is not positive fails} -body {
+    oscmeas::code_delays [lreplace $code_ramps 3 3 [ramp_entry 16 b 4e-9 -0.6e-9]]
+} -returnCodes error -result {ramp b at code 16 has a loop delay of -6e-10 s}
+
+test capacitance-1 {ramp time plus the code's delay less td, at 100 uA over 0.6 V} -body {
+    dict map {code value} [oscmeas::ramp_capacitances $code_ramps 100e-6 0.6 0.615e-9] {
+        format %.5g [expr {$value * 1e15}]
+    }
+} -result {31 482.5 16 666.67}
+
+test capacitance-2 {a current or swing that is not positive fails} -body {
+    list [catch {oscmeas::ramp_capacitances $code_ramps 0 0.6 0.6e-9} message] $message \
+        [catch {oscmeas::ramp_capacitances $code_ramps 100e-6 -0.6 0.6e-9}]
+} -result {1 {current (0 A) and swing (0.6 V) must be positive} 1}
 
 # capacitance bit by bit, in fF: 500 fixed, then 12, 24.5, 49, 98 and 198 per bit
 
@@ -202,76 +241,72 @@ test bits-5 {a code outside the trim fails} -body {
     oscmeas::code_capacitance [oscmeas::bit_capacitances $by_code] 32
 } -returnCodes error -result {trim code 32 is outside 0..31}
 
-# loop delay: 4.4 ns ramps, 0.55 ns from a crossing to b's release, 0.65 ns back
+# free-running core and latch: ramp a released every 10 ns from 1 ns, 400 uA with a
+# 1 mA spike 100 ps wide at each release
 
-proc running {{first a} {second b} {periods 8}} {
-    set columns [dict create v(sup) [list 0.0 1.2 [expr {$periods * 10e-9 + 10e-9}] 1.2]]
-    foreach name [list rst_$first rst_$second ramp_$first ramp_$second] {
-        dict set columns $name {0.0 0.0}
-    }
+proc free_run {periods} {
+    set release {0.0 1.2}
+    set current {0.0 400e-6}
     for {set k 0} {$k < $periods} {incr k} {
-        set t [expr {$k * 10e-9 + 1e-9}]
-        set cross_first [expr {$t + 4.4e-9}]
-        set release_second [expr {$cross_first + 0.55e-9}]
-        set cross_second [expr {$release_second + 4.4e-9}]
-        set next [expr {$t + 10e-9}]
-        dict lappend columns rst_$first [expr {$t - 25e-12}] 1.2 [expr {$t + 25e-12}] 0.0 \
-            [expr {$release_second + 25e-12}] 0.0 [expr {$release_second + 75e-12}] 1.2
-        dict lappend columns rst_$second [expr {$release_second - 25e-12}] 1.2 \
-            [expr {$release_second + 25e-12}] 0.0 [expr {$next + 25e-12}] 0.0 [expr {$next + 75e-12}] 1.2
-        dict lappend columns ramp_$first $t 0.0 $cross_first 0.6 \
-            [expr {$release_second + 0.05e-9}] 0.675 [expr {$release_second + 0.15e-9}] 0.0
-        dict lappend columns ramp_$second $release_second 0.0 $cross_second 0.6 \
-            [expr {$next + 0.05e-9}] 0.69 [expr {$next + 0.15e-9}] 0.0
+        set t [expr {1e-9 + $k * 10e-9}]
+        lappend release [expr {$t - 25e-12}] 1.2 [expr {$t + 25e-12}] 0.0 \
+            [expr {$t + 5e-9}] 0.0 [expr {$t + 5.05e-9}] 1.2
+        lappend current [expr {$t - 50e-12}] 400e-6 $t 1e-3 [expr {$t + 50e-12}] 400e-6
     }
-    foreach name [list rst_$first rst_$second ramp_$first ramp_$second] {
-        dict set columns $name [lsort -real -stride 2 -index 0 [dict get $columns $name]]
-    }
-    signals time $columns
+    set end [expr {$periods * 10e-9 + 2e-9}]
+    signals time [dict create v(sup) [list 0.0 1.2 $end 1.2] rst_a [concat $release [list $end 1.2]] \
+        i_sup [concat $current [list $end 400e-6]]]
 }
 
-proc delay_summary {figures} {
-    list [in_ns [dict get $figures td]] [in_ns [dict get $figures td_a]] [in_ns [dict get $figures td_b]] \
-        [in_ns [dict get $figures ramp_a]] [in_ns [dict get $figures ramp_b]] \
-        [dict get $figures count_a] [dict get $figures count_b]
-}
+test running-1 {half period and mean current from the second release of ramp a on} -body {
+    rounded [oscmeas::running_figures [free_run 4]]
+} -result {half 5e-09 current 0.000403}
 
-test delay-1 {both ramps' delays and their mean, from the fifth crossing on} -body {
-    delay_summary [oscmeas::loop_delay [running] 0.6]
-} -result {0.6 0.55 0.65 4.4 4.4 4 3}
+test running-2 {too few releases fail} -body {
+    oscmeas::running_figures [free_run 3]
+} -returnCodes error -result {3 releases of ramp a, 4 needed}
 
-test delay-2 {the ramps the other way round} -body {
-    delay_summary [oscmeas::loop_delay [running b a] 0.6]
-} -result {0.6 0.65 0.55 4.4 4.4 3 4}
+test running-3 {a current that is not drawn from the supply fails} -body {
+    set run [free_run 4]
+    dict set run i_sup [lmap value [dict get $run i_sup] {expr {-$value}}]
+    oscmeas::running_figures $run
+} -returnCodes error -result {the supply current averages -0.000403 A}
 
-test delay-3 {a level that the ramps never reach fails} -body {
-    oscmeas::loop_delay [running] 0.8
-} -returnCodes error -result {ramp a has no crossing of 0.8 V followed by a release of ramp b from crossing 5 on}
+# supply resistor of the harness
 
-test delay-4 {a run too short for the fifth crossing fails} -body {
-    oscmeas::loop_delay [running a b 4] 0.6
-} -returnCodes error -result {ramp a has no crossing of 0.6 V followed by a release of ramp b from crossing 5 on}
+test rsup-1 {the harness's own supply resistor} -body {
+    oscmeas::harness_resistance [viewFile harness.inc [file join $root benches]]
+} -result 10.0
 
-# supply level over whole periods
-
-proc clocked {periods} {
-    set clock {0.0 0.0}
-    for {set k 0} {$k < $periods} {incr k} {
-        set rise [expr {25e-9 + $k * 10e-9}]
-        lappend clock [expr {$rise - 25e-12}] 0.0 [expr {$rise + 25e-12}] 1.2 \
-            [expr {$rise + 4.975e-9}] 1.2 [expr {$rise + 5.025e-9}] 0.0
+test rsup-2 {no resistor, two, or a value with a unit suffix fails} -body {
+    lmap text {"lsup sup_r vdd_ip 1n" "rsup sup a 10\nrsup sup b 10" "rsup sup sup_r 10m"} {
+        catch {oscmeas::harness_resistance $text} message
+        set message
     }
-    signals time [dict create v(sup) {0.0 1.2 200e-9 1.2} v(clk) $clock \
-        v(vdd_ip) {0.0 1.0 60e-9 1.0 61e-9 1.195 200e-9 1.195}]
-}
+} -result {{the harness has 0 supply resistors rsup, one expected} {the harness has 2 supply resistors rsup, one expected} {rsup reads "10m", not a resistance in ohms}}
 
-test supply-1 {mean supply from the fifth clk rise on and the half period} -body {
-    rounded [oscmeas::supply_level [clocked 12]]
-} -result {level 1.195 half 5e-09}
+# block decks
 
-test supply-2 {too few clk edges fail} -body {
-    oscmeas::supply_level [clocked 4]
-} -returnCodes error -result {4 rising clk edges, 6 needed}
+test pwl-1 {levels hold between steps, each change a 50 ps edge} -body {
+    list [blockmodel::pwl {{0 0} {1.0 1} {1.5 1} {2.5 0}}] [blockmodel::pwl {{0 1} {2 0}}]
+} -result {{pwl(0 0 1n 0 1.05n {vdd} 2.5n {vdd} 2.55n 0)} {pwl(0 {vdd} 2n {vdd} 2.05n 0)}}
+
+test schedule-1 {one segment a code, mid code last, en low after 2.5 half periods} -body {
+    set schedule [blockmodel::latch_schedule 5.0]
+    set segments [dict get $schedule segments]
+    list [lmap segment $segments {dict get $segment code}] \
+        [in_ns [dict get [lindex $segments 0] start]] [in_ns [dict get [lindex $segments 0] stop]] \
+        [lrange [dict get $schedule steps en] 0 2] [format %.4g [dict get $schedule stop]]
+} -result {{31 30 29 27 23 15 16} 1.25 23.05 {{0 0} {1.25 1} {13.75 0}} 158.6}
+
+test schedule-2 {the running deck holds en and mid code, and writes the supply current} -body {
+    set setup [dict create header h.spice netlist n.spice stdcell s.spice]
+    set mirror [dict create current 100e-6 vcas 0.28]
+    set text [blockmodel::latch_deck $setup 1.195 $mirror [blockmodel::running_schedule 60] run.txt]
+    list [regexp -line -inline {^ven .*$} $text] [regexp -line -inline {^vbit4 .*$} $text] \
+        [regexp -line -inline {^vbit0 .*$} $text] [regexp -line -inline {^tran .*$} $text] \
+        [regexp -line -inline {^wrdata .*$} $text]
+} -result {{{ven en_drv 0 pwl(0 0 0.5n 0 0.55n {vdd})}} {{vbit4 bit4 0 pwl(0 {vdd})}} {{vbit0 bit0 0 pwl(0 0)}} {{tran 2p 60n 0 40p}} {{wrdata run.txt v(sup) ramp_a ramp_b rst_a rst_b i_sup}}}
 
 # agreement
 
@@ -346,9 +381,8 @@ proc scratch_project {with_model} {
     set kit [file join $project kit ihp-sg13g2 libs.ref sg13g2_stdcell spice]
     file mkdir $kit
     close [open [file join $kit sg13g2_stdcell.spice] w]
-    foreach name {header.spice cells.spice} {
-        close [open [file join $project $name] w]
-    }
+    makeFile "* tt\n.temp 27\n.param vdd=1.2" header.spice $project
+    close [open [file join $project cells.spice] w]
     set bin [file join $project bin]
     file mkdir $bin
     set channel [open [file join $bin ngspice] w]
@@ -361,7 +395,7 @@ proc scratch_project {with_model} {
 proc run_bench {project {settings {}}} {
     set settings [dict merge [dict create SIGNOFF_DIR [file join $project run] \
         PDK_ROOT [file join $project kit] SIGNOFF_HEADER [file join $project header.spice] \
-        SIGNOFF_NETLIST [file join $project cells.spice] PATH [file join $project bin]:$::env(PATH)] \
+        SIGNOFF_NETLIST [file join $project cells.spice] SIGNOFF_CORNER tt PATH [file join $project bin]:$::env(PATH)] \
         $settings]
     set saved {}
     dict for {name value} $settings {
@@ -390,15 +424,22 @@ proc run_bench {project {settings {}}} {
 
 test bench-1 {an ngspice error stops the bench with the log line} -body {
     run_bench [scratch_project 1]
-} -match glob -result {1 {model: */run/delay.log: Error: unknown subckt: osc_core*}}
+} -match glob -result {1 {model: */run/core_dc_vdd.log: Error: unknown subckt: osc_core*}}
 
 test bench-2 {a missing compiled model stops the bench before any run} -body {
     set project [scratch_project 0]
     list [run_bench $project] [glob -nocomplain -directory [file join $project run] *]
 } -match glob -result {{1 {model: */build/model/osc_top.osdi: no such file*}} {}}
 
-test bench-3 {a missing corner header stops the bench} -body {
-    run_bench [scratch_project 1] {SIGNOFF_HEADER {}}
-} -match glob -result {1 {model: SIGNOFF_HEADER is not set*}}
+test bench-3 {a missing corner header or corner name stops the bench} -body {
+    list [run_bench [scratch_project 1] {SIGNOFF_HEADER {}}] \
+        [run_bench [scratch_project 1] {SIGNOFF_CORNER {}}]
+} -match glob -result {{1 {model: SIGNOFF_HEADER is not set*}} {1 {model: SIGNOFF_CORNER is not set*}}}
+
+test bench-4 {a header without its supply stops the bench before any run} -body {
+    set project [scratch_project 1]
+    makeFile "* tt\n.temp 27" header.spice $project
+    list [run_bench $project] [glob -nocomplain -directory [file join $project run] *]
+} -match glob -result {{1 {model: */header.spice: the header sets no vdd parameter*}} {}}
 
 cleanupTests

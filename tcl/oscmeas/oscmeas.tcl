@@ -655,19 +655,35 @@ proc oscmeas::window_average {times values from to} {
     expr {$area / ($to - $from)}
 }
 
-# mean supply at the IP and half period over whole clk periods from the first-th rise
-proc oscmeas::supply_level {table {first 5}} {
+# half period and mean supply current over whole periods of a free-running core and latch,
+# from the first-th release of ramp a on
+proc oscmeas::running_figures {table {first 1}} {
     set times [dict get $table time]
     set half [expr {[supply $table] / 2.0}]
-    set rises [crossings $times [dict get $table v(clk)] $half rise]
-    if {[llength $rises] < $first + 1} {
-        error "[llength $rises] rising clk edges, [expr {$first + 1}] needed"
+    set releases [crossings $times [dict get $table rst_a] $half fall]
+    set periods [expr {[llength $releases] - 1 - $first}]
+    if {$periods < 2} {
+        error "[llength $releases] releases of ramp a, [expr {$first + 3}] needed"
     }
-    set from [lindex $rises $first-1]
-    set to [lindex $rises end]
-    dict create \
-        level [window_average $times [dict get $table v(vdd_ip)] $from $to] \
-        half [expr {0.5 * ($to - $from) / ([llength $rises] - $first)}]
+    set from [lindex $releases $first]
+    set to [lindex $releases end]
+    set current [window_average $times [dict get $table i_sup] $from $to]
+    if {!($current > 0)} {
+        error "the supply current averages [format %.4g $current] A"
+    }
+    dict create half [expr {0.5 * ($to - $from) / $periods}] current $current
+}
+
+proc oscmeas::harness_resistance {text} {
+    set values [regexp -all -inline -line {^\s*rsup\s+sup\s+\S+\s+(\S+)\s*$} $text]
+    if {[llength $values] != 2} {
+        error "the harness has [expr {[llength $values] / 2}] supply resistors rsup, one expected"
+    }
+    set value [lindex $values 1]
+    if {![is_number $value] || !($value > 0)} {
+        error "rsup reads \"$value\", not a resistance in ohms"
+    }
+    expr {double($value)}
 }
 
 # Start level of a ramp released by the bench against its partner, which an ideal bench
@@ -692,8 +708,9 @@ proc oscmeas::start_levels {table cycles level window {tolerance 0.3e-9}} {
 }
 
 # Ramp times, release to crossing of the level, in runs of the core and latch that start
-# at en and stop by themselves. The first release of a run is left out, because its
-# partner was not discharged at that moment as it is in running.
+# at en and stop by themselves, each with its loop delay, crossing to the partner's release.
+# The last ramp of a run releases no partner and has no delay. The first release of a run
+# is left out, because its partner was not discharged at that moment as it is in running.
 proc oscmeas::latch_ramps {table segments level} {
     set times [dict get $table time]
     set half [expr {[supply $table] / 2.0}]
@@ -726,8 +743,11 @@ proc oscmeas::latch_ramps {table segments level} {
             if {$cross eq ""} {
                 error "ramp $ramp released at [format %.4g [expr {$release * 1e9}]] ns does not reach $level V before [format %.4g [expr {$stop * 1e9}]] ns"
             }
+            set other [expr {$ramp eq "a" ? "b" : "a"}]
+            set next [first_after $releases($other) $cross $stop]
+            set delay [expr {$next eq "" ? "" : $next - $cross}]
             lappend results [dict create code [dict get $segment code] ramp $ramp \
-                time [expr {$cross - $release}]]
+                time [expr {$cross - $release}] delay $delay]
             dict incr kept $ramp
         }
         foreach ramp {a b} {
@@ -737,6 +757,57 @@ proc oscmeas::latch_ramps {table segments level} {
         }
     }
     return $results
+}
+
+# mean loop delay of each code, both ramps weighed alike
+proc oscmeas::code_delays {ramps} {
+    set delays [dict create]
+    foreach ramp $ramps {
+        set delay [dict get $ramp delay]
+        if {$delay eq ""} continue
+        if {!($delay > 0 && $delay < 1e-6)} {
+            error "ramp [dict get $ramp ramp] at code [dict get $ramp code] has a loop delay of [format %.4g $delay] s"
+        }
+        dict lappend delays [dict get $ramp code] [dict get $ramp ramp] $delay
+    }
+    set codes [lsort -unique -integer [lmap ramp $ramps {dict get $ramp code}]]
+    set result [dict create]
+    foreach code $codes {
+        set means {}
+        foreach side {a b} {
+            set values {}
+            if {[dict exists $delays $code]} {
+                foreach {name delay} [dict get $delays $code] {
+                    if {$name eq $side} {
+                        lappend values $delay
+                    }
+                }
+            }
+            if {[llength $values] == 0} {
+                error "no loop delay of ramp $side at code $code"
+            }
+            lappend means [mean $values]
+        }
+        dict set result $code [mean $means]
+    }
+    return $result
+}
+
+# Ramp capacitance of each code from its ramp time, with the code's loop delay less td
+# added to it. The comparator is quicker on the steeper ramps of the high codes, and the
+# model has a single td, so this difference is carried by the capacitance.
+proc oscmeas::ramp_capacitances {ramps current swing td} {
+    if {!($current > 0) || !($swing > 0)} {
+        error "current ($current A) and swing ($swing V) must be positive"
+    }
+    set delays [code_delays $ramps]
+    set times [dict create]
+    foreach ramp $ramps {
+        dict lappend times [dict get $ramp code] [dict get $ramp time]
+    }
+    dict map {code values} $times {
+        expr {$current * ([mean $values] + [dict get $delays $code] - $td) / $swing}
+    }
 }
 
 proc oscmeas::bit_capacitances {capacitance} {
@@ -780,38 +851,6 @@ proc oscmeas::mean {numbers} {
         set total [expr {$total + $number}]
     }
     expr {$total / [llength $numbers]}
-}
-
-# crossing of one ramp to the release of the other, from the first-th crossing on
-proc oscmeas::loop_delay {table level {first 5}} {
-    set times [dict get $table time]
-    set half [expr {[supply $table] / 2.0}]
-    set figures [dict create]
-    set means {}
-    foreach {ramp other} {a b b a} {
-        set releases [crossings $times [dict get $table rst_$other] $half fall]
-        set own [crossings $times [dict get $table rst_$ramp] $half fall]
-        set delays {}
-        set ramps {}
-        foreach cross [lrange [crossings $times [dict get $table ramp_$ramp] $level rise] $first-1 end] {
-            set release [first_after $releases $cross [lindex $times end]]
-            if {$release eq ""} break
-            lappend delays [expr {$release - $cross}]
-            set start [last_before $own $cross]
-            if {$start ne ""} {
-                lappend ramps [expr {$cross - $start}]
-            }
-        }
-        if {[llength $delays] == 0} {
-            error "ramp $ramp has no crossing of $level V followed by a release of ramp $other from crossing $first on"
-        }
-        dict set figures td_$ramp [mean $delays]
-        dict set figures ramp_$ramp [mean $ramps]
-        dict set figures count_$ramp [llength $delays]
-        lappend means [mean $delays]
-    }
-    dict set figures td [mean $means]
-    return $figures
 }
 
 proc oscmeas::agreement {model transistor} {
