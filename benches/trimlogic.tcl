@@ -1,8 +1,12 @@
 lappend auto_path [file join [pwd] tcl]
 package require oscmeas
 package require trimlogic
+package require blockmodel
 
-set cases {tt slow fast}
+# The typical set from this run's block simulations, then the same set with its resistor
+# scaled so that 100 MHz falls at code 3 and at code 25, near where the fast and slow
+# corners land.
+set cases {tt {} r_low 3 r_high 25}
 set jobs 2
 
 # The first reference edge comes 1 us after rst_n is released and done thirteen
@@ -95,15 +99,36 @@ proc main {} {
     if {![file isfile $osdi]} {
         error "$osdi: no such file (make model builds it)"
     }
-    set params [dict create]
-    foreach name $cases {
-        dict set params $name [trimlogic::read_params [file join model params $name.txt]]
+    set stdcell [file join [oscmeas::setting PDK_ROOT] ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
+    set blocks [dict create \
+        header [file normalize [oscmeas::setting SIGNOFF_HEADER]] \
+        netlist [file normalize [oscmeas::setting SIGNOFF_NETLIST]] \
+        stdcell $stdcell \
+        harness [file normalize benches/harness.inc]]
+    dict for {key path} $blocks {
+        if {![file isfile $path]} {
+            error "$path: no such file"
+        }
     }
-    set setup [dict create osdi $osdi logic [compile_logic $folder] \
-        stop [dict get $search stop] ref_delay $ref_delay]
+    set logic [compile_logic $folder]
+
+    set measured [trimlogic::check_params [dict get [blockmodel::parameters $blocks $folder] parameters]]
+    set params [dict create]
+    set names {}
+    foreach {name code} $cases {
+        if {$code eq ""} {
+            dict set params $name $measured
+        } else {
+            dict set params $name [trimlogic::scaled_to $measured $code [dict get $search target]]
+            puts stderr [format "%s: r scaled by %.4f" $name \
+                [expr {[dict get $params $name r] / [dict get $measured r]}]]
+        }
+        lappend names $name
+    }
+    set setup [dict create osdi $osdi logic $logic stop [dict get $search stop] ref_delay $ref_delay]
 
     # two runs at a time; every run is waited for before a failure is reported
-    set waiting $cases
+    set waiting $names
     set running {}
     set tables [dict create]
     set problems {}
@@ -139,7 +164,7 @@ proc main {} {
 
     set lines {}
     set failures 0
-    foreach name $cases {
+    foreach name $names {
         set result [trimlogic::search_figures [dict get $tables $name] [dict get $params $name] $search]
         set figures [dict get $result figures]
         set failed [dict get $result failed]

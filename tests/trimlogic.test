@@ -292,8 +292,10 @@ test finish-1 {the finish time is read from the log, and its absence fails} -bod
         [catch {trimlogic::finish_time "ngspice-45 done"} message] $message
 } -result {0.00042 1 {the log gives no finish time}}
 
-# the bench, in a copy of the project with a stand-in for ngspice
+# the bench, in a copy of the project with stand-ins for ngspice and the block runs
 
+# The ngspice stand-in ends the search on the code nearest to 100 MHz in the deck's own
+# parameter set, or the code above it, and runs clk at that code's model frequency.
 set spice_text {#!/usr/bin/env tclsh
 set deck [lindex $argv end]
 set channel [open $deck r]
@@ -309,9 +311,19 @@ if {$mode eq "error"} {
     exit 0
 }
 
-# codes 18 and 17 of tests/cases/trimlogic_params.txt
-set code [expr {$mode eq "wrong" ? 17 : 18}]
-set frequency [expr {$mode eq "wrong" ? 98.24949513295424e6 : 99.61681451642127e6}]
+lappend auto_path [file join [file dirname [file dirname $deck]] tcl]
+package require trimlogic
+regexp -line {^\.model osc osc_top (.*)$} $text -> values
+set params [dict create]
+foreach pair $values {
+    lassign [split $pair =] name value
+    dict set params $name $value
+}
+set code [trimlogic::nearest_code [trimlogic::code_frequencies $params] 100e6]
+if {$mode eq "wrong"} {
+    incr code
+}
+set frequency [trimlogic::model_frequency $params $code]
 set done [expr {$mode eq "nodone" ? "0s" : "1s"}]
 set rows {}
 proc row {time clk rst done code} {
@@ -346,71 +358,101 @@ file attributes [file join $bin ngspice] -permissions 0755
 proc project_copy {} {
     set root [makeDirectory trimlogic_root]
     file delete -force {*}[glob -nocomplain -directory $root *]
-    file mkdir [file join $root benches] [file join $root rtl] [file join $root model params] \
-        [file join $root build model] [file join $root run]
-    foreach path {benches/trimlogic.tcl benches/osc_trim_cosim.sv rtl/osc_trim.sv} {
+    file mkdir [file join $root benches] [file join $root rtl] [file join $root build model] \
+        [file join $root run]
+    foreach path {benches/trimlogic.tcl benches/osc_trim_cosim.sv benches/harness.inc rtl/osc_trim.sv} {
         file copy [file join $::project $path] [file join $root $path]
     }
     file copy [file join $::project tcl] [file join $root tcl]
-    foreach name {tt slow fast} {
-        file copy [case trimlogic_params.txt] [file join $root model params $name.txt]
+    set stand_in [file join $root tcl blockmodel]
+    file copy -force [case blockmodel_stand_in.tcl] [file join $stand_in blockmodel.tcl]
+    file copy [case trimlogic_params.txt] $stand_in
+    set kit [file join $root kit ihp-sg13g2 libs.ref sg13g2_stdcell spice]
+    file mkdir $kit
+    foreach path [list [file join $kit sg13g2_stdcell.spice] [file join $root header.spice] \
+            [file join $root cells.spice] [file join $root build model osc_top.osdi]] {
+        close [open $path w]
     }
-    close [open [file join $root build model osc_top.osdi] w]
     return $root
 }
 
-proc bench {root {mode pass}} {
-    set saved_path $::env(PATH)
-    set ::env(PATH) $::bin:$::env(PATH)
-    set ::env(STAND_IN_MODE) $mode
-    set ::env(SIGNOFF_DIR) [file join $root run]
+proc bench {root {mode pass} {settings {}}} {
+    set settings [dict merge [dict create PATH $::bin:$::env(PATH) STAND_IN_MODE $mode \
+        SIGNOFF_DIR [file join $root run] PDK_ROOT [file join $root kit] \
+        SIGNOFF_HEADER [file join $root header.spice] SIGNOFF_NETLIST [file join $root cells.spice]] \
+        $settings]
+    set saved {}
+    dict for {name value} $settings {
+        if {[info exists ::env($name)]} {
+            dict set saved $name $::env($name)
+        }
+        if {$value eq ""} {
+            unset -nocomplain ::env($name)
+        } else {
+            set ::env($name) $value
+        }
+    }
     set here [pwd]
     cd $root
     set status [catch {
         exec [info nameofexecutable] benches/trimlogic.tcl > run/stdout.log 2> run/stderr.log
     } message options]
     cd $here
-    set ::env(PATH) $saved_path
-    unset ::env(STAND_IN_MODE) ::env(SIGNOFF_DIR)
+    dict for {name value} $settings {
+        if {[dict exists $saved $name]} {
+            set ::env($name) [dict get $saved $name]
+        } else {
+            unset -nocomplain ::env($name)
+        }
+    }
     if {$status && [lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
         error $message
     }
     list [expr {$status ? [lindex [dict get $options -errorcode] 2] : 0}] \
         [string trim [viewFile stdout.log [file join $root run]]] \
         [lindex [lsearch -all -inline -not -regexp [split [viewFile stderr.log [file join $root run]] \n] \
-            {^(\w+: \d+ s)?$}] end]
+            {^(\w+: \d+ s|\w+: r scaled by [\d.]+)?$}] end]
 }
 
-test bench-1 {the bench runs the three cases and prints their figures} -body {
+proc figure {output name} {
+    if {![regexp -line "^$name = (\\S+)$" $output -> value]} {
+        error "no $name in the output"
+    }
+    return $value
+}
+
+test scaled-1 {the scaled set runs at the target at its code, and r alone moves} -body {
+    set scaled [trimlogic::scaled_to $params 3 100e6]
+    list [format %.6f [expr {1e-6 * [trimlogic::model_frequency $scaled 3]}]] \
+        [trimlogic::nearest_code [trimlogic::code_frequencies $scaled] 100e6] \
+        [format %.4f [expr {[dict get $scaled r] / [dict get $params r]}]] \
+        [expr {[dict remove $scaled r] eq [dict remove $params r]}]
+} -result {100.000000 3 0.8005 1}
+
+test scaled-2 {a higher code needs a larger resistor} -body {
+    set scaled [trimlogic::scaled_to $params 25 100e6]
+    list [trimlogic::nearest_code [trimlogic::code_frequencies $scaled] 100e6] \
+        [format %.4f [expr {[dict get $scaled r] / [dict get $params r]}]]
+} -result {25 1.1234}
+
+test scaled-3 {a target beyond the loop delay, or a set without td, fails} -body {
+    list [catch {trimlogic::scaled_to $params 3 1e9} one] $one \
+        [catch {trimlogic::scaled_to [dict remove $params td] 3 100e6} two] $two
+} -result {1 {td of 5.9e-10 s leaves no ramp at 1e+09 Hz} 1 {no value for td}}
+
+test bench-1 {the bench runs the in-run set and its two scaled copies} -body {
     set root [project_copy]
-    list [bench $root] [lsort [glob -tails -directory [file join $root run] *.sp]]
-} -result {{0 {code_tt = 18
-freq_tt_mhz = 99.616815
-error_tt_pct = 0.3832
-model_tt_mhz = 99.616815
-agree_tt_pct = 0.0000
-best_code_tt = 18
-done_tt_us = 398.755
-code_slow = 18
-freq_slow_mhz = 99.616815
-error_slow_pct = 0.3832
-model_slow_mhz = 99.616815
-agree_slow_pct = 0.0000
-best_code_slow = 18
-done_slow_us = 398.755
-code_fast = 18
-freq_fast_mhz = 99.616815
-error_fast_pct = 0.3832
-model_fast_mhz = 99.616815
-agree_fast_pct = 0.0000
-best_code_fast = 18
-done_fast_us = 398.755
-failures = 0} {}} {trimlogic_fast.sp trimlogic_slow.sp trimlogic_tt.sp}}
+    set result [bench $root]
+    lassign $result status output message
+    list $status [lmap name {tt r_low r_high} {figure $output code_$name}] \
+        [lmap name {tt r_low r_high} {figure $output agree_${name}_pct}] \
+        [figure $output failures] $message [lsort [glob -tails -directory [file join $root run] *.sp]]
+} -result {0 {18 3 25} {0.0000 0.0000 0.0000} 0 {} {trimlogic_r_high.sp trimlogic_r_low.sp trimlogic_tt.sp}}
 
 test bench-2 {a code next to the best is counted in failures} -body {
     set result [bench [project_copy] wrong]
     list [lindex $result 0] [lindex [split [lindex $result 1] \n] end] [lindex $result 2]
-} -result {0 {failures = 6} {fast: failed best, landing}}
+} -result {0 {failures = 6} {r_high: failed best, landing}}
 
 test bench-3 {an ngspice error, a crash or a run cut short stops the bench} -body {
     lmap mode {error crash short} {
@@ -423,20 +465,28 @@ test bench-4 {a done that never rises stops the bench} -body {
     bench [project_copy] nodone
 } -result {1 {} {trimlogic: done never rises after rst_n is released}}
 
-test bench-5 {a missing parameter set, model or RTL file stops the bench} -body {
+test bench-5 {a missing netlist, header, model or RTL file stops the bench} -body {
     set root [project_copy]
-    file delete [file join $root model params slow.txt]
-    set params [bench $root]
+    file delete [file join $root cells.spice]
+    set netlist [bench $root]
+    set header [bench [project_copy] pass {SIGNOFF_HEADER {}}]
     set root [project_copy]
     file delete [file join $root build model osc_top.osdi]
     set model [bench $root]
     set root [project_copy]
     file delete [file join $root rtl osc_trim.sv]
     set rtl [bench $root]
-    lmap result [list $params $model $rtl] {
+    lmap result [list $netlist $header $model $rtl] {
         lassign $result status output message
         list $status $output [regsub -all {(\s)/\S+/} $message {\1}]
     }
-} -result {{1 {} {trimlogic: model/params/slow.txt: no such file}} {1 {} {trimlogic: osc_top.osdi: no such file (make model builds it)}} {1 {} {trimlogic: rtl/osc_trim.sv: no such file}}}
+} -result {{1 {} {trimlogic: cells.spice: no such file}} {1 {} {trimlogic: SIGNOFF_HEADER is not set}} {1 {} {trimlogic: osc_top.osdi: no such file (make model builds it)}} {1 {} {trimlogic: rtl/osc_trim.sv: no such file}}}
+
+test bench-6 {no committed parameter set is read} -body {
+    set root [project_copy]
+    file mkdir [file join $root model params]
+    makeFile "r = garbled" tt.txt [file join $root model params]
+    lrange [bench $root] 0 1
+} -match glob -result {0 {*failures = 0}}
 
 cleanupTests

@@ -58,16 +58,46 @@ proc trimlogic::read_params {path} {
         }
         dict set params $name [expr {double($value)}]
     }
+    if {[catch {check_params $params} message]} {
+        error "$path: $message"
+    }
+    return $params
+}
 
-    foreach name [dict keys $limits] {
+proc trimlogic::check_params {params} {
+    variable limits
+    dict for {name range} $limits {
         if {![dict exists $params $name]} {
-            error "$path: no value for $name"
+            error "no value for $name"
+        }
+        set value [dict get $params $name]
+        lassign $range low high
+        if {![string is double -strict $value] || !($value >= $low && $value <= $high)} {
+            error "$name = $value lies outside $low to $high"
         }
     }
     if {[dict get $params v0] >= [dict get $params vtrip]} {
-        error "$path: v0 is not below vtrip"
+        error "v0 is not below vtrip"
     }
     return $params
+}
+
+# the set with r scaled so that the model runs at the target frequency at code
+proc trimlogic::scaled_to {params code target} {
+    check_params $params
+    if {!($target > 0)} {
+        error "target $target Hz is not a frequency"
+    }
+    set c [capacitance $params $code]
+    dict with params {
+        set ramp [expr {0.5 / $target - $td}]
+        if {$ramp <= 0} {
+            error "td of [format %.4g $td] s leaves no ramp at [format %.4g $target] Hz"
+        }
+        set resistance [expr {$ramp * $vrep / ($c * ($vtrip - $v0))}]
+    }
+    dict set params r $resistance
+    check_params $params
 }
 
 # model equation
