@@ -401,6 +401,58 @@ Fix
    The block benches run at the IP's mean supply, taken from the delay run. Agreement went from
    4.1 % to 0.18, 0.23 and 0.30 % at tt, slow and fast (model bench).
 
+Model parameters read from the whole IP
+---------------------------------------
+
+Symptom
+   The model bench read td, and the supply level and half period of its block runs, from a
+   whole-IP run at code 16. td was the partner's release less the crossing in that run, so the
+   IP's half period was its ramp time plus td by construction, and model_agreement tested only
+   the ramp time.
+
+Cause
+   The whole-IP run was the one place where the delay was read at the real ramp slope, and the
+   other figures were read from it as well.
+
+Fix
+   Every parameter now comes from block runs (tcl/blockmodel, shared with the trimlogic bench).
+   td is the mean delay of both ramps from the crossing to the partner's release in the core and
+   latch run at code 16, where the ramp has the slope of the IP at mid code. The supply level of
+   the blocks is vdd less the harness's 10 ohm times their current, taken from the V-to-I sweep
+   and from a free-running core and latch run at vdd, which also gives the half period for the
+   schedules. The only whole-IP run left is the one the model is compared with. At tt the block
+   td is 0.589 ns against 0.594 ns from the whole IP, and the blocks' supply level is 1.1954 V,
+   as in the whole IP (model bench at tt on commits bb17be0 and 382f5d2). The 5 ps follow from
+   the slope at the crossing, 0.139 V/ns in the block run against 0.135 V/ns in the IP, with
+   ramp times within 0.3 %. model_agreement reads
+   0.15, 0.19 and 0.27 % at tt, slow and fast (model bench on 50d7a87 at slow and on 382f5d2
+   at tt and fast, the same bench).
+
+   The transient block decks run with a maximum step of 40 ps. On the core and latch deck at tt
+   the code-15 td was 0.5915, 0.5921, 0.5926 and 0.5911 ns at 5, 10, 20 and 40 ps, and the ramp
+   times stayed within 0.02 %, while the run took 155 s at 5 ps and 42 s at 40 ps (scratch copies
+   of the model bench's deck on commit bb17be0).
+
+Model slow at the high codes
+----------------------------
+
+Symptom
+   The model was 1.4 % slow at code 31 (131.76 against 133.67 MHz) while it agreed within
+   0.18 % at code 16 and 0.37 % at code 0 (model deck with the parameters of the model bench at
+   tt on commit bb17be0, against the whole-IP runs of the model bench at tt on 382f5d2).
+
+Cause
+   The comparator is quicker on a steeper ramp. In the core and latch run at tt the loop delay
+   is 0.546 ns at code 31, where the ramp crosses the trip point at 0.196 V/ns, and 0.589 ns at
+   code 16 at 0.139 V/ns. The model has one td, read at mid code, so every half period at code
+   31 carried 43 ps too much, 1.1 % of it.
+
+Fix
+   Each code's capacitance now holds its ramp time plus its own loop delay less td. The delay
+   is nearly linear in the capacitance (at code 23 it lies within 2 ps of the line through codes
+   31 and 15), so the bits still add. The model now agrees within 0.33, 0.15 and 0.16 % at codes
+   0, 16 and 31 (model bench at tt on 382f5d2).
+
 Search longer than estimated
 ----------------------------
 

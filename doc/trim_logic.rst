@@ -122,6 +122,38 @@ search run to done and cuts two later searches with a reset. It samples trim and
 clk edge from the first assertion on and prints the unknown bits as unknowns (row reset_known,
 at most 0).
 
+The bench trimlogic (benches/trimlogic.tcl) runs the RTL in Icarus through d_cosim around the
+Verilog-A model in ngspice for 420 us from reset. It makes the model's typical parameter set
+itself, from the same block simulations as the model bench (tcl/blockmodel) on the tt netlist,
+and reads no committed file. Its other two cases are that set with the resistor scaled so that
+100 MHz falls on code 3 and on code 25, near where the fast and slow corners land. Each search
+must show the reset state, no unknown output after the release, trim and done held after done,
+the code nearest to 100 MHz in the model, clk within 1 % of 100 MHz and within 0.1 % of the
+model. Each missed check counts in failures (row trim_logic, at most 0).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 45 20 20
+
+   * - Case
+     - Parameter set
+     - Code found
+     - clk
+   * - tt
+     - from the block runs
+     - 16
+     - 100.57 MHz
+   * - r_low
+     - r x 0.8105
+     - 3
+     - 100.00 MHz
+   * - r_high
+     - r x 1.2119
+     - 25
+     - 100.00 MHz
+
+The figures come from ``signoff sim signoff/osc.toml trimlogic`` on commit 382f5d2.
+
 tests/search_tb.sv runs the search against a behavioural clock whose period follows the code,
 period = fastest + step x (31 - code), and checks that trim is 16 and done is 0 in reset and
 that every search ends on the code nearest to 100 MHz. It is run by tests/logic.test (``make
