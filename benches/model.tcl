@@ -13,8 +13,7 @@ proc model_deck {setup parameters code data} {
         "" \
         "vsup sup 0 {vdd}" \
         "ven en_drv 0 pwl(0 0 20n 0 20.1n {vdd})"
-    # the same stop as oscmeas::trim_deck, for 25 periods at the lowest codes
-    set stop [expr {$code < 8 ? "450n" : "350n"}]
+    set stop [oscmeas::trim_stop $code]
     join [concat $lines [blockmodel::control [list \
         "pre_osdi [dict get $setup osdi]" \
         "alterparam code=$code" \

@@ -579,6 +579,11 @@ proc oscmeas::strip_includes {text} {
     join [lsearch -all -inline -not -regexp [split $text \n] {(?i)^\s*\.include\s}] \n
 }
 
+# 19 rising edges after en, and codes below 12 run down to 65 MHz at slow
+proc oscmeas::trim_stop {code} {
+    expr {$code < 12 ? "330n" : "280n"}
+}
+
 proc oscmeas::trim_deck {setup code data} {
     if {![string is integer -strict $code] || $code < 0 || $code > 31} {
         error "trim code $code is outside 0..31"
@@ -600,8 +605,7 @@ proc oscmeas::trim_deck {setup code data} {
 
     # same time step as the osc bench, so code 16 reads as it does there
     variable whole_step
-    # 19 rising edges after en: codes below 12 run down to 65 MHz at slow
-    set stop [expr {$code < 12 ? "330n" : "280n"}]
+    set stop [trim_stop $code]
     lappend lines \
         ".option method=gear reltol=1e-4" \
         "" \
