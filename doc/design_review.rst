@@ -5,11 +5,12 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
 who worked concrete cases through it. A second reading of the plan found three more cases, and
 the two changes that design work made to the plan (the replica loop and the run bit) were
 reviewed again in the same way. The landed schematic was then reviewed once more, and rows R1
-to R7 come from that reading. The table keeps every finding with the test or run of this
+to R7 come from that reading. Rows R8 to R12 come from a review of the complete
+specification with the core drawn. The table keeps every finding with the test or run of this
 project that covers it. Figures of rows 1 to 18 are from schematic runs with ``signoff sim``.
 Figures of rows R1 to R7 name their run, and those on the extracted core come from the
 sign-off run of commit 9be0330, in which osc_core is extracted and the other blocks are
-schematics.
+schematics. Figures of rows R8 to R12 name their run.
 
 .. list-table::
    :header-rows: 1
@@ -204,3 +205,49 @@ schematics.
      - Benches start from the operating point, the dip bench is near 4.5 us, and the README keeps
        the CI wall time and the longest benches.
      - README
+   * - R8
+     - The model's loop delay came from the run it was compared with. td was read from a
+       whole-IP run at code 16, so the IP's half period was its ramp time plus td by
+       construction and model_agreement tested only the ramp time. It agreed within 0.18 % at
+       code 16 and missed by 1.4 % at code 31, where td was not read.
+     - serious
+     - Every model parameter comes from block runs (tcl/blockmodel). td is read in the core and
+       latch run at code 16, and each code's capacitance carries the delay change of its own
+       ramp slope, which caused the code-31 error (doc/design_notes.rst, "Model slow at the
+       high codes"). The model bench keeps one whole-IP run a corner, at code 16, and at tt
+       also codes 0 and 31.
+     - model_agreement at every corner; agree_code0_pct and agree_code31_pct printed at tt
+       (0.33 and 0.16 %, model bench at tt on 382f5d2)
+   * - R9
+     - The trim-logic bench read committed model parameters, so it would pass on stale
+       parameters after a circuit change.
+     - serious
+     - trimlogic makes the typical corner's block runs itself through the model bench's
+       procedure and runs the RTL around the model with that set. Its other cases are the same
+       set with the model's resistor r scaled by 0.81 and 1.21, so the search must land near
+       codes 3 and 25. model/params is the datasheet's generated record and no bench reads it.
+     - trim_logic at tt (failures 0, codes 16, 3 and 25, trimlogic bench on 382f5d2)
+   * - R10
+     - Two fault patches: the resistor patch said the resistor was drawn, and the search patch
+       added a per-step decision that no slip would produce.
+     - minor
+     - The resistor patch says that the schematic is netlisted with the short resistor. The
+       search patch is replaced by the count compared with the target the wrong way round
+       (tests/faults/sar_compare_reversed.patch).
+     - [[fault]] entries caught by model_freq_typ and trim_logic in the sign-off run; the
+       logic tests of tests/logic.test
+   * - R11
+     - The headroom bench could not fail when it read nothing. Its least margin started at
+       10 V, so an empty device list or reads that all failed printed 10000 mV and passed.
+     - serious
+     - A failed read leaves its margin at -1 V and an empty list leaves the least margin
+       there, so either prints -1000 mV and fails the saturation row.
+     - tests/headroom.test runs the bench at slow with one device name garbled and expects a
+       failure that names that device
+   * - R12
+     - Mismatch ran at tt alone, with typical resistors and capacitors in every sample.
+     - minor
+     - The locked rows offset_mismatch and core_offset_mismatch run their 20 samples at tt,
+       slow and fast. The offset bench finds each trip point with a 1 mV sweep and then 10 uV
+       steps within 2 mV of it, which keeps the 126 runs cheap.
+     - offset_mismatch and core_offset_mismatch at every corner in the sign-off runs
