@@ -551,8 +551,7 @@ Fix
    fixed delay. The bench interpolates the period between two measured codes to predict the
    code nearest 100 MHz, runs that code and both neighbours, and moves one code at a time
    while a neighbour is nearer. At tt the span codes 0, 16 and 31 serve as the two points,
-   and elsewhere codes 16 and 24 do. Code 8 is not used, because at slow it gives 25 rising
-   clk edges within its 350 ns deck, one short of the clock figures. Runs that do not depend
+   and elsewhere codes 16 and 24 do. Runs that do not depend
    on each other go up to three at once, each ngspice on one thread, and a failed run fails
    the bench. The bench prints the landing code, error_pct, the step to the code below and
    above (step_down_pct, step_up_pct), every simulated frequency, and the span only at tt.
