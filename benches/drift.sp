@@ -17,7 +17,7 @@ option numdgt=7
 save v(sup) v(en) v(clk)
 
 * the point
-tran 2p 280n 0 $&tmax
+tran 2p 230n 0 $&tmax
 wrdata point.txt v(sup) v(en) v(clk)
 
 * the reference, on the same process and mismatch draw
@@ -25,7 +25,7 @@ alterparam vdd=1.2
 reset
 option temp=27
 save v(sup) v(en) v(clk)
-tran 2p 280n 0 $&tmax
+tran 2p 230n 0 $&tmax
 wrdata ref.txt v(sup) v(en) v(clk)
 quit
 .endc

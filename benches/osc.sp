@@ -15,13 +15,13 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save v(sup) v(en) v(clk) i(vsup) v(xdut.ramp_a) v(xdut.vrep) v(xdut.rst_b)
-tran 2p 270n 0 $&tmax
+tran 2p 230n 0 $&tmax
 wrdata osc.txt v(sup) v(en) v(clk)
 
 * supply current over the ten periods of the frequency window
 let half = 0.5 * v(sup)[0]
-meas tran t_start when v(clk)=$&half rise=9
-meas tran t_stop when v(clk)=$&half rise=19
+meas tran t_start when v(clk)=$&half rise=7
+meas tran t_stop when v(clk)=$&half rise=15
 meas tran i_avg avg i(vsup) from=$&t_start to=$&t_stop
 let idd = -1e6 * i_avg
 echo "idd_ua = $&idd"

@@ -72,8 +72,8 @@ proc rounded {figures} {
 
 set before [train 2e-9 {6 2e-9 0.5}]
 
-test clock-1 {ten periods after eight skipped, at 30% duty} -body {
-    set pulses [concat $before [train 25e-9 {8 12.5e-9 0.5 10 10e-9 0.3 3 5e-9 0.5}]]
+test clock-1 {eight periods after six skipped, at 30% duty} -body {
+    set pulses [concat $before [train 25e-9 {6 12.5e-9 0.5 8 10e-9 0.3 3 5e-9 0.5}]]
     rounded [oscmeas::clock_figures [enabled [clock_vertices $pulses]]]
 } -result {freq_mhz 100.0000 period_ns 10.0000 duty_pct 30.0000 swing_pct 100.0000}
 
@@ -93,9 +93,9 @@ test clock-4 {swing is the share of the supply} -body {
 } -result {freq_mhz 100.0000 period_ns 10.0000 duty_pct 50.0000 swing_pct 95.0000}
 
 test clock-5 {too few edges after en fail} -body {
-    set pulses [concat $before [train 25e-9 {18 10e-9 0.5}]]
+    set pulses [concat $before [train 25e-9 {14 10e-9 0.5}]]
     oscmeas::clock_figures [enabled [clock_vertices $pulses]]
-} -returnCodes error -result {18 rising clk edges, 19 needed}
+} -returnCodes error -result {14 rising clk edges, 15 needed}
 
 test clock-6 {an en that never rises fails} -body {
     set table [signals [dict create v(sup) {0.0 1.2} v(en) {0.0 0.0} \

@@ -71,7 +71,7 @@ test post-4 {osc_post fails on a run cut short} -body {
     set lines [lrange [split [viewFile osc.txt $cases] \n] 0 300]
     makeFile [join $lines \n] osc.txt $folder
     list [run_script osc_post.tcl $folder] [viewFile stderr.log $folder]
-} -match glob -result {{1 {}} {*osc.txt: * rising clk edges, 19 needed}}
+} -match glob -result {{1 {}} {*osc.txt: * rising clk edges, 15 needed}}
 
 test post-5 {drift_post prints both frequencies and the deviation} -body {
     run_script drift_post.tcl [run_folder drift {point.txt point.txt ref.txt osc.txt}]

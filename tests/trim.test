@@ -198,7 +198,7 @@ option numdgt=7
 alterparam code=21
 reset
 save v(sup) v(en) v(clk)
-tran 2p 280n 0 10p
+tran 2p 230n 0 10p
 wrdata /run/trim_code_21.txt v(sup) v(en) v(clk)
 quit
 .endc
@@ -207,11 +207,11 @@ quit
 
 test deck-4 {the codes below 12 run longer} -body {
     lsearch -inline -all -glob [split [oscmeas::trim_deck $setup 11 /run/x.txt] \n] tran*
-} -result {{tran 2p 330n 0 10p}}
+} -result {{tran 2p 270n 0 10p}}
 
 test deck-5 {code 12 runs the shorter window} -body {
     lsearch -inline -all -glob [split [oscmeas::trim_deck $setup 12 /run/x.txt] \n] tran*
-} -result {{tran 2p 280n 0 10p}}
+} -result {{tran 2p 230n 0 10p}}
 
 test deck-2 {a code outside five bits fails} -body {
     oscmeas::trim_deck $setup 32 /run/x.txt

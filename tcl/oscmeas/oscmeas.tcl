@@ -206,8 +206,8 @@ proc oscmeas::enable_time {table level} {
 
 # clock
 
-# eight periods settle the clock to within 0.005 % of its end value, so ten after them suffice
-proc oscmeas::clock_figures {table {skip 8} {count 10}} {
+# eight periods after six read within 0.006 % of twenty after five (time-step study references)
+proc oscmeas::clock_figures {table {skip 6} {count 8}} {
     set times [dict get $table time]
     set clock [dict get $table v(clk)]
     set supply [supply $table]
@@ -579,9 +579,9 @@ proc oscmeas::strip_includes {text} {
     join [lsearch -all -inline -not -regexp [split $text \n] {(?i)^\s*\.include\s}] \n
 }
 
-# 19 rising edges after en, and codes below 12 run down to 65 MHz at slow
+# 15 rising edges after en, and codes below 12 run down to 65 MHz at slow
 proc oscmeas::trim_stop {code} {
-    expr {$code < 12 ? "330n" : "280n"}
+    expr {$code < 12 ? "270n" : "230n"}
 }
 
 proc oscmeas::trim_deck {setup code data} {
