@@ -6,8 +6,8 @@ loop delay of the whole IP split into comparator and latch parts, mid code
 vsup sup 0 {vdd}
 ven en_drv 0 pwl(0 0 20n 0 20.1n {vdd})
 
-* maximum time step, from the time-step study in doc/design_notes.rst
-.param tmax=10p
+* maximum time step, from the time-step study (doc/time_steps.rst)
+.param tmax=40p
 .csparam tmax={tmax}
 
 .control

@@ -6,8 +6,8 @@ whole IP at mid code at one supply and temperature, then at 1.2 V and 27 C in th
 vsup sup 0 {vdd}
 ven en_drv 0 pwl(0 0 20n 0 20.1n {vdd})
 
-* maximum time step, from the time-step study in doc/design_notes.rst
-.param tmax=10p
+* maximum time step, from the time-step study (doc/time_steps.rst)
+.param tmax=20p
 .csparam tmax={tmax}
 
 .control

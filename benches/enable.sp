@@ -6,8 +6,8 @@ en toggled across every phase of a cycle and in 10 ps steps around ramp b's cros
 vsup sup 0 {vdd}
 ven en_drv 0 pwl(0 0 20n 0 20.1n {vdd})
 
-* maximum time step, from the time-step study in doc/design_notes.rst
-.param tmax=10p
+* maximum time step, from the time-step study (doc/time_steps.rst)
+.param tmax=30p
 .csparam tmax={tmax}
 
 .control

@@ -26,8 +26,8 @@ voff iramp_off 0 {0.3*vdd}
 
 btemp temperature 0 v=temper
 
-* maximum time step, from the time-step study in doc/design_notes.rst
-.param tmax=10p
+* maximum time step, from the time-step study (doc/time_steps.rst)
+.param tmax=40p
 .csparam tmax={tmax}
 
 .control

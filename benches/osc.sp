@@ -6,7 +6,7 @@ whole IP at mid code from its operating point, en raised at 20 ns
 vsup sup 0 {vdd}
 ven en_drv 0 pwl(0 0 20n 0 20.1n {vdd})
 
-* maximum time step, from the time-step study in doc/design_notes.rst
+* maximum time step, from the time-step study (doc/time_steps.rst)
 .param tmax=10p
 .csparam tmax={tmax}
 

@@ -9,8 +9,8 @@ ven en_drv 0 pwl(0 0 20n 0 20.1n {vdd})
 * the kit's cap_cmim area capacitance in fF/um2, as a node voltage
 bcarea carea 0 v={cap_carea*1e15}
 
-* maximum time step, from the time-step study in doc/design_notes.rst
-.param tmax=10p
+* maximum time step, from the time-step study (doc/time_steps.rst)
+.param tmax=40p
 .csparam tmax={tmax}
 
 .control

@@ -6,7 +6,7 @@ whole IP from a supply ramped from zero in 1 us, en high
 vsup sup 0 pwl(0 0 1u {vdd})
 ven en_drv 0 {vdd}
 
-* maximum time step, from the time-step study in doc/design_notes.rst
+* maximum time step, from the time-step study (doc/time_steps.rst)
 .param tmax=20p
 .csparam tmax={tmax}
 

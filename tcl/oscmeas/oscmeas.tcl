@@ -2,7 +2,7 @@ package require Tcl 8.6
 package provide oscmeas 1.0
 
 namespace eval oscmeas {
-    # maximum time step of every whole-IP transient, from the time-step study
+    # maximum time step of the trim and model benches' whole-IP runs (doc/time_steps.rst)
     variable whole_step 10p
 }
 
