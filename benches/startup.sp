@@ -15,7 +15,8 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 save v(sup) v(clk) v(xdut.xbias.rtop) v(xdut.xbias.rbot)
-tran 5p 4u 0 $&tmax
+* at slow the supply reaches 1.08 V at 1 us, and 23 periods follow 3 us
+tran 5p 3.3u 0 $&tmax
 let bias = v(xdut.xbias.rtop) - v(xdut.xbias.rbot)
 wrdata startup.txt v(sup) v(clk) bias
 quit
