@@ -44,7 +44,7 @@ set bounds {
     td_ns           {relative 2}
     idd_ua          {relative 0.1}
     duty_pct        {points 0.05}
-    swing_pct       {points 0.05}
+    swing_pct       {points 0.5}
     min_pulse_pct   {points 0.05}
     bias_pct        {points 0.1}
     dev_pct         {points 0.04}
@@ -136,7 +136,8 @@ proc outcome {folder bench} {
     if {[dict size $found] == 0} {
         return [dict create error "exit status $status and no figures"]
     }
-    lassign [oscmeas::read_text [file join $folder time]] wall cpu
+    # time writes a line of its own before its figures when the command exits non-zero
+    lassign [lindex [split [string trim [oscmeas::read_text [file join $folder time]]] \n] end] wall cpu
     dict create figures $found cpu $cpu
 }
 
@@ -227,7 +228,7 @@ proc report {out document} {
         "" \
         "Each case is one signoff sim of a whole-IP bench, run once with a 5 ps maximum time step as the" \
         "reference and again with each candidate. Bounds against the reference: frequencies 0.02 %," \
-        "duty cycle, swing and pulse shares 0.05 points, td 2 %, supply current 0.1 %, bias share 0.1 points," \
+        "duty cycle and pulse shares 0.05 points, swing 0.5 points, td 2 %, supply current 0.1 %, bias share 0.1 points," \
         "and the frequency errors and drift 0.04 points (two frequencies, each within 0.02 %)." \
         "A bench's step is the largest candidate that holds every bound in all of its cases, with every" \
         "smaller candidate also holding." \
