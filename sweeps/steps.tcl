@@ -185,13 +185,13 @@ proc report {out document} {
     }
     set made [join [lmap {name count} $runs {format "%s (%d runs)" $name $count}] ", "]
     set rows {}
-    set largest {}
+    set holding {}
     foreach {case setup} $cases {
         set bench [dict get $setup bench]
         set base [outcome [file join $out [case_name $case $reference]] $bench]
         if {[dict exists $base error]} {
             lappend rows [list $case $reference "" "" "reference failed: [dict get $base error]"]
-            dict set largest $bench none
+            dict set holding $bench {}
             continue
         }
         set shown [lmap name [dict keys [dict get $base figures]] {
@@ -199,24 +199,27 @@ proc report {out document} {
             format "%s %s" $name [dict get $base figures $name]
         }]
         lappend rows [list $case $reference [dict get $base cpu] "reference" [join $shown ", "]]
-        set passing $reference
-        set holding 1
+        set passing {}
         foreach step [case_steps $setup] {
             set run [outcome [file join $out [case_name $case $step]] $bench]
             if {[dict exists $run error]} {
                 lappend rows [list $case $step "" "failed" [dict get $run error]]
-                set holding 0
                 continue
             }
             lassign [judge [dict get $base figures] [dict get $run figures]] met worst
             lappend rows [list $case $step [dict get $run cpu] [expr {$met ? "within" : "outside"}] $worst]
-            set holding [expr {$holding && $met}]
-            if {$holding} {
-                set passing $step
+            if {$met} {
+                lappend passing $step
             }
         }
-        if {![dict exists $largest $bench] || [steps_below $passing [dict get $largest $bench]]} {
-            dict set largest $bench $passing
+        # a step counts for a bench when every one of its cases holds there
+        if {![dict exists $holding $bench]} {
+            dict set holding $bench $passing
+        } else {
+            dict set holding $bench [lmap step [dict get $holding $bench] {
+                if {$step ni $passing} continue
+                set step
+            }]
         }
     }
 
@@ -227,9 +230,8 @@ proc report {out document} {
         "===============" \
         "" \
         "Each case is one signoff sim of a whole-IP bench with the extracted core, run once with a" \
-        "5 ps maximum time step as the reference and again with each candidate. A bench's step is the" \
-        "largest candidate that holds every bound in all of its cases, with every smaller candidate" \
-        "also holding. The frequency errors and the drift compare two frequencies, so their bound is" \
+        "5 ps maximum time step as the reference and again with each candidate. A candidate holds for a" \
+        "bench when it holds every bound in all of the bench's cases. The frequency errors and the drift compare two frequencies, so their bound is" \
         "twice the frequency bound, in points." \
         "" \
         ".. list-table::" \
@@ -255,19 +257,17 @@ proc report {out document} {
         lassign $row case step cpu result detail
         lappend lines "   * - $case" "     - $step" "     - $cpu" "     - $result" "     - $detail"
     }
-    lappend lines "" ".. list-table::" "   :header-rows: 1" "" "   * - bench" "     - largest step within bounds"
-    dict for {bench step} $largest {
-        lappend lines "   * - $bench" "     - $step"
+    lappend lines "" ".. list-table::" "   :header-rows: 1" "" "   * - bench" "     - candidates within every bound" "     - largest"
+    dict for {bench steps} $holding {
+        set step [expr {[llength $steps] ? [lindex [lsort -command compare_steps $steps] end] : "none"}]
+        lappend lines "   * - $bench" "     - [expr {[llength $steps] ? [join $steps ", "] : "none"}]" "     - $step"
     }
     oscmeas::write_text $document [join $lines \n]
     puts [join $lines \n]
 }
 
-# true when step a is smaller than step b, with none the smallest
-proc steps_below {a b} {
-    if {$a eq "none"} {return 1}
-    if {$b eq "none"} {return 0}
-    expr {[scan $a %d] < [scan $b %d]}
+proc compare_steps {a b} {
+    expr {[scan $a %d] - [scan $b %d]}
 }
 
 if {[llength $argv] < 2} {
