@@ -2,7 +2,8 @@ lappend auto_path [file join [pwd] tcl]
 package require oscmeas
 
 # whole-IP cases: bench, corner and the settings beside the time step
-# startup and dip ran at 20 ps before the study, so only larger steps are tried there
+# startup and dip ran at 20 ps before the study, so only larger steps are tried there,
+# and the osc cases, which hold no candidate from 20 ps up, add 10 and 15 ps
 set cases {
     startup-tt   {bench startup corner tt   at {} steps {30p 40p}}
     startup-slow {bench startup corner slow at {} steps {30p 40p}}
@@ -12,11 +13,11 @@ set cases {
     enable-slow  {bench enable  corner slow at {}}
     drift-tt     {bench drift   corner tt   at {vdd 1.32 temp 85}}
     drift-slow   {bench drift   corner slow at {vdd 1.08 temp -40}}
-    osc-tt-16    {bench osc     corner tt   at {code 16}}
-    osc-tt-0     {bench osc     corner tt   at {code 0}}
-    osc-tt-31    {bench osc     corner tt   at {code 31}}
-    osc-slow-16  {bench osc     corner slow at {code 16}}
-    osc-slow-25  {bench osc     corner slow at {code 25}}
+    osc-tt-16    {bench osc     corner tt   at {code 16} steps {10p 15p 20p 30p 40p}}
+    osc-tt-0     {bench osc     corner tt   at {code 0} steps {10p 15p 20p 30p 40p}}
+    osc-tt-31    {bench osc     corner tt   at {code 31} steps {10p 15p 20p 30p 40p}}
+    osc-slow-16  {bench osc     corner slow at {code 16} steps {10p 15p 20p 30p 40p}}
+    osc-slow-25  {bench osc     corner slow at {code 25} steps {10p 15p 20p 30p 40p}}
     delay-tt     {bench delay    corner tt   at {}}
     delay-slow   {bench delay    corner slow at {}}
     ramp_cap-tt  {bench ramp_cap corner tt   at {}}
