@@ -110,15 +110,18 @@ proc commands {out {only {}}} {
     join $lines \n
 }
 
-# figures from the line that signoff sim prints for the run
-proc figures {text bench} {
+# figures as the bench printed them, since signoff sim's summary line keeps five digits
+proc figures {folder bench} {
+    set runs [glob -nocomplain -type d -directory [file join $folder signoff spec $bench] *]
+    if {[llength $runs] != 1} {
+        return {}
+    }
     set found {}
-    foreach line [split $text \n] {
-        if {![regexp "^$bench \[^:\]*: (.*)$" $line -> pairs]} continue
-        foreach pair [split $pairs ,] {
-            if {[regexp {^\s*(\w+)=([-+0-9.eE]+)\s*$} $pair -> name value]} {
-                dict set found $name $value
-            }
+    foreach name {run.log post.log} {
+        set path [file join [lindex $runs 0] $name]
+        if {![file exists $path]} continue
+        foreach {-> key value} [regexp -all -inline -line {^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$} [oscmeas::read_text $path]] {
+            dict set found $key $value
         }
     }
     return $found
@@ -133,7 +136,7 @@ proc outcome {folder bench} {
     # signoff sim exits 1 when a row misses, as freq_typ does away from mid code,
     # so only a run without its figures counts as failed
     set status [string trim [oscmeas::read_text [file join $folder status]]]
-    set found [figures [oscmeas::read_text [file join $folder sim.log]] $bench]
+    set found [figures $folder $bench]
     if {[dict size $found] == 0} {
         return [dict create error "exit status $status and no figures"]
     }
@@ -204,7 +207,8 @@ proc report {out document} {
         foreach step [case_steps $setup] {
             set run [outcome [file join $out [case_name $case $step]] $bench]
             if {[dict exists $run error]} {
-                lappend rows [list $case $step "" "failed" [dict get $run error]]
+                set result [expr {[dict get $run error] eq "no status" ? "not run" : "failed"}]
+                lappend rows [list $case $step "" $result [dict get $run error]]
                 continue
             }
             lassign [judge [dict get $base figures] [dict get $run figures]] met worst
