@@ -82,8 +82,9 @@ proc commands {out {only {}}} {
     foreach {case setup} $cases {
         lappend order [list $case $reference]
     }
+    set every [lsort -unique -command compare_steps [concat $candidates {*}[lmap {case setup} $cases {case_steps $setup}]]]
     foreach pass {short long} {
-        foreach step $candidates {
+        foreach step $every {
             foreach {case setup} $cases {
                 set long [dict exists $setup steps]
                 if {($pass eq "long") != $long || $step ni [case_steps $setup]} continue
