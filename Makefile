@@ -15,7 +15,7 @@ RUNS := $(foreach bench,$(BLOCK_BENCHES),$(addprefix $(bench)-,$(CROSSINGS))) \
 # long runs first, so the two slots finish together
 RUN_ORDER := $(filter trim-%,$(RUNS)) $(filter osc-%,$(RUNS)) $(filter-out trim-% osc-%,$(RUNS))
 
-.PHONY: all osc test test-logic check bench layout layout-png model model-params dips clean crossings curves temp-sweep steps
+.PHONY: all osc test test-logic check bench layout layout-png model model-params dips clean crossings curves temp-sweep steps times
 
 all: osc
 
@@ -69,6 +69,10 @@ steps: layout
 	git rev-parse --short=12 HEAD > build/steps/commit
 	tclsh sweeps/steps.tcl commands build/steps | xargs -d '\n' -n 1 -P $(STEP_JOBS) sh -c
 	tclsh sweeps/steps.tcl report build/steps doc/time_steps.rst
+
+# each bench's runs and summed seconds in the last sign-off runs, from their run folders
+times:
+	tclsh sweeps/times.tcl $(wildcard build/signoff/*/spec)
 
 # datasheet curves from a sign-off run of $(CONFIG) and the temperature sweep
 curves:

@@ -531,8 +531,8 @@ Cause
 
 Fix
    trim, startup and dip get 45 minutes a run in signoff/osc.toml. The design is unchanged.
-   Shortening the slow-corner runs is left open, since it is also what keeps CI above its
-   30-minute aim.
+   Shortening the slow-corner runs was left open at first. The time steps and windows of
+   "Sign-off over its 30-minute aim" shortened them, and the 45-minute limits went.
 
 Trim bench as the longest run
 -----------------------------
@@ -551,15 +551,15 @@ Fix
    fixed delay. The bench interpolates the period between two measured codes to predict the
    code nearest 100 MHz, runs that code and both neighbours, and moves one code at a time
    while a neighbour is nearer. At tt the span codes 0, 16 and 31 serve as the two points,
-   and elsewhere codes 16 and 24 do. Runs that do not depend
-   on each other go up to three at once, each ngspice on one thread, and a failed run fails
+   and elsewhere codes 16 and 24 do. Runs that do not depend on each other go up to three at
+   once, each ngspice on one thread, and a failed run fails
    the bench. The bench prints the landing code, error_pct, the step to the code below and
    above (step_down_pct, step_up_pct), every simulated frequency, and the span only at tt.
    Note that ``signoff sim --corner slow`` holds every row of the bench to that corner, so it
    reports span_low and span_high as not measured and exits non-zero there. Sign-off judges
    them at tt alone.
-   Every corner landed on the code of the earlier search (``signoff sim``, wall time with
-   seven to ten simulations on the 8 cores):
+   Every corner landed on the code of the earlier search (``signoff sim`` on commit 06b0880,
+   wall time with seven to ten simulations on the 8 cores):
 
    ======  ====  =========  ==============  ====  =========
    corner  code  error_pct  step down, up   runs  wall time
@@ -568,3 +568,66 @@ Fix
    slow    25    0.058 %    1.98 %, 2.03 %  4     519 s
    fast    3     0.570 %    1.29 %, 1.33 %  5     614 s
    ======  ====  =========  ==============  ====  =========
+
+Sign-off over its 30-minute aim
+-------------------------------
+
+Symptom
+   CI on a clean clone of commit 20d245a passed in 52 min 19 s on 8 cores with 305 CPU
+   minutes, against an aim of 30 minutes. A machine with 2 cores would have needed over
+   150 minutes.
+
+Cause
+   Every whole-IP transient ran with a 10 ps maximum step (20 ps for startup, dip and
+   headroom), chosen by habit, and at 10 ps the step binds almost everywhere. The clock
+   figures read 20 periods after 5, so the osc, drift and trim decks ran 350 to 450 ns. The
+   trim search took eight to nine whole-IP runs a corner, the model bench ran a whole-IP
+   delay run beside its comparison, the offset bench swept 200 mV in 20 uV steps in each of
+   its 126 runs, and the startup bench ran to 4 us.
+
+Fix
+   A time-step study (``make steps``, doc/time_steps.rst) ran each whole-IP bench at tt and
+   slow with a 5 ps step as the reference and with 20, 30 and 40 ps, and the osc cases also
+   with 10 and 15 ps. The error is not monotonic in the step, so each candidate is judged on
+   its own. The delay, ramp_cap, headroom and jitter benches hold every bound up to 40 ps, the
+   enable bench up to 30 ps, and the drift bench at 20 ps (at 30 ps its slow point moved by
+   0.025 %). The osc cases hold their bounds only at 10 ps. At 15 and 20 ps code 31 at tt
+   moved by 0.022 and 0.025 %, and at 30 ps code 16 and 25 at slow by 0.028 and 0.032 %, so
+   the osc, trim and model benches keep 10 ps. The startup and dip benches run at 30 ps.
+   Each deck takes its step from ``.param tmax``, and the trim and model benches from
+   ``oscmeas::whole_step``.
+
+   The clock figures read 8 periods after 6. In the five osc references of the study (codes
+   0, 16 and 31 at tt, 16 and 25 at slow) that window reads within 0.006 % of 20 periods after
+   5, and the drift within 0.002 points, while 10 periods after 8 moved code 31 by 0.018 %
+   because the clock still settles slowly after 8 periods. The osc and drift decks stop at
+   230 ns, the trim decks at 230 ns, or 270 ns below code 12, where slow runs down to 65 MHz,
+   and the supply current is averaged over the same 8 periods. The startup bench stops at
+   3.3 us, because at slow the supply reaches 1.08 V only at 1 us and its last 20 periods must
+   follow the 3 periods at 3 us. Cut there, the study's startup runs (tt at 5 and 30 ps, slow
+   at 30 ps) gave error_pct within 0.002 points and bias_pct within 0.001 points of their 4 us
+   figures.
+
+   The offset bench finds each trip point with a 1 mV sweep and then 10 uV steps within 2 mV
+   of it, which took a run from 22 to 4 s. The 20 mismatch samples at tt read the same to
+   1 uV before and after the change (worst 3.666 mV, ``signoff sim signoff/core.toml offset``
+   on the core of commit bb17be0).
+   The trim search and the model bench are in "Trim bench as the longest run" and "Model
+   parameters read from the whole IP".
+
+Headroom bench passing on nothing read
+--------------------------------------
+
+Symptom
+   The headroom bench started its least margin at 10 V, so an empty device list, or reads
+   that all failed, printed 10000 mV and passed the saturation row.
+
+Cause
+   A failed ``meas`` leaves its vector as it was, and the loop kept only reads below the
+   running least.
+
+Fix
+   Every read starts at -1 V, and the least margin starts at -1 V until a device is listed,
+   so a failed read or an empty list prints -1000 mV and fails the row. tests/headroom.test
+   runs the bench at slow with one device name garbled and expects a failure that names it.
+
