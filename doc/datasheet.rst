@@ -205,12 +205,16 @@ C(code) is the ramp capacitance at code 31 plus what each cleared bit adds, bit 
 switch that slips shows in the model. en low holds the phase and clk low, and en high starts
 with the half period of ramp B. The model uses no cross, timer, transition, idtmod or absdelay.
 
-The model bench measures the parameters from block simulations at the corner in the same run: R
-and Vrep from the V-to-I block, Vtrip and V0 from the core, C(code) from the ramp with the
-extracted core's capacitance, and td from the loop delay of the whole IP. It then runs the model
-and the transistor osc bench at that corner. The parameter sets below are model/params, written
-by ``make model-params`` at 1.2 V and 27 C with each corner's process and passives, for the trim
-search's bench.
+The model bench measures the parameters from block simulations at the corner in the same run
+(tcl/blockmodel): R and Vrep from the V-to-I block, Vtrip and V0 from the core, C(code) from the
+ramp with the extracted core's capacitance, and td from the core and latch run at mid code, as
+the delay from a ramp's crossing to its partner's release. Each code's capacitance also carries
+the change of that delay with its own ramp slope, because the comparator is quicker on a
+steeper ramp. No parameter is read from a whole-IP run. The bench then runs the model and the
+whole IP through the same harness at mid code, and at tt also at codes 0 and 31. The trimlogic
+bench makes the typical set from the same block runs in its own run. The parameter sets below
+are model/params, written by ``make model-params`` at 1.2 V and 27 C with each corner's process
+and passives as a record, and no bench reads them.
 
 =============================================== ========== ========== ==========
 Parameter                                       tt         slow       fast
