@@ -73,10 +73,11 @@ proc commands {out {only {}}} {
     set root [pwd]
     set lines {}
 
-    # a 5 ps startup or dip run takes over an hour, past the benches' own time-outs
+    # a 5 ps startup or dip run at slow takes over two hours on a loaded machine,
+    # past four times the benches' own 30-minute time-out
     set config [file join $out study.toml]
     file mkdir $out
-    oscmeas::write_text $config "include = \"signoff/osc.toml\"\npatience = 4\n"
+    oscmeas::write_text $config "include = \"signoff/osc.toml\"\npatience = 8\n"
     # references first, then the short benches' candidates, then the long ones'
     set order {}
     foreach {case setup} $cases {

@@ -147,7 +147,7 @@ On a fresh machine `make` runs the main job, the whole oscillator at the typical
 | `make dips` | runs the 36 supply dips of doc/dips.rst (over two hours) |
 | `make temp-sweep` | runs the osc bench at tt over six temperatures and three supplies into build/temp_sweep (about 25 minutes with two runs at a time); signoff sim reports idd missed at 1.32 V, where its row does not apply, and the stretch row delay missed, so make ends in an error after the runs |
 | `make curves` | draws the datasheet curves in doc/curves/ from build/signoff/osc and build/temp_sweep |
-| `make steps` | runs the time-step study of the whole-IP benches and writes doc/time_steps.rst (about three hours on 8 cores, because the 5 ps references of startup and dip take over an hour each) |
+| `make steps` | runs the time-step study of the whole-IP benches and writes doc/time_steps.rst (about three hours on 8 cores, because the 5 ps references of startup and dip at slow take over two hours each) |
 | `make times` | prints each bench's runs and summed seconds from the run folders of the last sign-off runs |
 
 `.ci/run` installs the packages that it uses, draws the core and calls `make check`.
