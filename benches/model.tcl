@@ -23,18 +23,37 @@ proc model_deck {setup parameters code data} {
         "wrdata $data v(sup) v(en) v(clk)"]]] \n
 }
 
-# model and transistors through the same harness at one code
-proc compare {setup folder parameters code} {
-    set suffix [expr {$code == 16 ? "" : "_code$code"}]
+# each ngspice runs on one thread, so the three codes at tt take three cores
+set parallel 3
+
+# model and transistors through the same harness at each code
+proc compare {setup folder parameters codes} {
+    set transistors {}
+    set models {}
+    foreach code $codes {
+        set suffix [expr {$code == 16 ? "" : "_code$code"}]
+        set base [file join $folder osc$suffix]
+        file delete $base.txt
+        oscmeas::write_text $base.sp [oscmeas::trim_deck $setup $code $base.txt]
+        lappend transistors $base
+        set base [file join $folder model$suffix]
+        file delete $base.txt
+        oscmeas::write_text $base.sp [model_deck $setup $parameters $code $base.txt]
+        lappend models $base
+    }
+    # the transistor runs are the long ones, so they start first
+    oscmeas::run_decks [concat $transistors $models] $::parallel
+
     set columns {v(sup) v(en) v(clk)}
-    set data [blockmodel::simulate $folder model$suffix \
-        [model_deck $setup $parameters $code [file join $folder model$suffix.txt]]]
-    set model [dict get [oscmeas::measure_file $data $columns oscmeas::clock_figures] freq_mhz]
-    set data [blockmodel::simulate $folder osc$suffix \
-        [oscmeas::trim_deck $setup $code [file join $folder osc$suffix.txt]]]
-    set transistor [dict get [oscmeas::measure_file $data $columns oscmeas::clock_figures] freq_mhz]
-    puts stderr [format "code %2d: model %.4f MHz, transistors %.4f MHz" $code $model $transistor]
-    dict create model $model transistor $transistor agree [oscmeas::agreement $model $transistor]
+    set result {}
+    foreach code $codes transistor $transistors model $models {
+        set model [dict get [oscmeas::measure_file $model.txt $columns oscmeas::clock_figures] freq_mhz]
+        set transistor [dict get [oscmeas::measure_file $transistor.txt $columns oscmeas::clock_figures] freq_mhz]
+        puts stderr [format "code %2d: model %.4f MHz, transistors %.4f MHz" $code $model $transistor]
+        dict set result $code [dict create model $model transistor $transistor \
+            agree [oscmeas::agreement $model $transistor]]
+    }
+    return $result
 }
 
 proc main {} {
@@ -68,13 +87,10 @@ proc main {} {
             [expr {[dict get $ramp delay] eq "" ? "none" : [format "%.4f ns" [expr {[dict get $ramp delay] * 1e9}]]}]]
     }
 
-    set mid [compare $setup $folder $parameters 16]
-    set ends {}
-    if {$corner eq "tt"} {
-        foreach code {0 31} {
-            dict set ends $code [compare $setup $folder $parameters $code]
-        }
-    }
+    set codes [expr {$corner eq "tt" ? {16 0 31} : {16}}]
+    set compared [compare $setup $folder $parameters $codes]
+    set mid [dict get $compared 16]
+    set ends [dict remove $compared 16]
 
     set c16 [oscmeas::code_capacitance $parameters 16]
     set swing [expr {[dict get $parameters vtrip] - [dict get $parameters v0]}]

@@ -7,54 +7,6 @@ set span_corners {tt}
 # each ngspice runs on one thread, so three at once take three cores
 set parallel 3
 
-proc start_run {base} {
-    set channel [open |[list ngspice -b $base.sp 2>@1] r]
-    fconfigure $channel -blocking 0
-    dict set ::runs $channel [dict create base $base output {}]
-    fileevent $channel readable [list collect_run $channel]
-}
-
-proc collect_run {channel} {
-    dict with ::runs $channel {
-        append output [read $channel]
-    }
-    if {![eof $channel]} return
-
-    # only a blocking close waits for ngspice and reports its exit status
-    fconfigure $channel -blocking 1
-    set base [dict get $::runs $channel base]
-    set failed [catch {close $channel} message]
-    oscmeas::write_text $base.log [dict get $::runs $channel output]
-    dict unset ::runs $channel
-    if {$failed && $::failure eq ""} {
-        set ::failure "$base.sp: ngspice failed ($message), see $base.log"
-    }
-
-    if {$::failure eq "" && [llength $::queue] > 0} {
-        start_run [lindex $::queue 0]
-        set ::queue [lrange $::queue 1 end]
-    }
-    incr ::finished
-}
-
-# A failed run stops the queue, and the runs already started are let finish
-# before the bench fails.
-proc run_decks {bases} {
-    set ::runs [dict create]
-    set ::failure ""
-    set ::finished 0
-    set ::queue [lrange $bases $::parallel end]
-    foreach base [lrange $bases 0 [expr {$::parallel - 1}]] {
-        start_run $base
-    }
-    while {[dict size $::runs] > 0} {
-        vwait ::finished
-    }
-    if {$::failure ne ""} {
-        error $::failure
-    }
-}
-
 proc simulate {setup folder codes} {
     set bases {}
     foreach code $codes {
@@ -64,13 +16,9 @@ proc simulate {setup folder codes} {
         lappend bases $base
     }
 
-    run_decks $bases
+    oscmeas::run_decks $bases $::parallel
 
     lmap code $codes base $bases {
-        set problems [oscmeas::spice_errors [oscmeas::read_text $base.log]]
-        if {[llength $problems] > 0} {
-            error "$base.log: [lindex $problems 0]"
-        }
         set figures [oscmeas::measure_file $base.txt {v(sup) v(en) v(clk)} oscmeas::clock_figures]
         puts stderr [format "code %2d: %.4f MHz" $code [dict get $figures freq_mhz]]
         dict get $figures freq_mhz

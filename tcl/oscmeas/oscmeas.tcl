@@ -645,6 +645,68 @@ proc oscmeas::model_harness {text} {
     join $lines \n
 }
 
+# running several decks at once, each ngspice on one thread
+
+# Runs the decks BASE.sp, at most PARALLEL at a time, and writes each one's output to BASE.log.
+# A failed run or a log with a spice error stops the queue; the runs already started finish
+# before the error is raised.
+proc oscmeas::run_decks {bases parallel} {
+    variable batch
+    if {$parallel < 1} {
+        error "run_decks needs at least one run at a time, not $parallel"
+    }
+    set batch [dict create runs {} failure "" finished 0 queue [lrange $bases $parallel end]]
+    foreach base [lrange $bases 0 [expr {$parallel - 1}]] {
+        start_deck $base
+    }
+    while {[dict size [dict get $batch runs]] > 0} {
+        vwait oscmeas::batch
+    }
+    if {[dict get $batch failure] ne ""} {
+        error [dict get $batch failure]
+    }
+}
+
+proc oscmeas::start_deck {base} {
+    variable batch
+    if {![file isfile $base.sp]} {
+        dict set batch failure "$base.sp: no such file"
+        return
+    }
+    set channel [open |[list ngspice -b $base.sp 2>@1] r]
+    fconfigure $channel -blocking 0
+    dict set batch runs $channel [dict create base $base output {}]
+    fileevent $channel readable [list oscmeas::collect_deck $channel]
+}
+
+proc oscmeas::collect_deck {channel} {
+    variable batch
+    set output [dict get $batch runs $channel output][read $channel]
+    dict set batch runs $channel output $output
+    if {![eof $channel]} return
+
+    # only a blocking close waits for ngspice and reports its exit status
+    fconfigure $channel -blocking 1
+    set base [dict get $batch runs $channel base]
+    set failed [catch {close $channel} message]
+    oscmeas::write_text $base.log $output
+    set problems [spice_errors $output]
+    dict unset batch runs $channel
+    if {[dict get $batch failure] eq ""} {
+        if {$failed} {
+            dict set batch failure "$base.sp: ngspice failed ($message), see $base.log"
+        } elseif {[llength $problems] > 0} {
+            dict set batch failure "$base.log: [lindex $problems 0]"
+        }
+    }
+    set queue [dict get $batch queue]
+    if {[dict get $batch failure] eq "" && [llength $queue] > 0} {
+        dict set batch queue [lrange $queue 1 end]
+        start_deck [lindex $queue 0]
+    }
+    dict incr batch finished
+}
+
 proc oscmeas::spice_errors {log} {
     set pattern {(?i)^\s*(error|fatal)\y(?!\s*=)|error:|simulation\(s\) aborted|interrupted due to error|timestep too small|no such (vector|command)|undefined parameter|unable to open|could not find|no such file|too (few|many) parameters}
     lsearch -all -inline -regexp [split $log \n] $pattern
