@@ -241,6 +241,14 @@ proc report {out document} {
         "bench when it holds every bound in all of the bench's cases. The frequency errors and the drift compare two frequencies, so their bound is" \
         "twice the frequency bound, in points." \
         "" \
+        "The trim and model benches run the whole IP at a code with the osc bench's circuit and clock" \
+        "measurement (oscmeas::trim_deck), so they take the step of the osc cases at codes 0, 16 and 31" \
+        "at tt and 16 and 25 at slow, where the corners land; the study made no trim or model run of its" \
+        "own. The startup and dip benches ran at 20 ps before the study, so only 30 and 40 ps were tried" \
+        "there, and the osc cases, which hold no candidate from 20 ps up, add 10 and 15 ps. The CPU" \
+        "seconds are each run's user time, with eight to eleven runs at a time on the 8 cores, so they" \
+        "compare steps as ratios." \
+        "" \
         ".. list-table::" \
         "   :header-rows: 1" \
         "" \
@@ -277,6 +285,10 @@ proc compare_steps {a b} {
     expr {[scan $a %d] - [scan $b %d]}
 }
 
+# sourced by its tests, the script only defines its procedures
+if {[file normalize $::argv0] ne [file normalize [info script]]} {
+    return
+}
 if {[llength $argv] < 2} {
     puts stderr "usage: tclsh sweeps/steps.tcl commands OUT ?CASE ...? | report OUT DOCUMENT"
     exit 2
