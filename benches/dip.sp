@@ -14,7 +14,7 @@ vsup sup 0 pwl(0 {vdd} {dip_start} {vdd} {dip_start + 0.1u} {dip_level}
 ven en_drv 0 pwl(0 0 20n 0 20.1n {vdd})
 
 * maximum time step, from the time-step study (doc/time_steps.rst)
-.param tmax=30p
+.param tmax=40p
 .csparam tmax={tmax}
 
 .control

@@ -7,7 +7,7 @@ vsup sup 0 {vdd}
 ven en_drv 0 pwl(0 0 20n 0 20.1n {vdd})
 
 * maximum time step, from the time-step study (doc/time_steps.rst)
-.param tmax=30p
+.param tmax=40p
 .csparam tmax={tmax}
 
 .control

@@ -7,7 +7,7 @@ vsup sup 0 pwl(0 0 1u {vdd})
 ven en_drv 0 {vdd}
 
 * maximum time step, from the time-step study (doc/time_steps.rst)
-.param tmax=30p
+.param tmax=40p
 .csparam tmax={tmax}
 
 .control

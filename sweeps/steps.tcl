@@ -3,7 +3,8 @@ package require oscmeas
 
 # whole-IP cases: bench, corner and the settings beside the time step
 # startup and dip ran at 20 ps before the study, so only larger steps are tried there,
-# and the osc cases, which hold no candidate from 20 ps up, add 10 and 15 ps
+# and the osc cases also try 10 and 15 ps; the cases at fast and at slow code 24, where the
+# trim search also runs, test whether a step that holds in the first five holds beyond them
 set cases {
     startup-tt   {bench startup corner tt   at {} steps {30p 40p}}
     startup-slow {bench startup corner slow at {} steps {30p 40p}}
@@ -18,6 +19,9 @@ set cases {
     osc-tt-31    {bench osc     corner tt   at {code 31} steps {10p 15p 20p 30p 40p}}
     osc-slow-16  {bench osc     corner slow at {code 16} steps {10p 15p 20p 30p 40p}}
     osc-slow-25  {bench osc     corner slow at {code 25} steps {10p 15p 20p 30p 40p}}
+    osc-slow-24  {bench osc     corner slow at {code 24} steps {10p 15p 20p 30p 40p}}
+    osc-fast-16  {bench osc     corner fast at {code 16} steps {10p 15p 20p 30p 40p}}
+    osc-fast-3   {bench osc     corner fast at {code 3} steps {10p 15p 20p 30p 40p}}
     delay-tt     {bench delay    corner tt   at {}}
     delay-slow   {bench delay    corner slow at {}}
     ramp_cap-tt  {bench ramp_cap corner tt   at {}}
@@ -243,9 +247,11 @@ proc report {out document} {
         "" \
         "The trim and model benches run the whole IP at a code with the osc bench's circuit and clock" \
         "measurement (oscmeas::trim_deck), so they take the step of the osc cases at codes 0, 16 and 31" \
-        "at tt and 16 and 25 at slow, where the corners land; the study made no trim or model run of its" \
+        "at tt, 16, 24 and 25 at slow and 3 and 16 at fast; the study made no trim or model run of its" \
         "own. The startup and dip benches ran at 20 ps before the study, so only 30 and 40 ps were tried" \
-        "there, and the osc cases, which hold no candidate from 20 ps up, add 10 and 15 ps. The CPU" \
+        "there. The osc cases also try 10 and 15 ps, and three of them, at fast and at slow code 24, test" \
+        "whether a step that holds in the first five holds beyond them. The error is not monotonic in" \
+        "the step, so each candidate is judged on its own. The CPU" \
         "seconds are each run's user time, with eight to eleven runs at a time on the 8 cores, so they" \
         "compare steps as ratios." \
         "" \
