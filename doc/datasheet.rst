@@ -80,10 +80,9 @@ corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, resistors and MIM wcs) an
 1.32 V, 85 C, bcs). The trim rows are judged at 1.2 V and 27 C with each corner's process and
 passives, as the specification states them.
 
-Every figure comes from the sign-off run that CI made on a clean clone of commit 8dd2331
-(``signoff run signoff/osc.toml``, 2026-12-23), and names its bench. Four runs of it timed out
-(trim at slow and fast, startup and dip at slow), so those figures come from ``signoff sim`` of
-the same benches on the same commit (README, Results). The Source column says what
+Every figure comes from the CI run on a clean clone of commit 05d3b4c with an empty HOME
+(2026-12-24), in which ``signoff run signoff/osc.toml`` ended SIGNOFF PASS, and names its
+bench. The Source column says what
 was simulated:
 
 * extracted: the whole IP with osc_core as the netlist extracted from its drawn layout, and the
@@ -105,22 +104,22 @@ Trim code found                                 16         25         3         
 Code 0 below and code 31 above mid code         20.6 %,                          extracted  trim
 (1.2 V, 27 C, at least 20 % each)               32.7 %
 Duty cycle (45 to 55 %)                         50.74 %    50.95 %    50.61 %    extracted  osc
-Clock swing at the buffer input                 102.9 %    108.2 %    101.4 %    extracted  osc
+Clock swing at the buffer input                 102.9 %    108.1 %    101.4 %    extracted  osc
 (at least 95 % of the supply)
-Supply current (at most 500 uA at tt)           457.0 uA   295.6 uA   674.3 uA   extracted  osc
-Drift at fixed code over 1.08 to 1.32 V and     3.20 %     3.59 %     3.05 %     extracted  drift
+Supply current (at most 500 uA at tt)           456.8 uA   295.6 uA   674.5 uA   extracted  osc
+Drift at fixed code over 1.08 to 1.32 V and     3.20 %     3.59 %     3.06 %     extracted  drift
 -40 to 85 C (at most 4 %)
 Replica against comparator trip                 0.25 mV    0.96 mV    1.03 mV    extracted  offset
 (at most 10 mV)
-The same, worst of 20 mismatch samples at each  5.09 mV                          extracted  offset
-of the three corners (at most 10 mV)
-The same on the core alone, worst of 20         3.67 mV                          core       offset
-samples (at most 10 mV)
-Frequency error 2 us after power-up             0.0007 %   0.0006 %   0.0008 %   extracted  startup
+The same, worst of 20 mismatch samples at      3.67 mV    3.82 mV    5.09 mV    extracted  offset
+each corner (at most 10 mV)
+The same on the core alone, worst of 20         3.67 mV    3.82 mV    5.09 mV    core       offset
+samples at each corner (at most 10 mV)
+Frequency error 2 us after power-up             0.0005 %   0.0007 %   0.0003 %   extracted  startup
 (at most 2 %)
-Bias current 1 us after power-up, share of      100.05 %   100.07 %   100.11 %   extracted  startup
+Bias current 1 us after power-up, share of      100.04 %   100.07 %   100.12 %   extracted  startup
 final (90 to 110 %)
-Frequency error 2 us after a supply dip to      0.003 %    0.001 %    0.008 %    extracted  dip
+Frequency error 2 us after a supply dip to      0.004 %    0.001 %    0.008 %    extracted  dip
 0.3 V for 1 us (at most 2 %)
 Shortest clk pulse for any en phase             49.3 %     48.8 %     49.4 %     extracted  enable
 (at least 45 % of the period)
@@ -131,16 +130,20 @@ Least saturation margin, code 31 (at least                 57.2 mV              
 Loop delay td (stretch: at most 0.32 ns)        0.59 ns    0.95 ns    0.43 ns    extracted  osc
 Ramp start V0 against Vtrip (stretch: within    0.48 %     0.58 %     0.54 %     extracted  core_ramp
 1 %)
-Share of cap_cmim in the ramp capacitance       74.7 %     77.9 %     71.3 %     extracted  ramp_cap
+Share of cap_cmim in the ramp capacitance       74.6 %     77.8 %     71.3 %     extracted  ramp_cap
 (stretch: at least 75 %)
 Period jitter, estimate from .noise (stretch:   9.75 ps                          extracted  jitter
 at most 10 ps)
-Model frequency at mid code (95 to 105 MHz)     100.53 MHz                       model      model
-Model against transistors at mid code           0.18 %     0.23 %     0.30 %     model      model
+Model frequency at mid code (95 to 105 MHz)     100.57 MHz                       model      model
+Model against transistors at mid code           0.15 %     0.19 %     0.28 %     model      model
 (at most 2 %)
+Model against transistors at codes 0 and 31     0.33 %,                          model      model
+(printed, no row)                               0.17 %
 Trim search: codes that miss 1 % or the best    0                                logic      trimlogic
-code over the tt, slow and fast model sets
-(codes found 16, 25 and 2)
+code, over the typical model set from the
+bench's own block runs, as it is and with R
+scaled by 0.81 and 1.21 (codes found 16, 3
+and 25)
 Unknown output bits after reset                 0                                logic      reset
 Setup slack, slow and fast Liberty, 7.5 ns,     2.95 ns                          logic      flow
 5 % derate (at least 0 ns)
@@ -156,9 +159,9 @@ is the worst of the four supply and temperature crossings at each process corner
 rows are not met: the loop delay, the share of cap_cmim at tt and fast, and the drift within
 1.5 % (3.59 % at slow). signoff/pending records them with their attempts. The jitter figure is an
 estimate from .noise, since ngspice has no periodic noise analysis and its devices are silent in
-transient. In the trim search's tt and slow model sets the code found is the one that the
-transistor trim bench finds. At fast the model set puts code 2 nearest to 100 MHz where the
-transistors put code 3, and both land within 1 %.
+transient. The trim search's cases with R scaled stand in for the slow and fast corners, whose
+transistor trim bench lands at codes 25 and 3: they move the typical set's frequency so that the
+search must end near the ends of the code range.
 
 Curves
 ------
@@ -171,7 +174,9 @@ differs from 8dd2331 only in the header lines of model/params.
 .. figure:: curves/freq_code.png
 
    Frequency against trim code at 1.2 V and 27 C: the transistors at the codes that the trim
-   bench simulates (extracted, trim bench) and the model at every code, from model/params.
+   bench simulates (extracted, trim bench) and the model at every code, from the model/params
+   that commit 0fd4a14 wrote, with td from a whole-IP run; the parameter sets below replace them
+   and the curve has not been drawn again.
 
 .. figure:: curves/freq_temp.png
 
@@ -213,29 +218,33 @@ the change of that delay with its own ramp slope, because the comparator is quic
 steeper ramp. No parameter is read from a whole-IP run. The bench then runs the model and the
 whole IP through the same harness at mid code, and at tt also at codes 0 and 31. The trimlogic
 bench makes the typical set from the same block runs in its own run. The parameter sets below
-are model/params, written by ``make model-params`` at 1.2 V and 27 C with each corner's process
-and passives as a record, and no bench reads them.
+are model/params, written by ``make model-params`` on commit 8af3157 at 1.2 V and 27 C with each
+corner's process and passives as a record, and no bench reads them. In those runs the model
+agreed with the transistors at mid code within 0.15, 0.16 and 0.15 % at tt, slow and fast.
 
 =============================================== ========== ========== ==========
 Parameter                                       tt         slow       fast
 =============================================== ========== ========== ==========
 r, V-to-I resistor                              6302 ohm   6929 ohm   5676 ohm
-vrep, replica voltage                           0.6267 V   0.6144 V   0.6411 V
+vrep, replica voltage                           0.6267 V   0.6143 V   0.6411 V
 vtrip, comparator trip point                    0.6263 V   0.6140 V   0.6408 V
-v0, ramp start                                  1.85 mV    1.98 mV    2.21 mV
-td, loop delay                                  0.594 ns   0.757 ns   0.470 ns
-cfix, ramp capacitance at code 31               509.6 fF   538.5 fF   481.2 fF
-cbit0, added when bit 0 is cleared              12.3 fF    13.6 fF    11.0 fF
-cbit1, added when bit 1 is cleared              24.4 fF    27.0 fF    21.8 fF
-cbit2, added when bit 2 is cleared              49.5 fF    54.6 fF    44.3 fF
-cbit3, added when bit 3 is cleared              101.5 fF   112.0 fF   91.1 fF
-cbit4, added when bit 4 is cleared              199.7 fF   220.5 fF   178.9 fF
+v0, ramp start                                  1.76 mV    1.86 mV    2.09 mV
+td, loop delay                                  0.589 ns   0.750 ns   0.465 ns
+cfix, ramp capacitance at code 31               502.7 fF   529.8 fF   475.6 fF
+cbit0, added when bit 0 is cleared              12.8 fF    14.2 fF    11.4 fF
+cbit1, added when bit 1 is cleared              25.4 fF    28.3 fF    22.6 fF
+cbit2, added when bit 2 is cleared              51.4 fF    57.1 fF    45.9 fF
+cbit3, added when bit 3 is cleared              105.4 fF   116.8 fF   94.2 fF
+cbit4, added when bit 4 is cleared              206.9 fF   229.6 fF   184.7 fF
 =============================================== ========== ========== ==========
 
-From model/params/tt.txt the model gives 80.29, 100.53 and 131.76 MHz at codes 0, 16 and 31,
-where the trim bench's transistors give 79.99, 100.72 and 133.67 MHz. The model is 1.4 % low at
-code 31, and its cause was not analysed. The trim search counts the clock itself, so in the
-product the model's error does not enter it.
+At tt the model bench gives 79.73, 100.57 and 133.45 MHz at codes 0, 16 and 31, where the
+transistors give 79.99, 100.72 and 133.68 MHz, within 0.33, 0.15 and 0.17 %. Before each code's
+capacitance carried the change of td with its ramp slope, the model was 1.4 % low at code 31:
+the comparator trips sooner after the crossing on the steeper ramp of a small capacitance,
+0.546 ns at code 31 against 0.589 ns at mid code in the core and latch run
+(doc/design_notes.rst, "Model slow at the high codes"). The trim search counts the clock itself,
+so in the product the model's error does not enter it.
 
 Port note
 ---------

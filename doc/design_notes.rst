@@ -450,7 +450,7 @@ Cause
 Fix
    Each code's capacitance now holds its ramp time plus its own loop delay less td. The delay
    is nearly linear in the capacitance (at code 23 it lies within 2 ps of the line through codes
-   31 and 15), so the bits still add. The model now agrees within 0.33, 0.15 and 0.16 % at codes
+   31 and 15), so the bits still add. The model now agrees within 0.33, 0.15 and 0.17 % at codes
    0, 16 and 31 (model bench at tt on 382f5d2).
 
 Search longer than estimated
@@ -586,15 +586,25 @@ Cause
    its 126 runs, and the startup bench ran to 4 us.
 
 Fix
-   A time-step study (``make steps``, doc/time_steps.rst) ran each whole-IP bench at tt and
-   slow with a 5 ps step as the reference and with 20, 30 and 40 ps, and the osc cases also
-   with 10 and 15 ps. The error is not monotonic in the step, so each candidate is judged on
-   its own. The delay, ramp_cap, headroom and jitter benches hold every bound up to 40 ps, the
-   enable bench up to 30 ps, and the drift bench at 20 ps (at 30 ps its slow point moved by
-   0.025 %). The osc cases hold their bounds only at 10 ps. At 15 and 20 ps code 31 at tt
-   moved by 0.022 and 0.025 %, and at 30 ps code 16 and 25 at slow by 0.028 and 0.032 %, so
-   the osc, trim and model benches keep 10 ps. The startup and dip benches run at 30 ps.
-   Each deck takes its step from ``.param tmax``, and the trim and model benches from
+   A time-step study (``make steps``, doc/time_steps.rst, runs on commits b4385f0 to 37cc897,
+   whose benches and decks are the same) ran each whole-IP bench at tt and slow with a 5 ps
+   step as the reference and with 20, 30 and 40 ps, and the osc cases also with 10 and 15 ps.
+   The error is not monotonic in the step, so each candidate is judged on its own. The delay,
+   ramp_cap, headroom, jitter and enable benches hold every bound at every candidate, and the
+   startup bench at 30 and 40 ps. The dip bench holds at 40 ps, while at 30 ps its frequencies
+   before and after the dip moved by 0.027 % at slow (its row, their difference, stayed within
+   0.001 points). The drift bench holds only at 20 ps (at 30 ps its slow point moved by
+   0.026 %, at 40 ps its tt point by 0.021 %). In the five osc cases first run (codes 0, 16
+   and 31 at tt, 16 and 25 at slow) 10 and 40 ps held, while 15, 20 and 30 ps each moved code
+   31 at tt or a slow code by 0.020 to 0.031 %. Three more osc cases, slow code 24 and fast
+   codes 3 and 16, showed that 40 ps does not hold beyond the first five: fast code 16 moved by
+   0.044 % and code 3 by 0.035 %. From 15 ps up the step error of the clock frequency is of
+   the size of the bound with either sign, so the osc, trim and model benches keep 10 ps, the
+   only step that held in all eight. The startup, dip and enable benches run at 40 ps, the
+   drift bench at 20 ps, and delay, ramp_cap, headroom and jitter at 40 ps. The dip and
+   startup benches were not run at fast in the study, where 40 ps moved the osc bench's
+   frequency; the dip row compares two frequencies of one run, whose step errors largely
+   cancel. Each deck takes its step from ``.param tmax``, and the trim and model benches from
    ``oscmeas::whole_step``.
 
    The clock figures read 8 periods after 6. In the five osc references of the study (codes
@@ -604,9 +614,9 @@ Fix
    230 ns, the trim decks at 230 ns, or 270 ns below code 12, where slow runs down to 65 MHz,
    and the supply current is averaged over the same 8 periods. The startup bench stops at
    3.3 us, because at slow the supply reaches 1.08 V only at 1 us and its last 20 periods must
-   follow the 3 periods at 3 us. Cut there, the study's startup runs (tt at 5 and 30 ps, slow
-   at 30 ps) gave error_pct within 0.002 points and bias_pct within 0.001 points of their 4 us
-   figures.
+   follow the 3 periods at 3 us. Cut there, startup runs at tt at 5 and 30 ps and at slow at 30
+   ps, made before commit 7d643f6 and not kept, gave error_pct within 0.002 points and
+   bias_pct within 0.001 points of their 4 us figures.
 
    The offset bench finds each trip point with a 1 mV sweep and then 10 uV steps within 2 mV
    of it, which took a run from 22 to 4 s. The 20 mismatch samples at tt read the same to
@@ -614,6 +624,28 @@ Fix
    on the core of commit bb17be0).
    The trim search and the model bench are in "Trim bench as the longest run" and "Model
    parameters read from the whole IP".
+
+   The drift bench keeps its 1.2 V, 27 C reference in each of its four runs a corner. signoff
+   runs each supply and temperature point in a folder of its own, so the four cannot share
+   one reference run, and the reference is cut to the same 230 ns as the point.
+
+   The CI run of commit b4385f0, with the windows above and startup, dip and enable still at
+   30 ps, passed in 30 min 24 s and
+   140 CPU minutes, while two 5 ps study runs at nice 19 shared the machine. The dip run at
+   slow ended last: it started 10 minutes in, because signoff started the runs in the order of
+   the rows and the dip row came after the locked rows and the enable row, and it took 14
+   minutes. The planted faults took a further 4.6 minutes after the rows, set by the model
+   bench at tt, which ran its whole-IP runs at codes 16, 0 and 31 one after another. The dip
+   row now comes first among the own rows, and the model bench runs those codes at once, up to
+   three ngspice on one thread each, through the runner that the trim bench uses
+   (oscmeas::run_decks); a signoff sim of the model bench at tt then took 111 s in place of
+   287 s, with the same figures to the last printed digit (commit c12c56d). The CI run of
+   commit 05d3b4c, with startup, dip and enable at 40 ps, passed in 26 min 17 s and 148.6 CPU
+   minutes with nothing else running (README, Simulation time). Its dip run at slow started
+   8.6 minutes in and took 14.4 minutes, no quicker than at 30 ps in the run before, and its
+   faults took 2 minutes. Its benches took 6 % more time than those of b4385f0 while
+   simulating less, so the CPU time of the same work varies by that much between runs, and
+   148.6 minutes leaves little margin under the 150-minute aim.
 
 Headroom bench passing on nothing read
 --------------------------------------

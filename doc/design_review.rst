@@ -216,8 +216,9 @@ schematics. Figures of rows R8 to R12 name their run.
        ramp slope, which caused the code-31 error (doc/design_notes.rst, "Model slow at the
        high codes"). The model bench keeps one whole-IP run a corner, at code 16, and at tt
        also codes 0 and 31.
-     - model_agreement at every corner; agree_code0_pct and agree_code31_pct printed at tt
-       (0.33 and 0.16 %, model bench at tt on 382f5d2)
+     - model_agreement at every corner (0.15, 0.19 and 0.28 % at tt, slow and fast);
+       agree_code0_pct and agree_code31_pct printed at tt (0.33 and 0.17 %), in the CI run of
+       05d3b4c
    * - R9
      - The trim-logic bench read committed model parameters, so it would pass on stale
        parameters after a circuit change.
@@ -226,7 +227,7 @@ schematics. Figures of rows R8 to R12 name their run.
        procedure and runs the RTL around the model with that set. Its other cases are the same
        set with the model's resistor r scaled by 0.81 and 1.21, so the search must land near
        codes 3 and 25. model/params is the datasheet's generated record and no bench reads it.
-     - trim_logic at tt (failures 0, codes 16, 3 and 25, trimlogic bench on 382f5d2)
+     - trim_logic at tt (failures 0, codes 16, 3 and 25, in the CI run of 05d3b4c)
    * - R10
      - Two fault patches: the resistor patch said the resistor was drawn, and the search patch
        added a per-step decision that no slip would produce.
@@ -234,8 +235,8 @@ schematics. Figures of rows R8 to R12 name their run.
      - The resistor patch says that the schematic is netlisted with the short resistor. The
        search patch is replaced by the count compared with the target the wrong way round
        (tests/faults/sar_compare_reversed.patch).
-     - [[fault]] entries caught by model_freq_typ and trim_logic in the sign-off run; the
-       logic tests of tests/logic.test
+     - [[fault]] entries caught by model_freq_typ and trim_logic in the CI run of 05d3b4c; the
+       logic tests of tests/logic.test in the same run
    * - R11
      - The headroom bench could not fail when it read nothing. Its least margin started at
        10 V, so an empty device list or reads that all failed printed 10000 mV and passed.
@@ -243,11 +244,12 @@ schematics. Figures of rows R8 to R12 name their run.
      - A failed read leaves its margin at -1 V and an empty list leaves the least margin
        there, so either prints -1000 mV and fails the saturation row.
      - tests/headroom.test runs the bench at slow with one device name garbled and expects a
-       failure that names that device
+       failure that names that device; it passed in the CI run of 05d3b4c
    * - R12
      - Mismatch ran at tt alone, with typical resistors and capacitors in every sample.
      - minor
      - The locked rows offset_mismatch and core_offset_mismatch run their 20 samples at tt,
        slow and fast. The offset bench finds each trip point with a 1 mV sweep and then 10 uV
        steps within 2 mV of it, which keeps the 126 runs cheap.
-     - offset_mismatch and core_offset_mismatch at every corner in the sign-off runs
+     - offset_mismatch and core_offset_mismatch at every corner in the CI run of 05d3b4c (worst
+       3.67, 3.82 and 5.09 mV at tt, slow and fast)

@@ -54,14 +54,10 @@ supply dip the clock comes back to its frequency (doc/dips.rst).
 
 ## Results
 
-Every figure below comes from the sign-off run that CI made on a clean clone of commit 8dd2331
-(`signoff run signoff/osc.toml`, 2026-12-23), and names its bench. That run ended SIGNOFF FAIL
-only because four runs had not finished after 30 minutes while the machine also carried the
-crossing, temperature and dip sweeps (see Simulation time). Those figures (trim at slow and fast,
-startup and bias_start at slow) come from `signoff sim signoff/osc.toml BENCH --corner CORNER
--j 1` on a clean work tree of the same commit, and supply_dip at slow from the same dip, 0.3 V for
-1 us with en from the logic supply, in the dip sweep of doc/dips.rst on that commit. Every other
-figure of that run equals the one of the earlier CI runs of the same circuit.
+Every figure below comes from the CI run on a clean clone of commit 05d3b4c with an empty HOME
+(2026-12-24), in which `signoff run signoff/osc.toml` and `signoff run signoff/core.toml` ended
+SIGNOFF PASS, and names its bench. The stretch rows drift_tight, delay and cmim_share are
+missed there, as signoff/pending says, and a missed stretch row does not fail sign-off.
 In every whole-IP bench and in offset, osc_core is the netlist extracted from its drawn layout.
 The bias, V-to-I and latch blocks are schematics with estimated wire loads, because they are not
 drawn, and signoff therefore labels these figures as schematic ones. The V-to-I and replica loop
@@ -73,29 +69,30 @@ model) and its routed layout (OpenROAD).
 | --- | --- | --- | --- | --- | --- |
 | freq_typ (mid code) | 95 to 105 MHz | 100.72 | (83.07) | (120.73) | osc |
 | duty | 45 to 55 % | 50.74 | 50.95 | 50.61 | osc |
-| swing | at least 95 % | 102.9 | 108.2 | 101.4 | osc |
-| idd | at most 500 uA | 457.0 | (295.6) | (674.3) | osc |
+| swing | at least 95 % | 102.9 | 108.1 | 101.4 | osc |
+| idd | at most 500 uA | 456.8 | (295.6) | (674.5) | osc |
 | trim_landing (1.2 V, 27 C) | at most 1 % | 0.72 (code 16) | 0.06 (code 25) | 0.57 (code 3) | trim |
 | span_low (own row, 1.2 V, 27 C) | at least 20 % | 20.58 | | | trim |
 | span_high (own row, 1.2 V, 27 C) | at least 20 % | 32.72 | | | trim |
-| drift | at most 4 % | 3.20 | 3.59 | 3.05 | drift |
-| drift_tight (stretch) | at most 1.5 % | 3.20 | 3.59 | 3.05 | drift |
+| drift | at most 4 % | 3.20 | 3.59 | 3.06 | drift |
+| drift_tight (stretch) | at most 1.5 % | 3.20 | 3.59 | 3.06 | drift |
 | offset | at most 10 mV | 0.25 | 0.96 | 1.03 | offset |
-| offset_mismatch (20 samples) | at most 10 mV | worst 5.09 of 60 | | | offset |
-| startup | at most 2 % | 0.0007 | 0.0006 | 0.0008 | startup |
-| bias_start | 90 to 110 % | 100.05 | 100.07 | 100.11 | startup |
+| offset_mismatch (20 samples a corner) | at most 10 mV | worst 3.67 | worst 3.82 | worst 5.09 | offset |
+| startup | at most 2 % | 0.0005 | 0.0007 | 0.0003 | startup |
+| bias_start | 90 to 110 % | 100.04 | 100.07 | 100.12 | startup |
 | vtoi_stability | at least 45 deg | 70.9 | 71.7 | 71.6 | vtoi_loop |
 | replica_stability | at least 45 deg | 78.2 | 86.3 | 88.3 | replica_loop |
 | saturation (code 31) | at least 0 mV | | 57.2 (xvtoi.xm8c) | | headroom |
 | jitter (stretch, estimate from .noise) | at most 10 ps | 9.75 | | | jitter |
 | enable_pulse (own row) | at least 45 % | 49.3 | 48.8 | 49.4 | enable |
-| supply_dip (own row) | at most 2 % | 0.003 | 0.001 | 0.008 | dip |
+| supply_dip (own row) | at most 2 % | 0.004 | 0.001 | 0.008 | dip |
 | delay (own row, stretch) | at most 0.32 ns | 0.59 | 0.95 | 0.43 | osc |
 | ramp_start (own row, stretch) | -1 to 1 % | 0.48 | 0.58 | 0.54 | core_ramp |
-| cmim_share (own row, stretch) | at least 75 % | 74.7 | 77.9 | 71.3 | ramp_cap |
-| model_agreement (model against transistors) | at most 2 % | 0.18 | 0.23 | 0.30 | model |
-| model_freq_typ (model, mid code) | 95 to 105 MHz | 100.53 | | | model |
-| trim_logic (RTL around the model) | at most 0 failures | 0 (codes 16, 25, 2 for the tt, slow and fast parameter sets) | | | trimlogic |
+| cmim_share (own row, stretch) | at least 75 % | 74.6 | 77.8 | 71.3 | ramp_cap |
+| model_agreement (model against transistors, mid code) | at most 2 % | 0.15 | 0.19 | 0.28 | model |
+| model agreement at codes 0 and 31 (printed, no row) | | 0.33, 0.17 | | | model |
+| model_freq_typ (model, mid code) | 95 to 105 MHz | 100.57 | | | model |
+| trim_logic (RTL around the model) | at most 0 failures | 0 (codes 16, 3 and 25 for the typical parameter set, as it is and with R scaled by 0.81 and 1.21) | | | trimlogic |
 | reset_known (Icarus) | at most 0 | 0 | | | reset |
 | flow_setup (slow and fast Liberty, 7.5 ns, 5 % derate) | at least 0 ns | 2.95 | | | flow |
 | flow_hold | at least 0 ns | 0.12 | | | flow |
@@ -106,7 +103,8 @@ alone. An empty cell is not run at that corner. The drift figures are the worst 
 supply and temperature crossings at each process corner. The replica loop is closed around the
 first inverter of the replica (doc/design_notes.rst), so replica_loop's a0_db (29 to 32 dB) and
 fp2_mhz (89 to 204 MHz) describe that stage. The drawn core alone (signoff/core.toml) passes DRC
-and LVS, and its row core_offset_mismatch reads 3.67 mV on the extracted core, worst of 20 samples at tt (limit 10 mV).
+and LVS, and its row core_offset_mismatch reads 5.09 mV on the extracted core, worst of 20 samples
+at each of tt, slow and fast (limit 10 mV), the same samples as offset_mismatch.
 
 Before the core was drawn, the schematic with estimated wire loads gave a drift of 2.74 % at slow,
 2.39 % at tt and 2.18 % at fast (drift bench with `signoff sim`). The drawn comparator is slower
@@ -147,27 +145,53 @@ On a fresh machine `make` runs the main job, the whole oscillator at the typical
 | `make dips` | runs the 36 supply dips of doc/dips.rst (over two hours) |
 | `make temp-sweep` | runs the osc bench at tt over six temperatures and three supplies into build/temp_sweep (about 25 minutes with two runs at a time); signoff sim reports idd missed at 1.32 V, where its row does not apply, and the stretch row delay missed, so make ends in an error after the runs |
 | `make curves` | draws the datasheet curves in doc/curves/ from build/signoff/osc and build/temp_sweep |
-| `make steps` | runs the time-step study of the whole-IP benches and writes doc/time_steps.rst (about three hours on 8 cores, because the 5 ps references of startup and dip at slow take over two hours each) |
+| `make steps` | runs the 100 runs of the time-step study of the whole-IP benches, STEP_JOBS (4) at a time, and writes doc/time_steps.rst (7.1 CPU hours in the study's runs, so about two hours at four at a time; the 5 ps references of startup and dip at slow took 45 and 63 CPU minutes) |
 | `make times` | prints each bench's runs and summed seconds from the run folders of the last sign-off runs |
 
 `.ci/run` installs the packages that it uses, draws the core and calls `make check`.
 
 ## Simulation time
 
-The whole IP with the extracted core simulates at about 0.3 to 0.6 us of circuit time per CPU
-minute, and the slow corner is the slowest. The longest runs are those at slow: trim (eight to
-nine whole-IP runs of 0.35 to 0.45 us) took 1213 s, startup (4 us) 1486 s and dip (4.5 us) 1515
-to 1523 s, each with four to seven simulations on the 8 cores (`signoff sim` and
-benches/dip_sweep.tcl on commit 8dd2331). trim at fast took 1391 s. signoff/osc.toml gives these
-three benches 45 minutes a run, because the 30-minute default was too close
-(doc/design_notes.rst, "Slow-corner runs at the time-out"). In the CI run of commit 8dd2331,
-under the extra load, the model bench took 7 to 10 minutes a corner, trimlogic about 2 minutes
-and the flow about 5.
+The CI run of commit 05d3b4c on a clean clone with an empty HOME passed in 26 min 17 s of wall
+time on 8 cores, with 148.6 CPU minutes of user time and 2.6 of system time
+(`/usr/bin/time -v .ci/run`), so a machine with 2 cores would need about 74 minutes. Nothing
+else ran on the machine. The rows of signoff/osc.toml took 1379 s and its planted faults 119 s.
+Each bench's time in that run, summed over its runs from the run folders' file times while up to
+eight runs shared the 8 cores (`make times` on the run's build folder):
 
-The CI run of commit c9504f1 on a clean clone with an empty HOME passed in 2633 s (43 min 53 s)
-on 8 cores, against the 30 minutes that CI aims at, and the two sign-off runs take most of it.
-The CI run of commit 8dd2331, which adds the model, the logic and the flow, took 4632 s beside
-the sweeps and failed on the four time-outs above, with every figure that it did measure met.
+| bench | runs | seconds |
+| --- | --- | --- |
+| dip | 3 | 1957 |
+| startup | 3 | 1659 |
+| drift | 12 | 1474 |
+| trim | 3 | 811 |
+| enable | 3 | 636 |
+| model | 3 | 530 |
+| osc | 3 | 451 |
+| offset | 123 | 375 |
+| core_ramp | 3 | 220 |
+| flow | 1 | 165 |
+| trimlogic | 1 | 119 |
+| ramp_cap | 3 | 97 |
+| jitter | 1 | 45 |
+| headroom | 1 | 33 |
+| replica_loop | 3 | 1 |
+| vtoi_loop | 3 | 1 |
+| reset | 1 | 1 |
+| all | 170 | 8575 |
+
+The whole-IP benches take their maximum time step from the study of doc/time_steps.rst
+(`make steps`): 10 ps for the osc, trim and model runs, 20 ps for drift, and 40 ps for startup,
+dip, enable, delay, ramp_cap, headroom and jitter. The longest single run is the dip bench at
+slow, which simulates 4.5 us. In the CI run of commit b4385f0 signoff started the runs in the
+order of the rows and that run ended last, so the dip row now comes first among the own rows of
+signoff/osc.toml. Before the study, the CI run of commit 20d245a took 52 min 19 s and 305 CPU
+minutes. That of commit b4385f0, with the windows of today and startup, dip and enable still
+at 30 ps, took 30 min 24 s and 140 CPU minutes, while two study runs at nice 19 shared the
+machine (doc/design_notes.rst, "Sign-off over its 30-minute aim"). Its benches took 8087 s in
+the table's terms against 8575 s in the run of 05d3b4c, which simulated less (the trim bench,
+unchanged between them, took 713 and 811 s), so the time of the same work varies by more than
+6 % from one run to the next on this machine, and the margin under the 150-minute aim is small.
 
 ## Layout of the repository
 
