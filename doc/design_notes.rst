@@ -647,6 +647,22 @@ Fix
    simulating less, so the CPU time of the same work varies by that much between runs, and
    148.6 minutes leaves little margin under the 150-minute aim.
 
+Runner error named by whichever deck ended first
+------------------------------------------------
+
+Symptom
+   The tcltest case trim-2, which makes every trim deck fail, passed in the CI run of commit
+   05d3b4c and failed in the next ``make test``, naming code 31's log in place of code 0's.
+
+Cause
+   oscmeas::run_decks, which runs the trim and model benches' decks at once, kept the error of
+   the deck that ended first, so with several failed decks the message depended on timing.
+
+Fix
+   The runner keeps every deck's failure and raises that of the first failed deck in the order
+   given. tests/runs.test runs a quick and a slow failing deck in both orders. Three runs of
+   ``make test`` then passed all 317 cases.
+
 Headroom bench passing on nothing read
 --------------------------------------
 

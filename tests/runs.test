@@ -59,4 +59,14 @@ test runs-5 {after a failure the queued decks do not start} -body {
     file exists $queued.log
 } -result 0
 
+test runs-6 {of several failed decks the error names the first in the order given, whichever ends first} -body {
+    set slow [rc_deck $folder slowfail 1k]
+    # a long run that fails only at its end, on a vector it never had
+    oscmeas::write_text $slow.sp [string map {"tran 1p 5n" "tran 0.1p 100n 0 0.1p" "meas tran" "let y = v(nosuch)\nmeas tran"} [oscmeas::read_text $slow.sp]]
+    set quick [rc_deck $folder quickfail 1k]
+    oscmeas::write_text $quick.sp [string map {"r1 in out 1k" "r1 in out {nosuch}"} [oscmeas::read_text $quick.sp]]
+    list [catch {oscmeas::run_decks [list $slow $quick] 2} one] [string match *slowfail* $one] \
+        [catch {oscmeas::run_decks [list $quick $slow] 2} two] [string match *quickfail* $two]
+} -result {1 1 1 1}
+
 cleanupTests

@@ -648,29 +648,33 @@ proc oscmeas::model_harness {text} {
 # running several decks at once, each ngspice on one thread
 
 # Runs the decks BASE.sp, at most PARALLEL at a time, and writes each one's output to BASE.log.
-# A failed run or a log with a spice error stops the queue; the runs already started finish
-# before the error is raised.
+# A failed run or a log with a spice error stops the queue; the runs already started finish,
+# and the error raised is that of the first failed deck in the order given, whichever ended
+# first.
 proc oscmeas::run_decks {bases parallel} {
     variable batch
     if {$parallel < 1} {
         error "run_decks needs at least one run at a time, not $parallel"
     }
-    set batch [dict create runs {} failure "" finished 0 queue [lrange $bases $parallel end]]
+    set batch [dict create runs {} failures {} finished 0 queue [lrange $bases $parallel end]]
     foreach base [lrange $bases 0 [expr {$parallel - 1}]] {
         start_deck $base
     }
     while {[dict size [dict get $batch runs]] > 0} {
         vwait oscmeas::batch
     }
-    if {[dict get $batch failure] ne ""} {
-        error [dict get $batch failure]
+    set failures [dict get $batch failures]
+    foreach base $bases {
+        if {[dict exists $failures $base]} {
+            error [dict get $failures $base]
+        }
     }
 }
 
 proc oscmeas::start_deck {base} {
     variable batch
     if {![file isfile $base.sp]} {
-        dict set batch failure "$base.sp: no such file"
+        dict set batch failures $base "$base.sp: no such file"
         return
     }
     set channel [open |[list ngspice -b $base.sp 2>@1] r]
@@ -692,15 +696,13 @@ proc oscmeas::collect_deck {channel} {
     oscmeas::write_text $base.log $output
     set problems [spice_errors $output]
     dict unset batch runs $channel
-    if {[dict get $batch failure] eq ""} {
-        if {$failed} {
-            dict set batch failure "$base.sp: ngspice failed ($message), see $base.log"
-        } elseif {[llength $problems] > 0} {
-            dict set batch failure "$base.log: [lindex $problems 0]"
-        }
+    if {$failed} {
+        dict set batch failures $base "$base.sp: ngspice failed ($message), see $base.log"
+    } elseif {[llength $problems] > 0} {
+        dict set batch failures $base "$base.log: [lindex $problems 0]"
     }
     set queue [dict get $batch queue]
-    if {[dict get $batch failure] eq "" && [llength $queue] > 0} {
+    if {[dict size [dict get $batch failures]] == 0 && [llength $queue] > 0} {
         dict set batch queue [lrange $queue 1 end]
         start_deck [lindex $queue 0]
     }
