@@ -80,9 +80,9 @@ corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, resistors and MIM wcs) an
 1.32 V, 85 C, bcs). The trim rows are judged at 1.2 V and 27 C with each corner's process and
 passives, as the specification states them.
 
-Every figure comes from the CI run on a clean clone of commit 05d3b4c with an empty HOME
+Every figure comes from the CI run on a clean clone of commit 04d372b with an empty HOME
 (2026-12-24), in which ``signoff run signoff/osc.toml`` ended SIGNOFF PASS, and names its
-bench. The Source column says what
+bench; the run of commit 05d3b4c, whose benches are the same, gave every figure alike. The Source column says what
 was simulated:
 
 * extracted: the whole IP with osc_core as the netlist extracted from its drawn layout, and the

@@ -645,7 +645,12 @@ Fix
    8.6 minutes in and took 14.4 minutes, no quicker than at 30 ps in the run before, and its
    faults took 2 minutes. Its benches took 6 % more time than those of b4385f0 while
    simulating less, so the CPU time of the same work varies by that much between runs, and
-   148.6 minutes leaves little margin under the 150-minute aim.
+   148.6 minutes leaves little margin under the 150-minute aim. The CI run of commit 04d372b,
+   which changed only how the deck runner reports a failure, gave the same figures and took
+   26 min 56 s and 151.6 CPU minutes, 1.6 minutes over that aim. What is left is mostly the
+   startup and dip benches (about 60 of the 150 minutes), whose rows fix their simulated time,
+   and the drift bench's four supply and temperature points a corner, which the locked row
+   runs one to a folder, each with its own reference.
 
 Runner error named by whichever deck ended first
 ------------------------------------------------

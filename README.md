@@ -54,8 +54,8 @@ supply dip the clock comes back to its frequency (doc/dips.rst).
 
 ## Results
 
-Every figure below comes from the CI run on a clean clone of commit 05d3b4c with an empty HOME
-(2026-12-24), in which `signoff run signoff/osc.toml` and `signoff run signoff/core.toml` ended
+Every figure below comes from the CI run on a clean clone of commit 04d372b with an empty HOME
+(2026-12-24; the run of 05d3b4c, whose benches are the same, gave every figure alike), in which `signoff run signoff/osc.toml` and `signoff run signoff/core.toml` ended
 SIGNOFF PASS, and names its bench. The stretch rows drift_tight, delay and cmim_share are
 missed there, as signoff/pending says, and a missed stretch row does not fail sign-off.
 In every whole-IP bench and in offset, osc_core is the netlist extracted from its drawn layout.
@@ -152,33 +152,35 @@ On a fresh machine `make` runs the main job, the whole oscillator at the typical
 
 ## Simulation time
 
-The CI run of commit 05d3b4c on a clean clone with an empty HOME passed in 26 min 17 s of wall
-time on 8 cores, with 148.6 CPU minutes of user time and 2.6 of system time
-(`/usr/bin/time -v .ci/run`), so a machine with 2 cores would need about 74 minutes. Nothing
-else ran on the machine. The rows of signoff/osc.toml took 1379 s and its planted faults 119 s.
-Each bench's time in that run, summed over its runs from the run folders' file times while up to
-eight runs shared the 8 cores (`make times` on the run's build folder):
+The CI run of commit 04d372b on a clean clone with an empty HOME passed in 26 min 56 s of wall
+time on 8 cores, with 151.6 CPU minutes of user time and 2.9 of system time
+(`/usr/bin/time -v .ci/run`), so a machine with 2 cores would need about 76 minutes. Nothing
+else ran on the machine. The rows of signoff/osc.toml took 1398 s and its planted faults 134 s.
+That run misses the aim of 150 CPU minutes by 1.6 minutes; the run of commit 05d3b4c before it,
+with the same benches, took 26 min 17 s and 148.6 CPU minutes. Each bench's time in the run of
+04d372b, summed over its runs from the run folders' file times while up to eight runs shared the
+8 cores (`make times` on the run's build folder):
 
 | bench | runs | seconds |
 | --- | --- | --- |
-| dip | 3 | 1957 |
-| startup | 3 | 1659 |
-| drift | 12 | 1474 |
-| trim | 3 | 811 |
-| enable | 3 | 636 |
-| model | 3 | 530 |
-| osc | 3 | 451 |
-| offset | 123 | 375 |
-| core_ramp | 3 | 220 |
-| flow | 1 | 165 |
-| trimlogic | 1 | 119 |
-| ramp_cap | 3 | 97 |
-| jitter | 1 | 45 |
-| headroom | 1 | 33 |
+| dip | 3 | 1894 |
+| startup | 3 | 1666 |
+| drift | 12 | 1586 |
+| trim | 3 | 817 |
+| enable | 3 | 611 |
+| model | 3 | 604 |
+| osc | 3 | 444 |
+| offset | 123 | 366 |
+| core_ramp | 3 | 222 |
+| flow | 1 | 183 |
+| trimlogic | 1 | 132 |
+| ramp_cap | 3 | 109 |
+| jitter | 1 | 38 |
+| headroom | 1 | 34 |
+| vtoi_loop | 3 | 2 |
 | replica_loop | 3 | 1 |
-| vtoi_loop | 3 | 1 |
 | reset | 1 | 1 |
-| all | 170 | 8575 |
+| all | 170 | 8710 |
 
 The whole-IP benches take their maximum time step from the study of doc/time_steps.rst
 (`make steps`): 10 ps for the osc, trim and model runs, 20 ps for drift, and 40 ps for startup,
@@ -190,8 +192,9 @@ minutes. That of commit b4385f0, with the windows of today and startup, dip and 
 at 30 ps, took 30 min 24 s and 140 CPU minutes, while two study runs at nice 19 shared the
 machine (doc/design_notes.rst, "Sign-off over its 30-minute aim"). Its benches took 8087 s in
 the table's terms against 8575 s in the run of 05d3b4c, which simulated less (the trim bench,
-unchanged between them, took 713 and 811 s), so the time of the same work varies by more than
-6 % from one run to the next on this machine, and the margin under the 150-minute aim is small.
+unchanged between them, took 713 and 811 s), and 8710 s in the run of 04d372b. The time of the
+same work thus varies by more than 6 % from one run to the next on this machine, and the CPU
+time sits at the 150-minute aim rather than under it.
 
 ## Layout of the repository
 
