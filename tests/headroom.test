@@ -46,12 +46,12 @@ proc headroom_run {folder} {
     list $status $margin $log
 }
 
-test headroom-garbled-device {a device name that reads nothing fails the bench} -body {
+test headroom-garbled-device {a device name that reads nothing fails the bench, at the peak and at the crossing} -body {
     set folder [project_copy headroom_garbled]
     replace_in [file join $folder benches headroom.sp] "xvtoi.xm5 " "xvtoi.xmq5 "
     lassign [headroom_run $folder] status margin log
     list [expr {$status != 0 || ($margin ne "none" && $margin < 0)}] \
-        [regexp {xvtoi\.xmq5} $log]
-} -result {1 1}
+        [regexp {xvtoi\.xmq5} $log] [regexp -line {^cross_margin_mv = -1000$} $log]
+} -result {1 1 1}
 
 cleanupTests
