@@ -652,6 +652,35 @@ Fix
    and the drift bench's four supply and temperature points a corner, which the locked row
    runs one to a folder, each with its own reference.
 
+Cascodes out of saturation at the crossing
+------------------------------------------
+
+Symptom
+   The saturation row, read at ramp A's peak at code 31, missed at three low-supply crossings
+   of doc/crossings.rst (xvtoi.xm8c: -133 mV at ff, 85 C, bcs; -81 mV at ss, 27 C, bcs; -9 mV
+   at ff, 27 C, wcs). The ramp's part after its crossing does not set the period, so the
+   headroom bench now also reads every margin at the crossing, 0.6 to 0.9 ns before the peak.
+   At the crossing the same runs read -59 mV in xvtoi.xm7c and -58 mV in xvtoi.xm8c at ff,
+   85 C, bcs, -11 mV in xvtoi.xcb_ns at ss, 27 C, bcs, and +65 mV at ff, 27 C, wcs (headroom
+   bench at those crossings on commit baa46f5). At slow, 1.08 V and -40 C, where the row
+   binds, it read 57 mV at the peak and 106 mV at the crossing (``signoff sim`` on baa46f5).
+
+Cause
+   At the crossing the drains of the resistor branch's cascode xm7c and of ramp A's cascode
+   xm8c both sit at vrep, so the two are in the same state. At ff and 85 C, vcas from the
+   0.3/1.4 diode xcb leaves the mirror devices xm7 and xm8 about 160 mV above their saturation
+   voltage while the cascodes lack 59 mV. The ramp current equals Vrep/R at the crossing, but
+   earlier in the ramp xm8c has more drain voltage than xm7c, so the current along the ramp
+   depends on the cascodes' output resistance. The drift point at fast, 85 C and 1.08 V is this
+   crossing, and it gives the largest drift at fast (3.06 %); how much of that the cascodes
+   cause was not measured. At ss, 27 C, bcs only the cascode bias sink xcb_ns is in triode,
+   and the mirrors and cascodes are saturated at the crossing.
+
+Fix
+   None yet, and no attempt has been made. The crossing stays in signoff/pending. The vcas
+   generator is to be reworked together with the V-to-I converter's power-down, which stops
+   its branches at vcas.
+
 Runner error named by whichever deck ended first
 ------------------------------------------------
 

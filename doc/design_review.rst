@@ -5,12 +5,12 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
 who worked concrete cases through it. A second reading of the plan found three more cases, and
 the two changes that design work made to the plan (the replica loop and the run bit) were
 reviewed again in the same way. The landed schematic was then reviewed once more, and rows R1
-to R7 come from that reading. Rows R8 to R12 come from a review of the complete
+to R7 come from that reading. Rows R8 to R12 and R14 come from a review of the complete
 specification with the core drawn. The table keeps every finding with the test or run of this
 project that covers it. Figures of rows 1 to 18 are from schematic runs with ``signoff sim``.
 Figures of rows R1 to R7 name their run, and those on the extracted core come from the
 sign-off run of commit 9be0330, in which osc_core is extracted and the other blocks are
-schematics. Figures of rows R8 to R12 name their run.
+schematics. Figures of rows R8 to R12 and R14 name their run.
 
 .. list-table::
    :header-rows: 1
@@ -253,3 +253,15 @@ schematics. Figures of rows R8 to R12 name their run.
        steps within 2 mV of it, which keeps the 126 runs cheap.
      - offset_mismatch and core_offset_mismatch at every corner in the CI run of 05d3b4c (worst
        3.67, 3.82 and 5.09 mV at tt, slow and fast)
+   * - R14
+     - The crossing headroom was read at the ramp's peak, where three low-supply crossings
+       miss, although the part of the ramp after its crossing does not set the period.
+     - serious
+     - The headroom bench also reads every margin at the crossing and prints it for
+       information. At the crossing the cascodes of the resistor branch and of ramp A still
+       lack 59 mV at ff, 85 C, bcs, 1.08 V, and the cascode bias sink 11 mV at ss, 27 C, bcs;
+       the headroom is not mended yet, and both crossings stay in signoff/pending
+       (doc/design_notes.rst, "Cascodes out of saturation at the crossing").
+     - headroom bench at ff, 85 C, bcs; ss, 27 C, bcs and ff, 27 C, wcs, all at 1.08 V, on
+       commit baa46f5 (-59, -11 and +65 mV at the crossing); tests/headroom.test checks that
+       a failed read leaves the crossing margin at -1000 mV

@@ -112,8 +112,10 @@ than its schematic, which accounts for most of the difference (doc/design_notes.
 block's shortest bench was also run at the crossings of process, passives, supply and
 temperature (doc/crossings.rst, `make crossings` on commit 0fd4a14). There, the ramp cascode
 leaves saturation at the ramp's peak at three low-supply crossings, and the stretch row
-ramp_start reads 1.04 % at ss with bcs passives, 1.08 V. The binding miss is listed in
-signoff/pending. An earlier trim_landing miss at fast transistors with slow passives came from a
+ramp_start reads 1.04 % at ss with bcs passives, 1.08 V. Read at the ramp's crossing, which sets
+the period, the cascodes of the resistor branch and of ramp A still lack 59 mV at ff, 85 C with
+bcs passives, 1.08 V, and the cascode bias sink 11 mV at ss, 27 C, bcs (headroom bench on commit
+baa46f5). Both misses are listed in signoff/pending. An earlier trim_landing miss at fast transistors with slow passives came from a
 false state of the bias start-up, which is mended (doc/design_notes.rst). The supply dips of
 doc/dips.rst were run with benches/dip_sweep.tcl. signoff/pending lists every row that is not
 met, and CI prints that list. doc/datasheet.rst gives the same figures as a reference manual,
