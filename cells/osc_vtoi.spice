@@ -43,8 +43,11 @@ xm9c iramp_b vcas mirror_b vdd sg13_lv_pmos w=35u l=0.3u ng=7
 xcb_src cb_n pgate vdd vdd sg13_lv_pmos w=5u l=1u
 xcb_nd cb_n cb_n vss vss sg13_lv_nmos w=2u l=2u
 xcb_ns vcas cb_n vss vss sg13_lv_nmos w=2u l=2u
-* 0.3/1.4: splits the headroom at code 31, slow, between mirror and cascode
-xcb vcas vcas vdd vdd sg13_lv_pmos w=0.3u l=1.4u
+* 0.5/1.4: splits the headroom between mirror and cascode so that both stay saturated at the
+* ramp's crossing at every crossing of process, passives, supply and temperature (33 mV least, at
+* ff, 85 C, bcs, 1.08 V), with 36 mV left at the code-31 peak at slow; 0.3 left the cascodes
+* 59 mV short at the crossing at ff, 85 C, and 0.9 the mirrors short everywhere
+xcb vcas vcas vdd vdd sg13_lv_pmos w=0.5u l=1.4u
 
 * wire loads
 xw1 pgate vss cparasitic c=10f

@@ -677,9 +677,29 @@ Cause
    and the mirrors and cascodes are saturated at the crossing.
 
 Fix
-   None yet, and no attempt has been made. The crossing stays in signoff/pending. The vcas
-   generator is to be reworked together with the V-to-I converter's power-down, which stops
-   its branches at vcas.
+   xcb sets vcas, and with it the split of vdd - vrep between mirror and cascode. Its width
+   was swept with the headroom bench at slow and at the low-supply crossings (on commit 5ec4502
+   with only xcb's width changed; least margin in mV, at the code-31 peak and at the crossing):
+
+   =====  ===========  ================  ================  ================
+   xcb W  slow         ff, 85 C, bcs     ss, 27 C, bcs     ff, 27 C, wcs
+   =====  ===========  ================  ================  ================
+   0.3    57, 106      -133, -59         -81, -11          -9, 65
+   0.45   49, 62       -77, 15           -28, 65           51, 71
+   0.5    36, 50       -63, 33           -14, 70           47, 56
+   0.55   25, 38       -49, 49           -1, 56            35, 44
+   0.6    16, 29       -36, 49           11, 44            24, 33
+   0.9    -21, -12     -18, -7           -22, -8           -19, -13
+   =====  ===========  ================  ================  ================
+
+   At 0.5 um every device is saturated at the crossing at every crossing, with 33 mV least at
+   ff, 85 C, bcs, and the binding row keeps 36 mV at slow. At the 1.32 V crossings the least
+   margins were 74 mV or more at the peak and 82 mV or more at the crossing. The peak still
+   misses at ff, 85 C, bcs and at ss, 27 C, bcs, after the crossing, so those two stay in
+   signoff/pending. At fast, 85 C, 1.08 V the drift fell from 3.06 to 2.84 %, since the ramp
+   current no longer leans on the cascodes' output resistance, and at tt the mid-code
+   frequency moved from 100.72 to 100.84 MHz (``signoff sim`` of the osc and drift benches on
+   the same tree).
 
 Runner error named by whichever deck ended first
 ------------------------------------------------
