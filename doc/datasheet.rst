@@ -45,11 +45,11 @@ Enable. With en low both ramps are held at vss, the latch holds clk low, and the
 replica and the V-to-I converter stay on. When en rises, ramp B starts and the first rising clk
 edge follows one half period later. When en falls, the run bit is cleared during the next high
 phase, that phase ends normally, and clk stays low. No clk pulse is shorter than a half period
-for any phase of en (enable bench, shortest pulse 48.8 to 49.4 % of the period).
+for any phase of en (enable bench, shortest pulse 48.9 to 49.4 % of the period).
 
 Power-up. The bias is a self-biased beta multiplier with a start-up branch that releases itself.
 At power-up with en low, the latch and the run bit may start in either state, so at most one
-whole clk cycle comes out before clk stays low. With en high, the clock is within 0.001 % of its
+whole clk cycle comes out before clk stays low. With en high, the clock is within 0.004 % of its
 final frequency 2 us after the supply reaches 1.08 V, from a supply ramped from zero in 1 us
 (startup bench and the start-up curve below).
 
@@ -80,9 +80,9 @@ corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, resistors and MIM wcs) an
 1.32 V, 85 C, bcs). The trim rows are judged at 1.2 V and 27 C with each corner's process and
 passives, as the specification states them.
 
-Every figure comes from the CI run on a clean clone of commit 04d372b with an empty HOME
+Every figure comes from the CI run on a clean clone of commit 6e65117 with an empty HOME
 (2026-12-24), in which ``signoff run signoff/osc.toml`` ended SIGNOFF PASS, and names its
-bench; the run of commit 05d3b4c, whose benches are the same, gave every figure alike. The Source column says what
+bench. The Source column says what
 was simulated:
 
 * extracted: the whole IP with osc_core as the netlist extracted from its drawn layout, and the
@@ -97,17 +97,17 @@ was simulated:
 =============================================== ========== ========== ========== ========== =========
 Parameter                                       tt         slow       fast       Source     Bench
 =============================================== ========== ========== ========== ========== =========
-Frequency at mid code (95 to 105 MHz at tt)     100.72 MHz 83.07 MHz  120.73 MHz extracted  osc
-Frequency error after trim (1.2 V, 27 C,        0.72 %     0.06 %     0.57 %     extracted  trim
+Frequency at mid code (95 to 105 MHz at tt)     100.84 MHz 83.15 MHz  121.16 MHz extracted  osc
+Frequency error after trim (1.2 V, 27 C,        0.70 %     0.18 %     0.59 %     extracted  trim
 at most 1 %)
-Trim code found                                 16         25         3          extracted  trim
+Trim code found                                 15         25         2          extracted  trim
 Code 0 below and code 31 above mid code         20.6 %,                          extracted  trim
-(1.2 V, 27 C, at least 20 % each)               32.7 %
-Duty cycle (45 to 55 %)                         50.74 %    50.95 %    50.61 %    extracted  osc
-Clock swing at the buffer input                 102.9 %    108.1 %    101.4 %    extracted  osc
+(1.2 V, 27 C, at least 20 % each)               32.8 %
+Duty cycle (45 to 55 %)                         50.74 %    50.95 %    50.62 %    extracted  osc
+Clock swing at the buffer input                 102.9 %    108.2 %    101.4 %    extracted  osc
 (at least 95 % of the supply)
-Supply current (at most 500 uA at tt)           456.8 uA   295.6 uA   674.5 uA   extracted  osc
-Drift at fixed code over 1.08 to 1.32 V and     3.20 %     3.59 %     3.06 %     extracted  drift
+Supply current (at most 500 uA at tt)           457.1 uA   295.8 uA   674.4 uA   extracted  osc
+Drift at fixed code over 1.08 to 1.32 V and     3.10 %     3.55 %     2.84 %     extracted  drift
 -40 to 85 C (at most 4 %)
 Replica against comparator trip                 0.25 mV    0.96 mV    1.03 mV    extracted  offset
 (at most 10 mV)
@@ -115,27 +115,29 @@ The same, worst of 20 mismatch samples at      3.67 mV    3.82 mV    5.09 mV    
 each corner (at most 10 mV)
 The same on the core alone, worst of 20         3.67 mV    3.82 mV    5.09 mV    core       offset
 samples at each corner (at most 10 mV)
-Frequency error 2 us after power-up             0.0005 %   0.0007 %   0.0003 %   extracted  startup
+Frequency error 2 us after power-up             0.0006 %   0.0034 %   0.0011 %   extracted  startup
 (at most 2 %)
-Bias current 1 us after power-up, share of      100.04 %   100.07 %   100.12 %   extracted  startup
+Bias current 1 us after power-up, share of      100.07 %   98.95 %    100.01 %   extracted  startup
 final (90 to 110 %)
-Frequency error 2 us after a supply dip to      0.004 %    0.001 %    0.008 %    extracted  dip
+Frequency error 2 us after a supply dip to      0.003 %    0.0005 %   0.011 %    extracted  dip
 0.3 V for 1 us (at most 2 %)
-Shortest clk pulse for any en phase             49.3 %     48.8 %     49.4 %     extracted  enable
+Shortest clk pulse for any en phase             49.3 %     48.9 %     49.4 %     extracted  enable
 (at least 45 % of the period)
-V-to-I loop phase margin (at least 45 deg)      70.9 deg   71.7 deg   71.6 deg   schematic  vtoi_loop
+V-to-I loop phase margin (at least 45 deg)      71.4 deg   72.6 deg   71.0 deg   schematic  vtoi_loop
 Replica loop phase margin (at least 45 deg)     78.2 deg   86.3 deg   88.3 deg   extracted  replica_loop
-Least saturation margin, code 31 (at least                 57.2 mV               extracted  headroom
-0 mV at slow)
-Loop delay td (stretch: at most 0.32 ns)        0.59 ns    0.95 ns    0.43 ns    extracted  osc
+Least saturation margin, code 31, at the                   36.2 mV               extracted  headroom
+ramp's peak (at least 0 mV at slow)
+The same at the ramp's crossing (printed,                  49.6 mV               extracted  headroom
+no row)
+Loop delay td (stretch: at most 0.32 ns)        0.59 ns    0.95 ns    0.42 ns    extracted  osc
 Ramp start V0 against Vtrip (stretch: within    0.48 %     0.58 %     0.54 %     extracted  core_ramp
 1 %)
-Share of cap_cmim in the ramp capacitance       74.6 %     77.8 %     71.3 %     extracted  ramp_cap
+Share of cap_cmim in the ramp capacitance       74.8 %     77.8 %     72.0 %     extracted  ramp_cap
 (stretch: at least 75 %)
-Period jitter, estimate from .noise (stretch:   9.75 ps                          extracted  jitter
+Period jitter, estimate from .noise (stretch:   9.76 ps                          extracted  jitter
 at most 10 ps)
-Model frequency at mid code (95 to 105 MHz)     100.57 MHz                       model      model
-Model against transistors at mid code           0.15 %     0.19 %     0.28 %     model      model
+Model frequency at mid code (95 to 105 MHz)     100.69 MHz                       model      model
+Model against transistors at mid code           0.15 %     0.22 %     0.19 %     model      model
 (at most 2 %)
 Model against transistors at codes 0 and 31     0.33 %,                          model      model
 (printed, no row)                               0.17 %
@@ -157,10 +159,10 @@ with one figure for all corners (the mismatch worst and the logic rows) gives it
 column. The drift figure
 is the worst of the four supply and temperature crossings at each process corner. Three stretch
 rows are not met: the loop delay, the share of cap_cmim at tt and fast, and the drift within
-1.5 % (3.59 % at slow). signoff/pending records them with their attempts. The jitter figure is an
+1.5 % (3.55 % at slow). signoff/pending records them with their attempts. The jitter figure is an
 estimate from .noise, since ngspice has no periodic noise analysis and its devices are silent in
 transient. The trim search's cases with R scaled stand in for the slow and fast corners, whose
-transistor trim bench lands at codes 25 and 3: they move the typical set's frequency so that the
+transistor trim bench lands at codes 25 and 2: they move the typical set's frequency so that the
 search must end near the ends of the code range.
 
 Curves
@@ -238,11 +240,11 @@ cbit3, added when bit 3 is cleared              105.4 fF   116.8 fF   94.2 fF
 cbit4, added when bit 4 is cleared              206.9 fF   229.6 fF   184.7 fF
 =============================================== ========== ========== ==========
 
-At tt the model bench gives 79.73, 100.57 and 133.45 MHz at codes 0, 16 and 31, where the
-transistors give 79.99, 100.72 and 133.68 MHz, within 0.33, 0.15 and 0.17 %. Before each code's
+At tt the model bench gives 79.81, 100.69 and 133.66 MHz at codes 0, 16 and 31, where the
+transistors give 80.07, 100.84 and 133.88 MHz, within 0.33, 0.15 and 0.17 %. Before each code's
 capacitance carried the change of td with its ramp slope, the model was 1.4 % low at code 31:
 the comparator trips sooner after the crossing on the steeper ramp of a small capacitance,
-0.546 ns at code 31 against 0.589 ns at mid code in the core and latch run
+0.545 ns at code 31 against 0.588 ns at mid code in the core and latch run
 (doc/design_notes.rst, "Model slow at the high codes"). The trim search counts the clock itself,
 so in the product the model's error does not enter it.
 

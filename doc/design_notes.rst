@@ -651,6 +651,9 @@ Fix
    startup and dip benches (about 60 of the 150 minutes), whose rows fix their simulated time,
    and the drift bench's four supply and temperature points a corner, which the locked row
    runs one to a folder, each with its own reference.
+   The CI run of commit 6e65117, after the cascode bias change, took 28 min 12 s and 160.5 CPU
+   minutes; its offset bench, whose circuit did not change, took 12 % longer than in the run
+   before, so the CPU time of the same work moved by that much between runs.
 
 Cascodes out of saturation at the crossing
 ------------------------------------------
@@ -699,7 +702,12 @@ Fix
    signoff/pending. At fast, 85 C, 1.08 V the drift fell from 3.06 to 2.84 %, since the ramp
    current no longer leans on the cascodes' output resistance, and at tt the mid-code
    frequency moved from 100.72 to 100.84 MHz (``signoff sim`` of the osc and drift benches on
-   the same tree).
+   the same tree). The CI run of commit 6e65117 gave the same, with the trim search landing
+   at codes 15, 25 and 2 (0.70, 0.18 and 0.59 %) in place of 16, 25 and 3. Its bias_start
+   figure at slow moved from 100.07 to 98.95 %: the bench samples the beta multiplier's
+   resistor voltage at one instant, on which the running clock leaves a ripple of about
+   +-0.8 % (32.79 to 33.33 mV around 2 us against 33.14 mV at the end), so the sample moves
+   with the clock's phase when the frequency moves.
 
 Runner error named by whichever deck ended first
 ------------------------------------------------

@@ -216,9 +216,9 @@ schematics. Figures of rows R8 to R12 and R14 name their run.
        ramp slope, which caused the code-31 error (doc/design_notes.rst, "Model slow at the
        high codes"). The model bench keeps one whole-IP run a corner, at code 16, and at tt
        also codes 0 and 31.
-     - model_agreement at every corner (0.15, 0.19 and 0.28 % at tt, slow and fast);
+     - model_agreement at every corner (0.15, 0.22 and 0.19 % at tt, slow and fast);
        agree_code0_pct and agree_code31_pct printed at tt (0.33 and 0.17 %), in the CI run of
-       05d3b4c
+       6e65117
    * - R9
      - The trim-logic bench read committed model parameters, so it would pass on stale
        parameters after a circuit change.
@@ -227,7 +227,7 @@ schematics. Figures of rows R8 to R12 and R14 name their run.
        procedure and runs the RTL around the model with that set. Its other cases are the same
        set with the model's resistor r scaled by 0.81 and 1.21, so the search must land near
        codes 3 and 25. model/params is the datasheet's generated record and no bench reads it.
-     - trim_logic at tt (failures 0, codes 16, 3 and 25, in the CI run of 05d3b4c)
+     - trim_logic at tt (failures 0, codes 16, 3 and 25, in the CI run of 6e65117)
    * - R10
      - Two fault patches: the resistor patch said the resistor was drawn, and the search patch
        added a per-step decision that no slip would produce.
@@ -235,7 +235,7 @@ schematics. Figures of rows R8 to R12 and R14 name their run.
      - The resistor patch says that the schematic is netlisted with the short resistor. The
        search patch is replaced by the count compared with the target the wrong way round
        (tests/faults/sar_compare_reversed.patch).
-     - [[fault]] entries caught by model_freq_typ and trim_logic in the CI run of 05d3b4c; the
+     - [[fault]] entries caught by model_freq_typ and trim_logic in the CI run of 6e65117; the
        logic tests of tests/logic.test in the same run
    * - R11
      - The headroom bench could not fail when it read nothing. Its least margin started at
@@ -244,24 +244,27 @@ schematics. Figures of rows R8 to R12 and R14 name their run.
      - A failed read leaves its margin at -1 V and an empty list leaves the least margin
        there, so either prints -1000 mV and fails the saturation row.
      - tests/headroom.test runs the bench at slow with one device name garbled and expects a
-       failure that names that device; it passed in the CI run of 05d3b4c
+       failure that names that device; it passed in the CI run of 6e65117
    * - R12
      - Mismatch ran at tt alone, with typical resistors and capacitors in every sample.
      - minor
      - The locked rows offset_mismatch and core_offset_mismatch run their 20 samples at tt,
        slow and fast. The offset bench finds each trip point with a 1 mV sweep and then 10 uV
        steps within 2 mV of it, which keeps the 126 runs cheap.
-     - offset_mismatch and core_offset_mismatch at every corner in the CI run of 05d3b4c (worst
+     - offset_mismatch and core_offset_mismatch at every corner in the CI run of 6e65117 (worst
        3.67, 3.82 and 5.09 mV at tt, slow and fast)
    * - R14
      - The crossing headroom was read at the ramp's peak, where three low-supply crossings
        miss, although the part of the ramp after its crossing does not set the period.
      - serious
      - The headroom bench also reads every margin at the crossing and prints it for
-       information. At the crossing the cascodes of the resistor branch and of ramp A still
-       lack 59 mV at ff, 85 C, bcs, 1.08 V, and the cascode bias sink 11 mV at ss, 27 C, bcs;
-       the headroom is not mended yet, and both crossings stay in signoff/pending
+       information. At the crossing the cascodes of the resistor branch and of ramp A lacked
+       59 mV at ff, 85 C, bcs, 1.08 V. The cascode bias diode xcb went from 0.3 to 0.5 um,
+       which saturates every device at the crossing at every crossing; the peak, after the
+       crossing, still misses at two crossings and stays in signoff/pending
        (doc/design_notes.rst, "Cascodes out of saturation at the crossing").
      - headroom bench at ff, 85 C, bcs; ss, 27 C, bcs and ff, 27 C, wcs, all at 1.08 V, on
-       commit baa46f5 (-59, -11 and +65 mV at the crossing); tests/headroom.test checks that
-       a failed read leaves the crossing margin at -1000 mV
+       commit baa46f5 (-59, -11 and +65 mV at the crossing) and on 6e65117 (+33, +70 and
+       +56 mV); saturation at slow in the CI run of 6e65117 (36.2 mV at the peak, 49.6 mV at
+       the crossing); tests/headroom.test checks that a failed read leaves the crossing margin
+       at -1000 mV

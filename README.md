@@ -54,8 +54,8 @@ supply dip the clock comes back to its frequency (doc/dips.rst).
 
 ## Results
 
-Every figure below comes from the CI run on a clean clone of commit 04d372b with an empty HOME
-(2026-12-24; the run of 05d3b4c, whose benches are the same, gave every figure alike), in which `signoff run signoff/osc.toml` and `signoff run signoff/core.toml` ended
+Every figure below comes from the CI run on a clean clone of commit 6e65117 with an empty HOME
+(2026-12-24), in which `signoff run signoff/osc.toml` and `signoff run signoff/core.toml` ended
 SIGNOFF PASS, and names its bench. The stretch rows drift_tight, delay and cmim_share are
 missed there, as signoff/pending says, and a missed stretch row does not fail sign-off.
 In every whole-IP bench and in offset, osc_core is the netlist extracted from its drawn layout.
@@ -67,31 +67,31 @@ model) and its routed layout (OpenROAD).
 
 | row | limit | tt | slow | fast | bench |
 | --- | --- | --- | --- | --- | --- |
-| freq_typ (mid code) | 95 to 105 MHz | 100.72 | (83.07) | (120.73) | osc |
-| duty | 45 to 55 % | 50.74 | 50.95 | 50.61 | osc |
-| swing | at least 95 % | 102.9 | 108.1 | 101.4 | osc |
-| idd | at most 500 uA | 456.8 | (295.6) | (674.5) | osc |
-| trim_landing (1.2 V, 27 C) | at most 1 % | 0.72 (code 16) | 0.06 (code 25) | 0.57 (code 3) | trim |
-| span_low (own row, 1.2 V, 27 C) | at least 20 % | 20.58 | | | trim |
-| span_high (own row, 1.2 V, 27 C) | at least 20 % | 32.72 | | | trim |
-| drift | at most 4 % | 3.20 | 3.59 | 3.06 | drift |
-| drift_tight (stretch) | at most 1.5 % | 3.20 | 3.59 | 3.06 | drift |
+| freq_typ (mid code) | 95 to 105 MHz | 100.84 | (83.15) | (121.16) | osc |
+| duty | 45 to 55 % | 50.74 | 50.95 | 50.62 | osc |
+| swing | at least 95 % | 102.9 | 108.2 | 101.4 | osc |
+| idd | at most 500 uA | 457.1 | (295.8) | (674.4) | osc |
+| trim_landing (1.2 V, 27 C) | at most 1 % | 0.70 (code 15) | 0.18 (code 25) | 0.59 (code 2) | trim |
+| span_low (own row, 1.2 V, 27 C) | at least 20 % | 20.60 | | | trim |
+| span_high (own row, 1.2 V, 27 C) | at least 20 % | 32.76 | | | trim |
+| drift | at most 4 % | 3.10 | 3.55 | 2.84 | drift |
+| drift_tight (stretch) | at most 1.5 % | 3.10 | 3.55 | 2.84 | drift |
 | offset | at most 10 mV | 0.25 | 0.96 | 1.03 | offset |
 | offset_mismatch (20 samples a corner) | at most 10 mV | worst 3.67 | worst 3.82 | worst 5.09 | offset |
-| startup | at most 2 % | 0.0005 | 0.0007 | 0.0003 | startup |
-| bias_start | 90 to 110 % | 100.04 | 100.07 | 100.12 | startup |
-| vtoi_stability | at least 45 deg | 70.9 | 71.7 | 71.6 | vtoi_loop |
+| startup | at most 2 % | 0.0006 | 0.0034 | 0.0011 | startup |
+| bias_start | 90 to 110 % | 100.07 | 98.95 | 100.01 | startup |
+| vtoi_stability | at least 45 deg | 71.4 | 72.6 | 71.0 | vtoi_loop |
 | replica_stability | at least 45 deg | 78.2 | 86.3 | 88.3 | replica_loop |
-| saturation (code 31) | at least 0 mV | | 57.2 (xvtoi.xm8c) | | headroom |
-| jitter (stretch, estimate from .noise) | at most 10 ps | 9.75 | | | jitter |
-| enable_pulse (own row) | at least 45 % | 49.3 | 48.8 | 49.4 | enable |
-| supply_dip (own row) | at most 2 % | 0.004 | 0.001 | 0.008 | dip |
-| delay (own row, stretch) | at most 0.32 ns | 0.59 | 0.95 | 0.43 | osc |
+| saturation (code 31, at the peak) | at least 0 mV | | 36.2 (xvtoi.xm8); 49.6 at the crossing | | headroom |
+| jitter (stretch, estimate from .noise) | at most 10 ps | 9.76 | | | jitter |
+| enable_pulse (own row) | at least 45 % | 49.3 | 48.9 | 49.4 | enable |
+| supply_dip (own row) | at most 2 % | 0.003 | 0.0005 | 0.011 | dip |
+| delay (own row, stretch) | at most 0.32 ns | 0.59 | 0.95 | 0.42 | osc |
 | ramp_start (own row, stretch) | -1 to 1 % | 0.48 | 0.58 | 0.54 | core_ramp |
-| cmim_share (own row, stretch) | at least 75 % | 74.6 | 77.8 | 71.3 | ramp_cap |
-| model_agreement (model against transistors, mid code) | at most 2 % | 0.15 | 0.19 | 0.28 | model |
+| cmim_share (own row, stretch) | at least 75 % | 74.8 | 77.8 | 72.0 | ramp_cap |
+| model_agreement (model against transistors, mid code) | at most 2 % | 0.15 | 0.22 | 0.19 | model |
 | model agreement at codes 0 and 31 (printed, no row) | | 0.33, 0.17 | | | model |
-| model_freq_typ (model, mid code) | 95 to 105 MHz | 100.57 | | | model |
+| model_freq_typ (model, mid code) | 95 to 105 MHz | 100.69 | | | model |
 | trim_logic (RTL around the model) | at most 0 failures | 0 (codes 16, 3 and 25 for the typical parameter set, as it is and with R scaled by 0.81 and 1.21) | | | trimlogic |
 | reset_known (Icarus) | at most 0 | 0 | | | reset |
 | flow_setup (slow and fast Liberty, 7.5 ns, 5 % derate) | at least 0 ns | 2.95 | | | flow |
@@ -113,9 +113,12 @@ block's shortest bench was also run at the crossings of process, passives, suppl
 temperature (doc/crossings.rst, `make crossings` on commit 0fd4a14). There, the ramp cascode
 leaves saturation at the ramp's peak at three low-supply crossings, and the stretch row
 ramp_start reads 1.04 % at ss with bcs passives, 1.08 V. Read at the ramp's crossing, which sets
-the period, the cascodes of the resistor branch and of ramp A still lack 59 mV at ff, 85 C with
-bcs passives, 1.08 V, and the cascode bias sink 11 mV at ss, 27 C, bcs (headroom bench on commit
-baa46f5). Both misses are listed in signoff/pending. An earlier trim_landing miss at fast transistors with slow passives came from a
+the period, the cascodes of the resistor branch and of ramp A lacked 59 mV at ff, 85 C with bcs
+passives, 1.08 V (headroom bench on commit baa46f5). With the cascode bias diode widened from 0.3
+to 0.5 um (commit 6e65117), every device is saturated at the crossing at every crossing, 33 mV
+least, while the peak, after the crossing, still misses at ff, 85 C, bcs and at ss, 27 C, bcs
+(doc/design_notes.rst, "Cascodes out of saturation at the crossing"). Both misses are listed in
+signoff/pending. An earlier trim_landing miss at fast transistors with slow passives came from a
 false state of the bias start-up, which is mended (doc/design_notes.rst). The supply dips of
 doc/dips.rst were run with benches/dip_sweep.tcl. signoff/pending lists every row that is not
 met, and CI prints that list. doc/datasheet.rst gives the same figures as a reference manual,
@@ -154,35 +157,35 @@ On a fresh machine `make` runs the main job, the whole oscillator at the typical
 
 ## Simulation time
 
-The CI run of commit 04d372b on a clean clone with an empty HOME passed in 26 min 56 s of wall
-time on 8 cores, with 151.6 CPU minutes of user time and 2.9 of system time
-(`/usr/bin/time -v .ci/run`), so a machine with 2 cores would need about 76 minutes. Nothing
-else ran on the machine. The rows of signoff/osc.toml took 1398 s and its planted faults 134 s.
-That run misses the aim of 150 CPU minutes by 1.6 minutes; the run of commit 05d3b4c before it,
-with the same benches, took 26 min 17 s and 148.6 CPU minutes. Each bench's time in the run of
-04d372b, summed over its runs from the run folders' file times while up to eight runs shared the
-8 cores (`make times` on the run's build folder):
+The CI run of commit 6e65117 on a clean clone with an empty HOME passed in 28 min 12 s of wall
+time on 8 cores, with 160.5 CPU minutes of user time and 3.0 of system time
+(`/usr/bin/time -v .ci/run`), so a machine with 2 cores would need about 80 minutes. Nothing
+else ran on the machine. The rows of signoff/osc.toml took 1448 s and its planted faults 146 s.
+That run misses the aim of 150 CPU minutes by 10.5 minutes. The three runs before it, on commits
+b4385f0 (startup, dip and enable still at 30 ps), 05d3b4c and 04d372b, took 140, 148.6 and 151.6
+CPU minutes. Each bench's time in the run of 6e65117, summed over its runs from the run folders' file
+times while up to eight runs shared the 8 cores (`make times` on the run's build folder):
 
 | bench | runs | seconds |
 | --- | --- | --- |
-| dip | 3 | 1894 |
-| startup | 3 | 1666 |
-| drift | 12 | 1586 |
-| trim | 3 | 817 |
-| enable | 3 | 611 |
-| model | 3 | 604 |
-| osc | 3 | 444 |
-| offset | 123 | 366 |
-| core_ramp | 3 | 222 |
+| dip | 3 | 1990 |
+| startup | 3 | 1881 |
+| drift | 12 | 1574 |
+| trim | 3 | 869 |
+| enable | 3 | 661 |
+| model | 3 | 612 |
+| offset | 123 | 422 |
+| osc | 3 | 406 |
+| core_ramp | 3 | 236 |
 | flow | 1 | 183 |
-| trimlogic | 1 | 132 |
-| ramp_cap | 3 | 109 |
-| jitter | 1 | 38 |
-| headroom | 1 | 34 |
-| vtoi_loop | 3 | 2 |
-| replica_loop | 3 | 1 |
-| reset | 1 | 1 |
-| all | 170 | 8710 |
+| trimlogic | 1 | 137 |
+| ramp_cap | 3 | 97 |
+| jitter | 1 | 64 |
+| headroom | 1 | 60 |
+| reset | 1 | 3 |
+| replica_loop | 3 | 2 |
+| vtoi_loop | 3 | 1 |
+| all | 170 | 9198 |
 
 The whole-IP benches take their maximum time step from the study of doc/time_steps.rst
 (`make steps`): 10 ps for the osc, trim and model runs, 20 ps for drift, and 40 ps for startup,
@@ -194,9 +197,10 @@ minutes. That of commit b4385f0, with the windows of today and startup, dip and 
 at 30 ps, took 30 min 24 s and 140 CPU minutes, while two study runs at nice 19 shared the
 machine (doc/design_notes.rst, "Sign-off over its 30-minute aim"). Its benches took 8087 s in
 the table's terms against 8575 s in the run of 05d3b4c, which simulated less (the trim bench,
-unchanged between them, took 713 and 811 s), and 8710 s in the run of 04d372b. The time of the
-same work thus varies by more than 6 % from one run to the next on this machine, and the CPU
-time sits at the 150-minute aim rather than under it.
+unchanged between them, took 713 and 811 s), 8710 s in the run of 04d372b and 9198 s in the run
+of 6e65117, where the offset bench, whose circuit did not change, took 12 % longer than in the
+run before. The time of the same work thus varies by 6 to 12 % from one run to the next on this
+machine, and the CPU time sits around the 150-minute aim rather than under it.
 
 ## Layout of the repository
 
