@@ -220,24 +220,24 @@ the change of that delay with its own ramp slope, because the comparator is quic
 steeper ramp. No parameter is read from a whole-IP run. The bench then runs the model and the
 whole IP through the same harness at mid code, and at tt also at codes 0 and 31. The trimlogic
 bench makes the typical set from the same block runs in its own run. The parameter sets below
-are model/params, written by ``make model-params`` on commit 8af3157 at 1.2 V and 27 C with each
+are model/params, written by ``make model-params`` on commit 2a0a057 at 1.2 V and 27 C with each
 corner's process and passives as a record, and no bench reads them. In those runs the model
-agreed with the transistors at mid code within 0.15, 0.16 and 0.15 % at tt, slow and fast.
+agreed with the transistors at mid code within 0.15, 0.19 and 0.14 % at tt, slow and fast.
 
 =============================================== ========== ========== ==========
 Parameter                                       tt         slow       fast
 =============================================== ========== ========== ==========
 r, V-to-I resistor                              6302 ohm   6929 ohm   5676 ohm
-vrep, replica voltage                           0.6267 V   0.6143 V   0.6411 V
+vrep, replica voltage                           0.6267 V   0.6144 V   0.6411 V
 vtrip, comparator trip point                    0.6263 V   0.6140 V   0.6408 V
-v0, ramp start                                  1.76 mV    1.86 mV    2.09 mV
-td, loop delay                                  0.589 ns   0.750 ns   0.465 ns
-cfix, ramp capacitance at code 31               502.7 fF   529.8 fF   475.6 fF
-cbit0, added when bit 0 is cleared              12.8 fF    14.2 fF    11.4 fF
+v0, ramp start                                  1.76 mV    1.89 mV    2.07 mV
+td, loop delay                                  0.588 ns   0.749 ns   0.464 ns
+cfix, ramp capacitance at code 31               502.0 fF   529.2 fF   474.6 fF
+cbit0, added when bit 0 is cleared              12.8 fF    14.3 fF    11.4 fF
 cbit1, added when bit 1 is cleared              25.4 fF    28.3 fF    22.6 fF
-cbit2, added when bit 2 is cleared              51.4 fF    57.1 fF    45.9 fF
-cbit3, added when bit 3 is cleared              105.4 fF   116.8 fF   94.2 fF
-cbit4, added when bit 4 is cleared              206.9 fF   229.6 fF   184.7 fF
+cbit2, added when bit 2 is cleared              51.4 fF    57.2 fF    45.9 fF
+cbit3, added when bit 3 is cleared              105.4 fF   116.9 fF   94.2 fF
+cbit4, added when bit 4 is cleared              206.9 fF   229.7 fF   184.6 fF
 =============================================== ========== ========== ==========
 
 At tt the model bench gives 79.81, 100.69 and 133.66 MHz at codes 0, 16 and 31, where the
