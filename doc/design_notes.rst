@@ -1,10 +1,12 @@
 Design notes
 ============
 
-Each entry records a failure met during design, its cause and the fix. Every figure is from a
-simulation with ``signoff sim``, on the schematic before the core was drawn and on the extracted
-core after it, as each entry says. A figure names the bench that made it, at the design of its
-time. Figures of a rejected configuration (the three-stage replica loop, the first latch, the
+Each entry records a failure met during design, its cause and the fix. The figures come from
+``signoff sim`` and CI runs of the benches, from the sweeps (benches/dip_sweep.tcl,
+``make temp-sweep``, ``make crossings``, ``make steps``) and, where an entry says so, from
+scratch decks, on the schematic before the core was drawn and on the extracted core after it.
+A figure names the bench that made it, at the design of its time, and the newer entries also
+name the commit. Figures of a rejected configuration (the three-stage replica loop, the first latch, the
 first fixed capacitor, the 80/1 mirrors, the comparator sizing sweep, the first cascode bias)
 came from scratch copies of the benches or scratch decks, which are not kept.
 
@@ -90,7 +92,9 @@ Cause
 
 Fix
    5 um fingers, a 160/2 pass device and mirrors (pgate 0.55 V at slow), xm1 at L = 0.5 um with a
-   width ratio of 2, and a 2/1 load mirror. The vtoi_loop bench gives 83 to 84 deg.
+   width ratio of 2, and a 2/1 load mirror. The vtoi_loop bench met its row at every corner;
+   in the CI run of commit 6e65117, after later changes to the converter, it gave 71.0 to
+   72.6 deg.
 
 V-to-I loop slow to settle at power-up
 --------------------------------------
@@ -241,8 +245,10 @@ Fix
    Three attempts, each measured with the ramp_cap bench. First, a smaller and faster first
    stage (N 2.8/0.8, P 14/0.25, 5.7 um²) cut the comparator's part to about 95 fF. Second,
    cascodes (35/0.3) between the mirrors and the ramps isolate the mirror drains. Third, the
-   cap_cmim was raised to about 550 fF with R lowered to 6.3 kohm, which brought the supply
-   current to 459 uA at tt. The share reached 72 % on the first extracted core. Layout wiring
+   cap_cmim was raised with R lowered to 6.3 kohm, which brought the supply current to about
+   460 uA at tt. The share reached 72 % on the first extracted core. In the CI run of commit
+   6e65117 the ramp capacitance at the crossing is 720 fF at tt at mid code, 74.8 % of it
+   cap_cmim, about 540 fF. Layout wiring
    on the ramp (about 53 fF) and the comparator keep it below 75 %, and more cap_cmim would
    need more current than the 500 uA row allows. The stretch row cmim_share stays open.
 
@@ -265,7 +271,8 @@ Fix
    faster comparator alone left slow drift at 3.56 % (the mirror's channel-length modulation and
    the MOS part of the ramp capacitance moved with it), and together with the cascodes and the
    larger cap_cmim it fell to 2.74 % at slow, 2.39 % at tt and 2.18 % at fast (drift bench,
-   ``signoff sim``). The worst of 60 mismatch samples is 4.3 mV on the extracted core.
+   ``signoff sim``). In the CI run of commit 6e65117 the worst of the 60 mismatch samples on
+   the extracted core (20 at each corner) was 5.09 mV.
 
 Drawn comparator slower than its schematic
 ------------------------------------------
@@ -281,7 +288,8 @@ Cause
 
 Fix
    The output of an even-fingered device now takes the shared inner diffusion, which gave
-   0.485 ns. The rest is left as drawn. Extracted drift is 3.7 % at slow against 4 %.
+   0.485 ns. The rest is left as drawn. In the CI run of commit 6e65117 the extracted drift
+   was 3.55 % at slow against 4 %.
 
 Cascode bias that did not track the supply
 ------------------------------------------

@@ -28,7 +28,7 @@ schematics. Figures of rows R8 to R12 and R14 name their run.
      - Only the first inverter is sized for matching. The three-stage loop proved impossible to
        compensate on chip (entry 15), so the loop is closed around the first inverter with a
        416 kohm, 4.1 pF filter and a diode start-up aid.
-     - replica_loop bench, every corner (85 to 89 deg); startup bench
+     - replica_loop bench, every corner (78.2 to 88.3 deg in the CI run of 6e65117); startup bench
    * - 2
      - Trim at its limit at both ends: slow lands at code 0.1 and fast at 31.3.
      - serious
@@ -74,7 +74,7 @@ schematics. Figures of rows R8 to R12 and R14 name their run.
      - minor
      - Tian's two-injection method at the fb-x break, checked against a two-pole loop with a
        hand-computed margin (51.90 deg both ways).
-     - vtoi_loop bench, every corner (83 to 84 deg)
+     - vtoi_loop bench, every corner (71.0 to 72.6 deg in the CI run of 6e65117)
    * - 10
      - Mismatch budget loose: 3 mV sigma against 10 mV over 120 draws.
      - minor

@@ -110,8 +110,9 @@ the flow's own metrics.
      - 6686
      - 40 % of the core
 
-The figures come from the flow bench in the CI run of commit d8b3edd on a clean clone, which
-took 169 s of wall time with the flow on two cores. The flow's ``make lvs`` is not used.
+The figures come from the flow bench in the CI run of commit 6e65117 on a clean clone, which
+took 183 s of wall time with the flow on two cores (the CI run of d8b3edd gave the same
+figures in 169 s). The flow's ``make lvs`` is not used.
 
 Verification
 ------------
