@@ -662,6 +662,10 @@ Fix
    The CI run of commit 6e65117, after the cascode bias change, took 28 min 12 s and 160.5 CPU
    minutes; its offset bench, whose circuit did not change, took 12 % longer than in the run
    before, so the CPU time of the same work moved by that much between runs.
+   The CI run of commit 7f8024b, which changed only documents after 6e65117, gave the same
+   figures in 29 min 25 s and 165.9 CPU minutes. The 150-minute aim is missed in the last
+   three runs by 1.6 to 15.9 minutes while the time of the same work grew from run to run,
+   and the 30-minute aim is met with 35 s to spare.
 
 Cascodes out of saturation at the crossing
 ------------------------------------------

@@ -32,8 +32,8 @@ mirrored about the replica's axis, each unit with its own switch under its plate
 ramp capacitors sit at the two sides. Rf (16 rppd segments) and Cf (four 26 x 26 um cap_cmim)
 are placed to the left. The core measures 14 239 um² (osc_core.area_um2) and carries 436 fF of
 wiring capacitance in all (osc_core.wiring_fF), about 53 fF of it on each ramp. These figures come
-from the sign-off run of signoff/core.toml in the CI run of commit 8dd2331, which ended SIGNOFF
-PASS.
+from the sign-off run of signoff/core.toml in the CI run of commit 7f8024b, which ended SIGNOFF
+PASS with the same figures as the CI run of commit 8dd2331.
 
 ![osc_core as drawn](doc/osc_core_layout.png)
 
@@ -56,7 +56,8 @@ supply dip the clock comes back to its frequency (doc/dips.rst).
 
 Every figure below comes from the CI run on a clean clone of commit 6e65117 with an empty HOME
 (2026-12-24), in which `signoff run signoff/osc.toml` and `signoff run signoff/core.toml` ended
-SIGNOFF PASS, and names its bench. The stretch rows drift_tight, delay and cmim_share are
+SIGNOFF PASS, and names its bench. The CI run of commit 7f8024b, with the same circuits and
+benches, gave every figure alike. The stretch rows drift_tight, delay and cmim_share are
 missed there, as signoff/pending says, and a missed stretch row does not fail sign-off.
 In every whole-IP bench and in offset, osc_core is the netlist extracted from its drawn layout.
 The bias, V-to-I and latch blocks are schematics with estimated wire loads, because they are not
@@ -157,35 +158,36 @@ On a fresh machine `make` runs the main job, the whole oscillator at the typical
 
 ## Simulation time
 
-The CI run of commit 6e65117 on a clean clone with an empty HOME passed in 28 min 12 s of wall
-time on 8 cores, with 160.5 CPU minutes of user time and 3.0 of system time
-(`/usr/bin/time -v .ci/run`), so a machine with 2 cores would need about 80 minutes. Nothing
-else ran on the machine. The rows of signoff/osc.toml took 1448 s and its planted faults 146 s.
-That run misses the aim of 150 CPU minutes by 10.5 minutes. The three runs before it, on commits
-b4385f0 (startup, dip and enable still at 30 ps), 05d3b4c and 04d372b, took 140, 148.6 and 151.6
-CPU minutes. Each bench's time in the run of 6e65117, summed over its runs from the run folders' file
-times while up to eight runs shared the 8 cores (`make times` on the run's build folder):
+The CI run of commit 7f8024b on a clean clone with an empty HOME passed in 29 min 25 s of wall
+time on 8 cores, with 165.9 CPU minutes of user time and 3.1 of system time
+(`/usr/bin/time -v .ci/run`), so a machine with 2 cores would need about 83 minutes. Nothing
+else ran on the machine. The rows of signoff/osc.toml took 1528 s and its planted faults 159 s.
+That run misses the aim of 150 CPU minutes by 15.9 minutes. The runs before it, on commits
+b4385f0 (startup, dip and enable still at 30 ps), 05d3b4c, 04d372b and 6e65117, took 140,
+148.6, 151.6 and 160.5 CPU minutes; 6e65117 and 7f8024b differ only in documents. Each bench's
+time in the run of 7f8024b, summed over its runs from the run folders' file times while up to
+eight runs shared the 8 cores (`make times` on the run's build folder):
 
 | bench | runs | seconds |
 | --- | --- | --- |
-| dip | 3 | 1990 |
-| startup | 3 | 1881 |
-| drift | 12 | 1574 |
-| trim | 3 | 869 |
-| enable | 3 | 661 |
-| model | 3 | 612 |
-| offset | 123 | 422 |
-| osc | 3 | 406 |
-| core_ramp | 3 | 236 |
-| flow | 1 | 183 |
-| trimlogic | 1 | 137 |
-| ramp_cap | 3 | 97 |
-| jitter | 1 | 64 |
-| headroom | 1 | 60 |
-| reset | 1 | 3 |
-| replica_loop | 3 | 2 |
-| vtoi_loop | 3 | 1 |
-| all | 170 | 9198 |
+| dip | 3 | 2082 |
+| startup | 3 | 1851 |
+| drift | 12 | 1687 |
+| trim | 3 | 964 |
+| enable | 3 | 694 |
+| model | 3 | 601 |
+| osc | 3 | 427 |
+| offset | 123 | 405 |
+| core_ramp | 3 | 237 |
+| flow | 1 | 188 |
+| trimlogic | 1 | 136 |
+| ramp_cap | 3 | 103 |
+| headroom | 1 | 62 |
+| jitter | 1 | 58 |
+| replica_loop | 3 | 4 |
+| reset | 1 | 2 |
+| vtoi_loop | 3 | 0 |
+| all | 170 | 9501 |
 
 The whole-IP benches take their maximum time step from the study of doc/time_steps.rst
 (`make steps`): 10 ps for the osc, trim and model runs, 20 ps for drift, and 40 ps for startup,
@@ -197,10 +199,11 @@ minutes. That of commit b4385f0, with the windows of today and startup, dip and 
 at 30 ps, took 30 min 24 s and 140 CPU minutes, while two study runs at nice 19 shared the
 machine (doc/design_notes.rst, "Sign-off over its 30-minute aim"). Its benches took 8087 s in
 the table's terms against 8575 s in the run of 05d3b4c, which simulated less (the trim bench,
-unchanged between them, took 713 and 811 s), 8710 s in the run of 04d372b and 9198 s in the run
+unchanged between them, took 713 and 811 s), 8710 s in the run of 04d372b, 9198 s in the run
 of 6e65117, where the offset bench, whose circuit did not change, took 12 % longer than in the
-run before. The time of the same work thus varies by 6 to 12 % from one run to the next on this
-machine, and the CPU time sits around the 150-minute aim rather than under it.
+run before, and 9501 s in the run of 7f8024b, which simulated the same as 6e65117. The time of
+the same work thus grew by 3 to 12 % from one run to the next on this machine over the day, and
+the CPU time is above the 150-minute aim in the last three runs.
 
 ## Layout of the repository
 
