@@ -111,7 +111,7 @@ Drift at fixed code over 1.08 to 1.32 V and     3.10 %     3.55 %     2.84 %    
 -40 to 85 C (at most 4 %)
 Replica against comparator trip                 0.25 mV    0.96 mV    1.03 mV    extracted  offset
 (at most 10 mV)
-The same, worst of 20 mismatch samples at      3.67 mV    3.82 mV    5.09 mV    extracted  offset
+The same, worst of 20 mismatch samples at       3.67 mV    3.82 mV    5.09 mV    extracted  offset
 each corner (at most 10 mV)
 The same on the core alone, worst of 20         3.67 mV    3.82 mV    5.09 mV    core       offset
 samples at each corner (at most 10 mV)

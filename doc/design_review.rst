@@ -29,35 +29,42 @@ schematics. Figures of rows R8 to R12 and R14 name their run.
        compensate on chip (entry 15), so the loop is closed around the first inverter with a
        416 kohm, 4.1 pF filter and a diode start-up aid.
      - replica_loop bench, every corner (78.2 to 88.3 deg in the CI run of 6e65117); startup bench
+       (bias_start 98.95 to 100.07 % in the same run)
    * - 2
      - Trim at its limit at both ends: slow lands at code 0.1 and fast at 31.3.
      - serious
      - Unit x = R·Cu of 72 ps at tt, higher code gives higher frequency, fixed capacitor set
        from the measured loop delay.
-     - trim bench, every corner (codes 17, 26 and 5); osc bench at tt (98.9 MHz)
+     - trim bench, every corner (codes 15, 25 and 2); osc bench at tt (100.84 MHz), both in the CI
+       run of 6e65117
    * - 3
      - Drift over 4 %: rppd 1.1 % plus a ±25 % change of a 0.4 ns delay at the supply and
        temperature crossings.
      - serious
      - The delay was measured before the capacitor was chosen. It is 0.63 ns at tt, above the
        budget, but the measured drift is 2.6 to 3.6 %.
-     - drift bench at the four crossings of every corner; delay bench at every corner
+     - drift bench at the four supply and temperature points of every corner (worst 3.55 % at slow)
+       and delay bench at every corner, in the CI run of 6e65117; td at the crossings of process
+       and passives stands only as the osc bench's td_ns in doc/crossings.rst (``make crossings``
+       on 0fd4a14, before the cascode bias change), and the delay bench was not run there
    * - 4
      - The ramp does not start from vss: 62 uA through the reset switch gives 16 mV.
      - serious
      - 5/0.13 reset switches, where I·Ron and the injected charge nearly cancel.
-     - core_ramp bench, every corner (V0 within 0.24 % of vrep)
+     - core_ramp bench, every corner (V0 0.48, 0.58 and 0.54 % of Vtrip at tt, slow and fast in the
+       CI run of 6e65117)
    * - 5
      - Enable cuts a runt clock pulse when en falls just after a rising edge.
      - serious
      - en acts only through the reset of ramp B (see entry 13 for the run bit).
-     - enable bench, own row enable_pulse (48.4 % at tt)
+     - enable bench, own row enable_pulse (48.9 to 49.4 % in the CI run of 6e65117)
    * - 6
      - The headroom bench measured a state that never occurs (both ramps held at Vrep).
      - serious
      - Operating points are read with ramp A at its peak from a transient in the same run,
        with ramp B in reset. Switches, comparators, logic and start-up devices are excluded.
-     - headroom bench at slow (132.6 mV, set by xvtoi.xm5)
+     - headroom bench at slow (36.2 mV at the code-31 peak, set by xvtoi.xm8, in the CI run of
+       6e65117)
    * - 7
      - Benches too short to settle after a supply ramp.
      - serious
@@ -68,7 +75,9 @@ schematics. Figures of rows R8 to R12 and R14 name their run.
      - OTA output-side input device near triode at slow (pgate 0.40 V).
      - serious
      - Pass device and mirrors 160/2 with \|Vov\| under 0.1 V, pgate 0.55 V at slow.
-     - headroom bench at slow; vtoi_dc bench
+     - headroom bench at slow in the CI run of 6e65117; the vtoi_dc bench has no row, so sign-off
+       does not run it, and it was last run in ``make crossings`` on 0fd4a14, not on the current
+       design
    * - 9
      - V-to-I loop opened at a node that is not low-impedance.
      - minor
@@ -79,7 +88,8 @@ schematics. Figures of rows R8 to R12 and R14 name their run.
      - Mismatch budget loose: 3 mV sigma against 10 mV over 120 draws.
      - minor
      - First stage W·L at least 2 um² per device, L at least 0.5 um.
-     - offset_mismatch row, 20 samples at three corners (worst 3.65 mV)
+     - offset_mismatch row, 20 samples at each of three corners (worst 3.67, 3.82 and 5.09 mV in the
+       CI run of 6e65117)
    * - 11
      - Half-period table inconsistent with its own values.
      - minor
@@ -113,7 +123,8 @@ schematics. Figures of rows R8 to R12 and R14 name their run.
      - minor
      - Kept, because no binding row depends on the loop's depth. The replica keeps the whole
        osc_inv3, the loop closes at its first stage, and the port note states the change.
-     - offset bench (worst 3.65 mV of 10), replica_loop bench; doc/design_notes.rst
+     - offset bench (worst 5.09 mV of 60) and replica_loop bench in the CI run of 6e65117;
+       doc/design_notes.rst
    * - 16
      - The replica_loop figures a0_db and fp2_mhz now describe the first-stage loop (32 to
        35 dB, 30 to 68 MHz), and its closed loop settles in about 40 ns, not 1.5 tau.
@@ -127,13 +138,14 @@ schematics. Figures of rows R8 to R12 and R14 name their run.
      - minor
      - No runt and no stuck state. The datasheet states that at most one whole cycle can come
        out at power-up with en low.
-     - a start-up run with en low at slow and tt, outside CI (doc/design_notes.rst)
+     - a start-up run with en low at slow and tt, outside CI (doc/design_notes.rst), not run on the
+       current design
    * - 18
      - With the run bit, en falling in a low phase no longer just extends it. The phase
        completes, one more high phase follows, and clk stops up to 1.5 periods after en falls.
      - minor
      - Documented in the datasheet and README.
-     - enable bench coarse trials
+     - enable bench coarse trials, in the CI run of 6e65117
    * - R1
      - A supply dip locks the oscillator up. At every corner, mid code, en high, a supply held
        at 0.3 V for 1 us and ramped back in 1 us charges both ramps to the supply. Both comparators
@@ -146,8 +158,9 @@ schematics. Figures of rows R8 to R12 and R14 name their run.
        2.4 ps to td at tt (0.6315 to 0.6339 ns) and 3.6 ps at slow (0.9846 to 0.9882 ns), osc
        bench on commits 8567e5a and 74558ad. On the extracted core the dip bench reads 0.003 to
        0.008 % (sign-off run of commit 9be0330).
-     - own row supply_dip (dip bench) at every corner on that dip; 36 dips once outside CI and
-       the runs without the fix in doc/dips.rst
+     - own row supply_dip (dip bench) at every corner on that dip (0.0005 to 0.011 % in the CI run
+       of 6e65117); the 36 dips of doc/dips.rst and the runs without the fix were made on commit
+       8dd2331 and earlier, before the cascode bias change, and not on the current design
    * - R2
      - Half the ramp capacitance is MOS. At tt and mid code the ramp's capacitance at the
        crossing was 485 fF against about 221 fF of cap_cmim. The comparator's first stage
@@ -196,8 +209,9 @@ schematics. Figures of rows R8 to R12 and R14 name their run.
        sense whenever the mirror is off. With that leak, a start-up that fed rtop could hold the
        bias in a false state, so xst2 now feeds rbot (doc/design_notes.rst, "Bias held in a
        false state by its start-up").
-     - startup bench at every corner (startup and bias_start rows); dips to 0 V, 0.3 V and
-       0.6 V in doc/dips.rst; the crossing table
+     - startup bench at every corner (startup and bias_start rows, CI run of 6e65117); dips to 0 V,
+       0.3 V and 0.6 V in doc/dips.rst (8dd2331) and the crossing table (0fd4a14), both before
+       the cascode bias change
    * - R7
      - CI time underestimated: the plan's benches sum to 39 simulated us at 0.4 to 0.6 us a CPU
        minute, before extraction, the dip bench, the model and the flow.
