@@ -80,10 +80,11 @@ corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, resistors and MIM wcs) an
 1.32 V, 85 C, bcs). The trim rows are judged at 1.2 V and 27 C with each corner's process and
 passives, as the specification states them.
 
-Every figure comes from the CI run on a clean clone of commit 6e65117 with an empty HOME
-(2026-12-24), in which ``signoff run signoff/osc.toml`` ended SIGNOFF PASS, and names its
-bench. The Source column says what
-was simulated:
+Every figure in the table below comes from the CI run of commit 7f8024b on a clean clone with
+an empty HOME, in which ``signoff run signoff/osc.toml`` and ``signoff run signoff/core.toml``
+ended SIGNOFF PASS. The CI run of commit 6e65117, whose circuits and benches are the same, gave
+the same figures. The section "Sources of the figures" names the run behind every figure of
+this manual. The Source column says what was simulated:
 
 * extracted: the whole IP with osc_core as the netlist extracted from its drawn layout, and the
   bias, V-to-I and latch blocks as schematics with estimated wire loads, because they are not
@@ -155,11 +156,11 @@ Routing violations (none)                       0                               
 
 The frequency at mid code is judged at tt alone, so slow and fast are printed for information,
 as is the supply current away from tt. An empty cell was not run at that corner, and a row
-with one figure for all corners (the mismatch worst and the logic rows) gives it in the tt
-column. The drift figure
-is the worst of the four supply and temperature crossings at each process corner. Three stretch
-rows are not met: the loop delay, the share of cap_cmim at tt and fast, and the drift within
-1.5 % (3.55 % at slow). signoff/pending records them with their attempts. The jitter figure is an
+with one figure for all corners (the logic rows) gives it in the tt column. The drift figure
+is the worst of the four supply and temperature points at each process corner. Three stretch
+rows were missed in that run: the loop delay, the share of cap_cmim at tt and fast, and the
+drift within 1.5 % (3.55 % at slow). A stretch row is printed and gates nothing, and
+signoff/pending records these three with their attempts. The jitter figure is an
 estimate from .noise, since ngspice has no periodic noise analysis and its devices are silent in
 transient. The trim search's cases with R scaled stand in for the slow and fast corners, whose
 transistor trim bench lands at codes 25 and 2: they move the typical set's frequency so that the
@@ -171,7 +172,9 @@ Curves
 The curves are drawn by plots/curves.tcl with gnuplot (``make curves``). They were drawn from the
 run folders of the CI run of commit 8dd2331 (trim at tt, startup at tt, model), the trim runs at
 slow and fast of ``signoff sim`` on that commit, and ``make temp-sweep`` on commit 0fd4a14, which
-differs from 8dd2331 only in the header lines of model/params.
+differs from 8dd2331 only in the header lines of model/params. Both circuits predate the
+0.5/1.4 cascode bias diode of commit 6e65117, which moved the mid-code frequency at tt from
+100.72 to 100.84 MHz, and the curves have not been drawn again since.
 
 .. figure:: curves/freq_code.png
 
@@ -240,12 +243,13 @@ cbit3, added when bit 3 is cleared              105.4 fF   116.9 fF   94.2 fF
 cbit4, added when bit 4 is cleared              206.9 fF   229.7 fF   184.6 fF
 =============================================== ========== ========== ==========
 
-At tt the model bench gives 79.81, 100.69 and 133.66 MHz at codes 0, 16 and 31, where the
-transistors give 80.07, 100.84 and 133.88 MHz, within 0.33, 0.15 and 0.17 %. Before each code's
-capacitance carried the change of td with its ramp slope, the model was 1.4 % low at code 31:
-the comparator trips sooner after the crossing on the steeper ramp of a small capacitance,
-0.545 ns at code 31 against 0.588 ns at mid code in the core and latch run
-(doc/design_notes.rst, "Model slow at the high codes"). The trim search counts the clock itself,
+In the CI run of commit 7f8024b the model bench gave 79.81, 100.69 and 133.66 MHz at tt at
+codes 0, 16 and 31, where the transistors gave 80.07, 100.84 and 133.88 MHz, within 0.33, 0.15
+and 0.17 %. Before each code's capacitance carried the change of td with its ramp slope, the
+model was 1.4 % low at code 31. The comparator trips sooner after the crossing on the steeper
+ramp of a small capacitance: the core and latch run at tt gave 0.546 ns at code 31 against
+0.589 ns at mid code (model bench on commits bb17be0 and 382f5d2, Design notes, "Model slow at
+the high codes"). The trim search counts the clock itself,
 so in the product the model's error does not enter it.
 
 Port note
@@ -259,20 +263,165 @@ the port to 1.2 V SG13G2, each backed by a simulation.
 
 Skewed plain inverters replace biased loads at 1.2 V. The original inverters have biased loads
 that set the comparator threshold. Here every inverter is a plain CMOS pair and the first stage
-is skewed by sizing to trip near 0.52 vdd. The offset bench gives a replica voltage of 0.629 V
-at 1.2 V and a replica-to-trip offset of at most 1.03 mV at every corner, and 5.09 mV in the
-worst of 60 mismatch samples. As in section 5.6.1 of the same work, the bias loop is closed
-around the first inverter only, because the three-stage loop would need a filter far beyond
-on-chip size (doc/design_notes.rst). Its phase margin is 78 to 88 deg (replica_loop bench).
+is skewed by sizing to trip near 0.52 vdd. The replica voltage is 0.627 V at tt (the model
+parameter set of commit 2a0a057). In the CI run of commit 7f8024b the offset bench gave a replica-to-trip offset
+of at most 1.03 mV at every corner and 5.09 mV in the worst of 60 mismatch samples. As in
+section 5.6.1 of the same work, the bias loop is closed around the first inverter only, because
+the three-stage loop would need a filter far beyond on-chip size (Design notes, "Replica loop
+around three inverters"). Its phase margin was 78.2 to 88.3 deg in the same run (replica_loop
+bench).
 
-A fast ramp makes delay a main error. At 100 MHz the ramp rises to the threshold in about 4.4 ns
-at tt, about 0.14 V/ns (model bench), and the comparator, latch and reset release take 0.59 ns
-at tt and 0.95 ns at slow (osc bench), 10 to 16 % of the half period at the three corners. The
-delay's change with supply and temperature is the largest term of the 3.05 to 3.59 % drift
-(drift bench), and the fixed ramp capacitor and the trim unit were chosen from the measured
-delay so that the trim covers every corner (trim bench).
+A fast ramp makes delay a main error. In the CI run of commit 7f8024b the comparator, latch
+and reset release took 0.59 ns at tt and 0.95 ns at slow (osc bench), 10 to 16 % of the half
+period at the three corners. The ramp takes the remaining 4.4 ns of the half period at tt,
+about 0.14 V/ns. The delay's change with supply and temperature is the largest term of the
+2.84 to 3.55 % drift of the same run (drift bench), and the fixed ramp capacitor and the trim
+unit were chosen from the measured delay so that the trim covers every corner (trim bench).
 
 The replica voltage now also defines the current. The V-to-I converter forces Vrep across one
-rppd, so Vrep cancels between the threshold and the current. Vrep moves from 0.528 V at slow,
-1.08 V to 0.750 V at fast, 1.32 V (offset bench), 42 %, while the frequency at a fixed code
-moves by at most 3.59 % over supply and temperature at each corner (drift bench).
+rppd, so Vrep cancels between the threshold and the current. Vrep moved from 0.528 V at slow,
+1.08 V to 0.750 V at fast, 1.32 V, 42 %, in the sign-off run of commit 9be0330 (offset bench),
+while in the CI run of commit 7f8024b the frequency at a fixed code moved by at most 3.55 % over
+supply and temperature at each corner (drift bench).
+
+Sources of the figures
+----------------------
+
+"CI" below is ``.ci/run`` on a clean clone with an empty HOME, which runs the tcltest suites and
+``signoff run`` on signoff/osc.toml and signoff/core.toml. The CI run of commit 7f8024b took
+29 min 25 s on 8 cores and ended SIGNOFF PASS on both configurations, with 24 of 24 binding rows
+met, the 3 planted faults caught and the 317 tcltest cases passed. Commit 7f8024b differs from
+6e65117 only in documents, and the CI run of 6e65117 gave the same figures. The stretch rows
+drift_tight, delay and cmim_share were missed in both runs. Figures made before commit 6e65117,
+which widened the cascode bias diode to 0.5/1.4, were made on an older circuit, and their row
+names its commit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 30 18
+
+   * - Figure group
+     - Figures
+     - Run
+     - Commit
+   * - Frequency, duty, swing and supply current
+     - freq_typ 100.84 MHz (83.15 and 121.16 MHz at slow and fast), duty, swing, idd 457.1 uA
+     - osc bench at tt, slow and fast, ``signoff run signoff/osc.toml`` in CI
+     - 7f8024b
+   * - Trim span and landing
+     - landing 0.70, 0.18 and 0.59 % at codes 15, 25 and 2, span 20.60 and 32.76 %
+     - trim bench, ``signoff run signoff/osc.toml`` in CI
+     - 7f8024b
+   * - Drift over supply and temperature
+     - 3.10, 3.55 and 2.84 %
+     - drift bench at four supply and temperature points a corner, ``signoff run
+       signoff/osc.toml`` in CI
+     - 7f8024b
+   * - The same on the schematic
+     - 2.74, 2.39 and 2.18 % (Design notes, "Drift after the comparator was resized")
+     - drift bench with ``signoff sim``, schematic core with estimated wire loads
+     - runs for bf413f7, before the drawn core went into the whole IP
+   * - Offset and mismatch offset
+     - offset 0.25 to 1.03 mV, mismatch worst 3.67, 3.82 and 5.09 mV of 20 samples a corner
+     - offset bench, ``signoff run`` of signoff/osc.toml and signoff/core.toml in CI
+     - 7f8024b
+   * - Start-up
+     - frequency error 0.0006, 0.0034 and 0.0011 %, bias_start 98.95 to 100.07 %
+     - startup bench, ``signoff run signoff/osc.toml`` in CI
+     - 7f8024b
+   * - Supply dip, row
+     - 0.003, 0.0005 and 0.011 %
+     - dip bench, ``signoff run signoff/osc.toml`` in CI
+     - 7f8024b
+   * - Supply dips, sweep
+     - the 36 dips and the runs without the fix (Supply dips)
+     - benches/dip_sweep.tcl (``make dips``)
+     - 8dd2331 and earlier, before the 0.5/1.4 diode
+   * - Enable pulse
+     - 49.3, 48.9 and 49.4 %
+     - enable bench, ``signoff run signoff/osc.toml`` in CI
+     - 7f8024b
+   * - Loop delay
+     - td 0.59, 0.95 and 0.42 ns (stretch row delay, missed)
+     - osc bench (td_ns), ``signoff run signoff/osc.toml`` in CI. The delay bench has no row
+       and was not run.
+     - 7f8024b
+   * - Jitter
+     - 9.76 ps at tt (stretch, estimate from .noise)
+     - jitter bench, ``signoff run signoff/osc.toml`` in CI
+     - 7f8024b
+   * - Saturation headroom at slow
+     - 36.2 mV at the code-31 peak, 49.6 mV at the crossing
+     - headroom bench, ``signoff run signoff/osc.toml`` in CI
+     - 7f8024b
+   * - Headroom at the low-supply crossings
+     - 33 mV least at the crossing, -63 and -14 mV at the peak (signoff/pending)
+     - headroom bench at those crossings with ``signoff sim``
+     - 6e65117
+   * - Cascode bias diode widths
+     - the xcb width table (Design notes, "Cascodes out of saturation at the crossing")
+     - headroom bench at slow and the low-supply crossings with ``signoff sim``, only xcb's
+       width changed
+     - 5ec4502
+   * - Crossings of the corners
+     - every figure of that page, including td_ns at the crossings
+     - ``make crossings``
+     - 0fd4a14, before the 0.5/1.4 diode
+   * - Ramp start
+     - V0 0.48, 0.58 and 0.54 % of Vtrip; 1.04 % at ss, 27 C, bcs, 1.08 V
+     - core_ramp bench in CI; at the crossing, core_ramp with ``signoff sim``
+     - 7f8024b; the crossing on 5c0cbe3 and 6e65117
+   * - Ramp capacitance
+     - cap_cmim share 74.8, 77.8 and 72.0 %, 720 fF at tt
+     - ramp_cap bench, ``signoff run signoff/osc.toml`` in CI
+     - 7f8024b
+   * - Loop phase margins
+     - V-to-I 71.0 to 72.6 deg, replica 78.2 to 88.3 deg, a0_db and fp2_mhz
+     - vtoi_loop and replica_loop benches, ``signoff run signoff/osc.toml`` in CI
+     - 7f8024b
+   * - Model agreement
+     - 0.15, 0.22 and 0.19 % at mid code, 0.33 and 0.17 % at codes 0 and 31, 100.69 MHz
+     - model bench, ``signoff run signoff/osc.toml`` in CI
+     - 7f8024b
+   * - Model parameter sets
+     - the parameter table and its agreement of 0.15, 0.19 and 0.14 %
+     - ``make model-params``
+     - 2a0a057 (circuit of 6e65117)
+   * - Trim-search logic
+     - failures 0 with codes 16, 3 and 25, reset unknowns 0
+     - trimlogic and reset benches, ``signoff run signoff/osc.toml`` in CI
+     - 7f8024b
+   * - The same, per case
+     - clk 100.57, 100.00 and 100.00 MHz (Trim-search logic, "Verification")
+     - ``signoff sim signoff/osc.toml trimlogic``
+     - 382f5d2
+   * - Flow timing and size
+     - setup slack 2.95 ns, hold slack 0.12 ns, 0 violations, 469 cells, 6686 um²
+     - flow bench, ``signoff run signoff/osc.toml`` in CI
+     - 7f8024b, the same in the CI runs of 6e65117 and d8b3edd
+   * - Layout area and wiring capacitance
+     - 14 239 um², 435.6 fF
+     - ``signoff run signoff/core.toml`` in CI (osc_core.area_um2, osc_core.wiring_fF)
+     - 7f8024b, the same in the CI run of 8dd2331
+   * - Curves
+     - the four curves of "Curves"
+     - ``make curves`` from the CI run folders and ``signoff sim`` trim runs of 8dd2331, and
+       ``make temp-sweep``
+     - 8dd2331 and 0fd4a14, before the 0.5/1.4 diode
+   * - Replica voltage over the corners
+     - 0.528 to 0.750 V (Port note)
+     - offset bench (vrep_v) in the sign-off run
+     - 9be0330, before the bias and diode changes
+   * - Ramp time and slope at tt
+     - 4.4 ns, 0.14 V/ns (Port note)
+     - worked out from the osc bench's frequency and td at tt and the trip point of the model
+       parameter set
+     - 7f8024b and 2a0a057
+   * - Time-step study
+     - the step errors and CPU times of the Time-step study
+     - ``make steps``
+     - b4385f0 to 37cc897, before the 0.5/1.4 diode
+   * - CI wall time and bench times
+     - README, "Simulation time"
+     - ``/usr/bin/time -v .ci/run`` and ``make times``
+     - as named in that section

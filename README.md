@@ -54,76 +54,29 @@ supply dip the clock comes back to its frequency (doc/dips.rst).
 
 ## Results
 
-Every figure below comes from the CI run on a clean clone of commit 6e65117 with an empty HOME
-(2026-12-24), in which `signoff run signoff/osc.toml` and `signoff run signoff/core.toml` ended
-SIGNOFF PASS, and names its bench. The CI run of commit 7f8024b, with the same circuits and
-benches, gave every figure alike. The stretch rows drift_tight, delay and cmim_share are
-missed there, as signoff/pending says, and a missed stretch row does not fail sign-off.
-In every whole-IP bench and in offset, osc_core is the netlist extracted from its drawn layout.
-The bias, V-to-I and latch blocks are schematics with estimated wire loads, because they are not
-drawn, and signoff therefore labels these figures as schematic ones. The V-to-I and replica loop
-benches simulate their blocks alone (schematic V-to-I, extracted core). The model rows compare
-the Verilog-A model with those transistors, and the logic rows judge the RTL (Icarus, around the
-model) and its routed layout (OpenROAD).
+The CI run of commit 7f8024b on a clean clone with an empty HOME ended SIGNOFF PASS for both
+signoff/osc.toml and signoff/core.toml. All 24 binding rows were met, the 3 planted faults were
+caught and the 317 tcltest cases passed. The CI run of commit 6e65117, whose circuits and benches
+are the same, gave the same figures. Three stretch rows were missed in both runs: drift_tight,
+delay and cmim_share. A stretch row is printed and gates nothing, and signoff/pending lists the
+three with their attempts. Some headline figures of that run:
 
-| row | limit | tt | slow | fast | bench |
+| figure | limit | tt | slow | fast | bench |
 | --- | --- | --- | --- | --- | --- |
-| freq_typ (mid code) | 95 to 105 MHz | 100.84 | (83.15) | (121.16) | osc |
-| duty | 45 to 55 % | 50.74 | 50.95 | 50.62 | osc |
-| swing | at least 95 % | 102.9 | 108.2 | 101.4 | osc |
-| idd | at most 500 uA | 457.1 | (295.8) | (674.4) | osc |
-| trim_landing (1.2 V, 27 C) | at most 1 % | 0.70 (code 15) | 0.18 (code 25) | 0.59 (code 2) | trim |
-| span_low (own row, 1.2 V, 27 C) | at least 20 % | 20.60 | | | trim |
-| span_high (own row, 1.2 V, 27 C) | at least 20 % | 32.76 | | | trim |
-| drift | at most 4 % | 3.10 | 3.55 | 2.84 | drift |
-| drift_tight (stretch) | at most 1.5 % | 3.10 | 3.55 | 2.84 | drift |
-| offset | at most 10 mV | 0.25 | 0.96 | 1.03 | offset |
-| offset_mismatch (20 samples a corner) | at most 10 mV | worst 3.67 | worst 3.82 | worst 5.09 | offset |
-| startup | at most 2 % | 0.0006 | 0.0034 | 0.0011 | startup |
-| bias_start | 90 to 110 % | 100.07 | 98.95 | 100.01 | startup |
-| vtoi_stability | at least 45 deg | 71.4 | 72.6 | 71.0 | vtoi_loop |
-| replica_stability | at least 45 deg | 78.2 | 86.3 | 88.3 | replica_loop |
-| saturation (code 31, at the peak) | at least 0 mV | | 36.2 (xvtoi.xm8); 49.6 at the crossing | | headroom |
-| jitter (stretch, estimate from .noise) | at most 10 ps | 9.76 | | | jitter |
-| enable_pulse (own row) | at least 45 % | 49.3 | 48.9 | 49.4 | enable |
-| supply_dip (own row) | at most 2 % | 0.003 | 0.0005 | 0.011 | dip |
-| delay (own row, stretch) | at most 0.32 ns | 0.59 | 0.95 | 0.42 | osc |
-| ramp_start (own row, stretch) | -1 to 1 % | 0.48 | 0.58 | 0.54 | core_ramp |
-| cmim_share (own row, stretch) | at least 75 % | 74.8 | 77.8 | 72.0 | ramp_cap |
-| model_agreement (model against transistors, mid code) | at most 2 % | 0.15 | 0.22 | 0.19 | model |
-| model agreement at codes 0 and 31 (printed, no row) | | 0.33, 0.17 | | | model |
-| model_freq_typ (model, mid code) | 95 to 105 MHz | 100.69 | | | model |
-| trim_logic (RTL around the model) | at most 0 failures | 0 (codes 16, 3 and 25 for the typical parameter set, as it is and with R scaled by 0.81 and 1.21) | | | trimlogic |
-| reset_known (Icarus) | at most 0 | 0 | | | reset |
-| flow_setup (slow and fast Liberty, 7.5 ns, 5 % derate) | at least 0 ns | 2.95 | | | flow |
-| flow_hold | at least 0 ns | 0.12 | | | flow |
-| flow_route | at most 0 violations | 0 | | | flow |
+| frequency at mid code (MHz) | 95 to 105 at tt | 100.84 | (83.15) | (121.16) | osc |
+| error after trim (%) | at most 1 | 0.70 (code 15) | 0.18 (code 25) | 0.59 (code 2) | trim |
+| drift over supply and temperature (%) | at most 4 | 3.10 | 3.55 | 2.84 | drift |
+| supply current (uA) | at most 500 at tt | 457.1 | | | osc |
+| worst mismatch offset, 20 samples (mV) | at most 10 | 3.67 | 3.82 | 5.09 | offset |
+| period jitter, stretch (ps) | at most 10 | 9.76 | | | jitter |
 
-Figures in parentheses are printed for information only, because their row is judged at tt
-alone. An empty cell is not run at that corner. The drift figures are the worst of the four
-supply and temperature crossings at each process corner. The replica loop is closed around the
-first inverter of the replica (doc/design_notes.rst), so replica_loop's a0_db (29 to 32 dB) and
-fp2_mhz (89 to 204 MHz) describe that stage. The drawn core alone (signoff/core.toml) passes DRC
-and LVS, and its row core_offset_mismatch reads 5.09 mV on the extracted core, worst of 20 samples
-at each of tt, slow and fast (limit 10 mV), the same samples as offset_mismatch.
-
-Before the core was drawn, the schematic with estimated wire loads gave a drift of 2.74 % at slow,
-2.39 % at tt and 2.18 % at fast (drift bench with `signoff sim`). The drawn comparator is slower
-than its schematic, which accounts for most of the difference (doc/design_notes.rst). Each
-block's shortest bench was also run at the crossings of process, passives, supply and
-temperature (doc/crossings.rst, `make crossings` on commit 0fd4a14). There, the ramp cascode
-leaves saturation at the ramp's peak at three low-supply crossings, and the stretch row
-ramp_start reads 1.04 % at ss with bcs passives, 1.08 V. Read at the ramp's crossing, which sets
-the period, the cascodes of the resistor branch and of ramp A lacked 59 mV at ff, 85 C with bcs
-passives, 1.08 V (headroom bench on commit baa46f5). With the cascode bias diode widened from 0.3
-to 0.5 um (commit 6e65117), every device is saturated at the crossing at every crossing, 33 mV
-least, while the peak, after the crossing, still misses at ff, 85 C, bcs and at ss, 27 C, bcs
-(doc/design_notes.rst, "Cascodes out of saturation at the crossing"). Both misses are listed in
-signoff/pending. An earlier trim_landing miss at fast transistors with slow passives came from a
-false state of the bias start-up, which is mended (doc/design_notes.rst). The supply dips of
-doc/dips.rst were run with benches/dip_sweep.tcl. signoff/pending lists every row that is not
-met, and CI prints that list. doc/datasheet.rst gives the same figures as a reference manual,
-with the curves of doc/curves/ and the model's parameters.
+Figures in parentheses are printed for information only. In the whole-IP benches osc_core is
+the netlist extracted from its drawn layout, while the bias, V-to-I and latch blocks, which are
+not drawn, are schematics with estimated wire loads. doc/datasheet.rst gives every figure, and
+its section "Sources of the figures" names the run and commit behind each group. That includes
+the sweeps made before the 0.5/1.4 cascode bias diode of commit 6e65117 (the crossings, the
+supply dips and the curves). The crossing misses that remain, saturation at the ramp's peak at
+two low-supply crossings and ramp_start at one, are listed in signoff/pending, which CI prints.
 
 ## Set-up and use
 
