@@ -15,7 +15,7 @@ RUNS := $(foreach bench,$(BLOCK_BENCHES),$(addprefix $(bench)-,$(CROSSINGS))) \
 # long runs first, so the two slots finish together
 RUN_ORDER := $(filter trim-%,$(RUNS)) $(filter osc-%,$(RUNS)) $(filter-out trim-% osc-%,$(RUNS))
 
-.PHONY: all osc test test-logic check bench layout layout-png model model-params dips clean crossings curves temp-sweep steps times
+.PHONY: all osc test test-logic check bench layout layout-png model model-params dips clean crossings curves wake-curve temp-sweep steps times
 
 all: osc
 
@@ -77,6 +77,11 @@ times:
 # datasheet curves from a sign-off run of $(CONFIG) and the temperature sweep
 curves:
 	tclsh plots/curves.tcl -run build/signoff/osc -sweep build/temp_sweep
+
+# datasheet wake-up curve from the wake bench at tt of a sign-off run or a signoff sim
+WAKE_RUN ?= build/signoff/osc
+wake-curve:
+	tclsh plots/wake.tcl -run $(WAKE_RUN)
 
 check: test layout model
 	cat signoff/pending

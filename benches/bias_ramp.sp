@@ -7,8 +7,8 @@ vsup sup 0 pwl(0 0 1u {vdd})
 rsup sup sup_r 10
 lsup sup_r vdd 1n
 
-xbias vdd 0 nbias osc_bias
-xvtoi vdd 0 nbias vref x x iramp_a iramp_b osc_vtoi
+xbias vdd 0 0 vdd nbias osc_bias
+xvtoi vdd 0 0 vdd nbias vref x x iramp_a iramp_b rep_in osc_vtoi
 
 * replica voltage and ramps follow the supply
 evref vref 0 sup 0 0.55

@@ -8,7 +8,7 @@ ven en_drv 0 pwl(0 0 20n 0 20.1n {vdd})
 
 * a second core whose comparator a is held at its trip point for dc only
 vnoise vdd_noise 0 {vdd}
-xcore_noise vdd_noise 0 vrep_noise vrep_noise cmp_in ramp_off 0 vdd_noise
+xcore_noise vdd_noise 0 rep_noise vrep_noise cmp_in ramp_off 0 vdd_noise
 + vdd_noise 0 0 0 0 cmp_out cmp_off osc_core
 xload_noise load_out cmp_out vdd_logic vdd_logic 0 sg13g2_nand2_1
 * A resistor closes the loop at dc only. An inductor here stalled the transient with the
@@ -18,8 +18,8 @@ chold cmp_in drive 1m
 vdrive drive 0 dc 0 ac 1
 
 * a second bias and v-to-i pair whose ramp a current flows into a sense resistor
-xbias_noise vdd_noise 0 nbias_noise osc_bias
-xvtoi_noise vdd_noise 0 nbias_noise vrep_noise x_noise x_noise iramp_noise iramp_off osc_vtoi
+xbias_noise vdd_noise 0 0 vdd_noise nbias_noise osc_bias
+xvtoi_noise vdd_noise 0 0 vdd_noise nbias_noise vrep_noise x_noise x_noise iramp_noise iramp_off rep_noise osc_vtoi
 rsense iramp_noise hold 100
 vhold hold 0 {0.3*vdd}
 voff iramp_off 0 {0.3*vdd}

@@ -2,17 +2,26 @@ lappend auto_path [file join [pwd] tcl]
 package require oscmeas
 package require blockmodel
 
-proc model_deck {setup parameters code data} {
-    set values [lmap name [oscmeas::model_names] {
+# the latch's wake count, the model's default
+set wake_count 32
+
+proc model_lines {setup parameters title} {
+    set names [concat [oscmeas::model_names] tstart]
+    set values [lmap name $names {
         format %s=%s $name [blockmodel::number [dict get $parameters $name]]
     }]
-    set lines [list "Verilog-A model at trim code $code from its operating point, en raised at 20 ns"]
+    set lines [list $title]
     lappend lines {*}[blockmodel::includes $setup {header stdcell}] \
         ".model osc osc_top [join $values]" \
         [oscmeas::model_harness [oscmeas::read_text [dict get $setup harness]]] \
         "" \
-        "vsup sup 0 {vdd}" \
-        "ven en_drv 0 pwl(0 0 20n 0 20.1n {vdd})"
+        "vsup sup 0 {vdd}"
+}
+
+proc model_deck {setup parameters code data} {
+    set lines [model_lines $setup $parameters \
+        "Verilog-A model at trim code $code from its operating point, en raised at 20 ns"]
+    lappend lines "ven en_drv 0 pwl(0 0 20n 0 20.1n {vdd})"
     set stop [oscmeas::trim_stop $code]
     join [concat $lines [blockmodel::control [list \
         "pre_osdi [dict get $setup osdi]" \
@@ -23,11 +32,45 @@ proc model_deck {setup parameters code data} {
         "wrdata $data v(sup) v(en) v(clk)"]]] \n
 }
 
+# wake at mid code from the operating point with pd high, en high and pd lowered at 20 ns
+
+proc wake_control {setup} {
+    set vdd [blockmodel::number [dict get $setup vdd]]
+    list "alterparam pd_start=1" "reset" "alter @vpd\[pwl\] = \[ 0 $vdd 20n $vdd 20.1n 0 \]"
+}
+
+proc model_wake_deck {setup parameters stop data} {
+    set lines [model_lines $setup $parameters \
+        "Verilog-A model at mid code from its operating point with pd high, pd lowered at 20 ns"]
+    lappend lines "ven en_drv 0 {vdd}"
+    join [concat $lines [blockmodel::control [concat \
+        [list "pre_osdi [dict get $setup osdi]"] [wake_control $setup] [list \
+        "save v(sup) v(pd) v(clk)" \
+        "tran 2p $stop 0 10p" \
+        "wrdata $data v(sup) v(pd) v(clk)"]]]] \n
+}
+
+proc transistor_wake_deck {setup stop data} {
+    set lines [list "whole IP at mid code from its operating point with pd high, pd lowered at 20 ns"]
+    lappend lines {*}[blockmodel::includes $setup {header netlist stdcell}] \
+        [string trim [oscmeas::strip_includes [dict get $setup top]]] \
+        {*}[blockmodel::includes $setup harness] \
+        "" \
+        "vsup sup 0 {vdd}" \
+        "ven en_drv 0 {vdd}" \
+        ".option method=gear reltol=1e-4"
+    # 40p, the wake bench's maximum time step
+    join [concat $lines [blockmodel::control [concat [wake_control $setup] [list \
+        "save v(sup) v(pd) v(clk)" \
+        "tran 2p $stop 0 40p" \
+        "wrdata $data v(sup) v(pd) v(clk)"]]]] \n
+}
+
 # each ngspice runs on one thread, so the three codes at tt take three cores
 set parallel 3
 
-# model and transistors through the same harness at each code
-proc compare {setup folder parameters codes} {
+# model and transistors through the same harness at each code, and woken at mid code
+proc compare {setup folder parameters codes stop transistor_wake} {
     set transistors {}
     set models {}
     foreach code $codes {
@@ -41,8 +84,17 @@ proc compare {setup folder parameters codes} {
         oscmeas::write_text $base.sp [model_deck $setup $parameters $code $base.txt]
         lappend models $base
     }
+    set wake [file join $folder wake]
+    set model_wake [file join $folder model_wake]
+    file delete $wake.txt $model_wake.txt
+    oscmeas::write_text $model_wake.sp [model_wake_deck $setup $parameters $stop $model_wake.txt]
+    set wakes {}
+    if {$transistor_wake} {
+        oscmeas::write_text $wake.sp [transistor_wake_deck $setup $stop $wake.txt]
+        lappend wakes $wake
+    }
     # the transistor runs are the long ones, so they start first
-    oscmeas::run_decks [concat $transistors $models] $::parallel
+    oscmeas::run_decks [concat $transistors $wakes $models [list $model_wake]] $::parallel
 
     set columns {v(sup) v(en) v(clk)}
     set result {}
@@ -52,6 +104,13 @@ proc compare {setup folder parameters codes} {
         puts stderr [format "code %2d: model %.4f MHz, transistors %.4f MHz" $code $model $transistor]
         dict set result $code [dict create model $model transistor $transistor \
             agree [oscmeas::agreement $model $transistor]]
+    }
+
+    set columns {v(sup) v(pd) v(clk)}
+    dict set result wake [dict create \
+        model [oscmeas::measure_file $model_wake.txt $columns blockmodel::wake_time]]
+    if {$transistor_wake} {
+        dict set result wake transistor [oscmeas::measure_file $wake.txt $columns blockmodel::wake_time]
     }
     return $result
 }
@@ -64,9 +123,10 @@ proc main {} {
         error "$folder: ngspice cannot write to a path with spaces"
     }
     set corner [oscmeas::setting SIGNOFF_CORNER]
+    set header [file normalize [oscmeas::setting SIGNOFF_HEADER]]
     set stdcell [file join [oscmeas::setting PDK_ROOT] ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
     set setup [dict create \
-        header [file normalize [oscmeas::setting SIGNOFF_HEADER]] \
+        header $header \
         netlist [file normalize [oscmeas::setting SIGNOFF_NETLIST]] \
         stdcell $stdcell \
         harness [file join $root benches harness.inc] \
@@ -87,20 +147,32 @@ proc main {} {
             [expr {[dict get $ramp delay] eq "" ? "none" : [format "%.4f ns" [expr {[dict get $ramp delay] * 1e9}]]}]]
     }
 
-    set codes [expr {$corner eq "tt" ? {16 0 31} : {16}}]
-    set compared [compare $setup $folder $parameters $codes]
-    set mid [dict get $compared 16]
-    set ends [dict remove $compared 16]
-
+    # the wake runs end four periods after the model's first rising edge
     set c16 [oscmeas::code_capacitance $parameters 16]
     set swing [expr {[dict get $parameters vtrip] - [dict get $parameters v0]}]
     set ramp_time [expr {[dict get $parameters r] * $c16 * $swing / [dict get $parameters vrep]}]
+    set period [expr {2.0 * ($ramp_time + [dict get $parameters td])}]
+    set stop [format %.4gn [expr {1e9 * (20e-9 + [dict get $parameters tstart] \
+        + ($::wake_count + 4.5) * $period)}]]
+    dict set setup vdd [dict get [oscmeas::header_conditions [oscmeas::read_text $header]] vdd]
+
+    set codes [expr {$corner eq "tt" ? {16 0 31} : {16}}]
+    # the transistors' wake, for information, is run where the end codes are; the wake bench
+    # gives it at every corner
+    set compared [compare $setup $folder $parameters $codes $stop [expr {$corner eq "tt"}]]
+    set mid [dict get $compared 16]
+    set wake [dict get $compared wake]
+    set ends [dict remove $compared 16 wake]
     set lines [list \
         [format "freq_mhz = %.6g" [dict get $mid model]] \
         [format "agree_pct = %.6g" [dict get $mid agree]] \
         [format "transistor_freq_mhz = %.6g" [dict get $mid transistor]]]
     dict for {code end} $ends {
         lappend lines [format "agree_code%d_pct = %.6g" $code [dict get $end agree]]
+    }
+    lappend lines [format "wake_ns = %.6g" [expr {[dict get $wake model] * 1e9}]]
+    if {[dict exists $wake transistor]} {
+        lappend lines [format "transistor_wake_ns = %.6g" [expr {[dict get $wake transistor] * 1e9}]]
     }
     lappend lines \
         [format "r_ohm = %.6g" [dict get $parameters r]] \
@@ -115,6 +187,7 @@ proc main {} {
     lappend lines \
         [format "td_ns = %.6g" [expr {[dict get $parameters td] * 1e9}]] \
         [format "td_code31_ns = %.6g" [expr {[dict get $figures delays 31] * 1e9}]] \
+        [format "tstart_ns = %.6g" [expr {[dict get $parameters tstart] * 1e9}]] \
         [format "ramp_ns = %.6g" [expr {$ramp_time * 1e9}]] \
         [format "replica_v = %.6g" [dict get $figures replica]] \
         [format "iramp_ua = %.6g" [expr {[dict get $figures iramp] * 1e6}]] \
@@ -123,7 +196,7 @@ proc main {} {
         [format "vdd_ip_v = %.6g" [dict get $figures supply]]
     puts [join $lines \n]
 
-    set values [lmap name [oscmeas::model_names] {
+    set values [lmap name [concat [oscmeas::model_names] tstart] {
         format "%s = %.7g" $name [dict get $parameters $name]
     }]
     oscmeas::write_text [file join $folder params.txt] [join $values \n]\n

@@ -8,14 +8,14 @@ lsup sup_r vdd 1n
 vref vref 0 {0.55*vdd}
 
 * first copy, ramps held at their peak (trip point plus about 40 mV)
-xbias vdd 0 nbias osc_bias
-xvtoi vdd 0 nbias vref x x iramp_a iramp_b osc_vtoi
+xbias vdd 0 0 vdd nbias osc_bias
+xvtoi vdd 0 0 vdd nbias vref x x iramp_a iramp_b rep_in osc_vtoi
 vramp_a iramp_a 0 {0.585*vdd} ac 1
 vramp_b iramp_b 0 {0.585*vdd}
 
 * second copy charging two 0.4 pF ramps in turn, 7 ns each
-xbias2 vdd 0 nbias2 osc_bias
-xvtoi2 vdd 0 nbias2 vref x2 x2 ramp_a ramp_b osc_vtoi
+xbias2 vdd 0 0 vdd nbias2 osc_bias
+xvtoi2 vdd 0 0 vdd nbias2 vref x2 x2 ramp_a ramp_b rep_in2 osc_vtoi
 xcap_a ramp_a 0 cap_cmim w=16.3u l=16.3u
 xcap_b ramp_b 0 cap_cmim w=16.3u l=16.3u
 xrst_a ramp_a rst_a 0 0 sg13_lv_nmos w=4u l=0.13u ng=2

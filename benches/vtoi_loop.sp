@@ -6,8 +6,8 @@ vsup sup 0 {vdd}
 rsup sup sup_r 10
 lsup sup_r vdd 1n
 
-xbias vdd 0 nbias osc_bias
-xvtoi vdd 0 nbias vref fb x iramp_a iramp_b osc_vtoi
+xbias vdd 0 0 vdd nbias osc_bias
+xvtoi vdd 0 0 vdd nbias vref fb x iramp_a iramp_b rep_in osc_vtoi
 
 * replica voltage, and ramps held near the trip point
 vref vref 0 {0.55*vdd}

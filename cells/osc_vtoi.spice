@@ -1,4 +1,4 @@
-.subckt osc_vtoi vdd vss nbias vref fb x iramp_a iramp_b
+.subckt osc_vtoi vdd vss off off_n nbias vref fb x iramp_a iramp_b rep_in
 
 * ota, output at the vref side
 * 8/2: weak inversion keeps the tail above 0.1 V, 16 um2 for offset
@@ -17,7 +17,9 @@ xm5 tail nbias vss vss sg13_lv_nmos w=4u l=2u
 * xst1 pulls pgate down while x is far below vref and sits at vgs = 0 once
 * the loop has settled.
 * 2/1: a few uA with x 0.4 V below vref, under 1 nA settled
-xst1 pgate vref x vss sg13_lv_nmos w=2u l=1u
+xst1 pgate vref st_src vss sg13_lv_nmos w=2u l=1u
+* 2/0.13: series switch, open in power-down, where pgate and vref are both high
+xst1_on st_src off_n x vss sg13_lv_nmos w=2u l=0.13u
 
 * pass device and resistor
 * 140/1: |vov| under 0.1 V holds pgate above 0.5 V at slow
@@ -44,14 +46,31 @@ xcb_src cb_n pgate vdd vdd sg13_lv_pmos w=5u l=1u
 xcb_nd cb_n cb_n vss vss sg13_lv_nmos w=2u l=2u
 xcb_ns vcas cb_n vss vss sg13_lv_nmos w=2u l=2u
 * 0.5/1.4: splits the headroom between mirror and cascode so that both stay saturated at the
-* ramp's crossing at every crossing of process, passives, supply and temperature (33 mV least, at
+* ramp's crossing at every crossing of process, passives, supply and temperature (32 mV least, at
 * ff, 85 C, bcs, 1.08 V), with 36 mV left at the code-31 peak at slow; 0.3 left the cascodes
 * 59 mV short at the crossing at ff, 85 C, and 0.9 the mirrors short everywhere
-xcb vcas vcas vdd vdd sg13_lv_pmos w=0.5u l=1.4u
+xcb vcas vcas cb_src vdd sg13_lv_pmos w=0.5u l=1.4u
+* 5/0.13: series switch, open in power-down, about 2 mV at the diode's 3.5 uA
+xcb_on cb_src off vdd vdd sg13_lv_pmos w=5u l=0.13u
+
+* power-down
+* pgate is pulled to vdd, which stops the pass device and the mirrors. vcas is pulled low with
+* the diode's source open, so the cascodes are fully on at wake and x follows pgate at once;
+* held at vdd, vcas came down on the diode's few uA and xst1 drove pgate far past its level.
+* The replica input is disconnected from vref and pulled low, so the replica draws no current
+* and its loop charges vref to vdd. At wake xst1 then pulls pgate down.
+* 1/0.13: static levels, no speed needed
+xoff_pgate pgate off_n vdd vdd sg13_lv_pmos w=1u l=0.13u
+xoff_vcas vcas off vss vss sg13_lv_nmos w=1u l=0.13u
+* 1/0.13 each: a gate load only, so the switch adds no dc error to the replica
+xrep_n vref off_n rep_in vss sg13_lv_nmos w=1u l=0.13u
+xrep_p vref off rep_in vdd sg13_lv_pmos w=1u l=0.13u
+xoff_rep rep_in off vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * wire loads
 xw1 pgate vss cparasitic c=10f
 xw2 x vss cparasitic c=5f
+xw_rep rep_in vss cparasitic c=3f
 xw3 tail vss cparasitic c=2f
 xw4 load vss cparasitic c=2f
 xw5 vcas vss cparasitic c=5f

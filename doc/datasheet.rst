@@ -21,6 +21,7 @@ Port        Direction Description
 vdd         supply    1.08 to 1.32 V
 vss         supply    ground
 en          input     high runs the clock, low stops it low (CMOS level from a kit cell)
+pd          input     high powers the IP down, overrides en (CMOS level from a kit cell)
 trim4..0    input     static trim code, a higher code gives a higher frequency
 clk         output    rail-to-rail clock, sized to drive a kit sg13g2_buf_8
 =========== ========= ===================================================================
@@ -46,6 +47,26 @@ replica and the V-to-I converter stay on. When en rises, ramp B starts and the f
 edge follows one half period later. When en falls, the run bit is cleared during the next high
 phase, that phase ends normally, and clk stays low. No clk pulse is shorter than a half period
 for any phase of en (enable bench, shortest pulse 48.9 to 49.4 % of the period).
+
+Power-down. pd high first acts as en low: the run bit is cleared in the next high phase, that
+phase ends normally and clk stays low. Once the latch output is low with the run bit clear, at
+most one period after pd rises, the latch raises its internal off signal, which switches off the
+bias, the V-to-I converter and the replica. Both ramps are then held in reset, clk is low, and
+the supply current is leakage only. The trim pins must stay static.
+
+Wake-up. When pd falls, the bias and the V-to-I converter start at once and the oscillator runs
+with clk held low, while the replica voltage settles from the supply. A count of 32 cycles in the
+latch then releases clk, whose first edge is a rising one followed by a whole high phase. Every
+period from the first one on is within 2 % of the settled period (wake bench). If en is low when
+the count ends, clk stays low, and the first rising edge follows one half period after en rises,
+as it does without a power-down. The count runs whatever en is, and it starts again if pd rises
+during it.
+
+.. figure:: curves/wake.png
+
+   Wake bench at tt: pd high at the operating point until 20 ns, then a 100 ns power-down taken
+   while running. Above, pd, clk, the replica voltage vrep and the V-to-I node x; below, the
+   frequency of each clk period.
 
 Power-up. The bias is a self-biased beta multiplier with a start-up branch that releases itself.
 At power-up with en low, the latch and the run bit may start in either state, so at most one
@@ -213,12 +234,20 @@ model/osc_top.va has the ports of osc_top. A phase state integrates the rate
 through a ddt branch, and clk is a smooth rail-to-rail function of that phase. The capacitance
 C(code) is the ramp capacitance at code 31 plus what each cleared bit adds, bit by bit, so a
 switch that slips shows in the model. en low holds the phase and clk low, and en high starts
-with the half period of ramp B. The model uses no cross, timer, transition, idtmod or absdelay.
+with the half period of ramp B. pd high acts as en low. When pd falls, the model waits tstart,
+the start of the bias and the V-to-I converter, then runs wake_count = 32 cycles with clk held
+low and lets clk through at the next rising edge, or at en if en is low then. The model uses
+no cross, timer, transition, idtmod or absdelay.
 
 The model bench measures the parameters from block simulations at the corner in the same run
 (tcl/blockmodel): R and Vrep from the V-to-I block, Vtrip and V0 from the core, C(code) from the
 ramp with the extracted core's capacitance, and td from the core and latch run at mid code, as
-the delay from a ramp's crossing to its partner's release. Each code's capacitance also carries
+the delay from a ramp's crossing to its partner's release. tstart is the time from off falling
+to the ramp current's first coming within 2 % of its settled value, in a run of the bias, the
+V-to-I converter and the replica from their operating point with off high. The transistors'
+count is a charge pump of about 30 cycles, not an exact 32, and their first cycles run fast
+while vrep settles from vdd, so the model's wake time is an estimate that the bench prints
+beside the transistors' at tt. Each code's capacitance also carries
 the change of that delay with its own ramp slope, because the comparator is quicker on a
 steeper ramp. No parameter is read from a whole-IP run. The bench then runs the model and the
 whole IP through the same harness at mid code, and at tt also at codes 0 and 31. The trimlogic

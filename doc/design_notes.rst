@@ -832,3 +832,95 @@ Fix
    Every read starts at -1 V, and the least margin starts at -1 V until a device is listed,
    so a failed read or an empty list prints -1000 mV and fails the row. tests/headroom.test
    runs the bench at slow with one device name garbled and expects a failure that names it.
+
+Power-down without a change to the core
+---------------------------------------
+
+Symptom
+   Power-down must stop the replica, whose first inverter draws its crossing current while
+   its input sits at vrep. A series switch in the replica's inverter would have to appear in
+   both comparators too, which changes the drawn and extracted core and the matching that
+   the offset rows rest on.
+
+Cause
+   The replica's input is its own pin, rep_in, which osc_top used to join to vrep.
+
+Fix
+   osc_vtoi now joins vref to rep_in through a transmission gate and pulls rep_in low in
+   power-down, so the replica inverter is static and its loop charges vrep to vdd through the
+   416 kohm filter, with no current once charged. osc_core and its layout are unchanged. The
+   other paths are cut as follows: the bias mirror gate is pulled to vdd and nbias to vss, the
+   start-up branch xst2 gets a series switch and its sense node is discharged so that the
+   start-up is armed at every wake, pgate is pulled to vdd, vcas is pulled to vss with the
+   cascode bias diode's source switched open, and the V-to-I start-up clamp xst1 gets a series
+   switch (without it 69 uA flowed at tt, the planted fault start_clamp_unswitched). osc_latch
+   raises off only once q is low with the run bit clear, so both ramps are in reset and no clk
+   pulse is cut short. The plan held pgate at its level and stopped the branches with vcas. A
+   held level does not survive a long power-down, whose state is the operating point with pd
+   high, so pgate is pulled to vdd and xst1 pulls it down at wake, since vref then starts at
+   vdd.
+
+Wake with the cascodes held off
+-------------------------------
+
+Symptom
+   The first wake bench at tt (``signoff sim`` on the uncommitted tree before commit of the
+   power-down circuit, 1.1 us run) released clk after 16 cycles with periods of 4.1 ns that
+   grew to 9.9 ns over 150 ns. x rose to 1.09 V while vref was at 0.66 V.
+
+Cause
+   vcas was pulled to vdd in power-down. At wake it came down on the cascode bias branch's few
+   uA, so the cascodes stayed off, x stayed near ground and xst1 kept pulling pgate down, to
+   0.6 V against 0.73 V settled. When the cascodes turned on, x overshot and the OTA slewed
+   pgate back on its tail current.
+
+Fix
+   vcas is pulled to vss in power-down with the diode's source switched open, so the cascodes
+   are fully on at wake and x follows pgate at once. The same run then gave a first period
+   0.5 % short at tt.
+
+Wake count and vrep settling at slow
+------------------------------------
+
+Symptom
+   With a wake count of 16 cycles, the first period after a long power-down was 23.6 % short
+   at slow (9.21 against 12.05 ns), and the periods came within 2 % of the settled one only
+   about 100 ns later (wake bench with ``signoff sim`` on the working tree before the
+   power-down commit). A tail current three times larger in the V-to-I OTA still left the
+   first period 4.3 % short, and pulling vrep to vss in power-down left the clock without a
+   single edge in the 750 ns run, because the OTA then slews pgate all the way down from vdd
+   (scratch copies of that run, not kept).
+
+Cause
+   vrep starts at vdd after a long power-down and settles through the replica loop, 5 % high
+   200 ns after the wake and 1 % high after 300 ns at slow. The ramp current follows vrep
+   while the comparator trip point is set by its devices, so a high vrep shortens the period
+   by the same share. Vrep cancels between threshold and current only when both are settled.
+
+Fix
+   The count is about 30 cycles, so clk is released once vrep is within about 0.5 % at slow.
+   The wake time stays well inside 1 us. Holding vrep through a long power-down would need a
+   switch in the replica's filter inside osc_core, which was not drawn.
+
+Wake count that doubled the simulation time
+-------------------------------------------
+
+Symptom
+   The osc bench at tt took 190 CPU seconds with a ripple count of six kit flip-flops in the
+   latch against 103 s with the flip-flops taken out (scratch copies of the bench's run
+   folder, run side by side). Every whole-IP bench carries the latch.
+
+Cause
+   Each sg13g2_dfrbp_1 holds 34 transistors, so the six added 204 PSP devices to an IP of
+   about 300, and ngspice evaluates them at every step even while the count is held reset.
+
+Fix
+   A charge pump counts the cycles with four transistors, two cap_cmim and two inverters:
+   a 13.5 fF capacitor is charged to vdd in each high phase of q and shared into a 726 fF one
+   in each low phase, and the larger crosses the inverter's trip after about 30 cycles. The
+   osc bench at tt then took 96 s. The count is not exact, since it rests on the inverter's
+   trip and the capacitor ratio, which the wake bench covers at every corner. The first pump
+   shared its charge through a PMOS alone, which stops conducting once the small capacitor
+   falls to about its threshold. At slow the count had reached only 0.41 V after 43 cycles
+   and clk never started in the run (scratch copy of the wake run at slow, with the count's
+   nodes saved), so the share switch is now a transmission gate.

@@ -269,6 +269,251 @@ test enable-10 {a pulse is measured against the nominal period given} -body {
     rounded [oscmeas::enable_figures $table 20e-9]
 } -result {min_pulse_pct 15.0000 pulses 19}
 
+# power-down
+
+proc held {current {extra {}}} {
+    signals [dict merge [dict create v(sup) {0.0 1.2} v(pd) {0.0 1.2} i(vsup) $current \
+        v(xdut.x) {0.0 0.0}] $extra]
+}
+
+test pd-1 {a steady current is its own mean} -body {
+    rounded [oscmeas::pd_figures [held {0.0 -0.5e-6 400e-9 -0.5e-6}] 100e-9]
+} -result {pd_current_ua 0.5000 change_na 0.0000 node_change_mv 0.0000}
+
+test pd-2 {a falling current reads a negative change} -body {
+    set current {0.0 -2e-6 249.9e-9 -2e-6 250.1e-9 -1e-6 400e-9 -1e-6}
+    set figures [oscmeas::pd_figures [held $current] 100e-9]
+    format "%.2f %.0f" [dict get $figures pd_current_ua] [dict get $figures change_na]
+} -result {1.50 -1000}
+
+test pd-3 {a rising current reads a positive change} -body {
+    set current {0.0 -1e-6 249.9e-9 -1e-6 250.1e-9 -2e-6 400e-9 -2e-6}
+    set figures [oscmeas::pd_figures [held $current] 100e-9]
+    format "%.2f %.0f" [dict get $figures pd_current_ua] [dict get $figures change_na]
+} -result {1.50 1000}
+
+test pd-4 {the current before the window is left out} -body {
+    set current {0.0 -50e-6 89.9e-9 -50e-6 90e-9 -0.2e-6 400e-9 -0.2e-6}
+    dict get [rounded [oscmeas::pd_figures [held $current] 100e-9]] pd_current_ua
+} -result 0.2000
+
+test pd-5 {the node that moves most over the window is read, pd left out} -body {
+    set extra [dict create v(xdut.x) {0.0 0.1 100e-9 0.1 400e-9 0.105} \
+        v(xdut.vrep) {0.0 1.2 100e-9 1.2 400e-9 1.198} v(pd) {0.0 1.2 400e-9 0.0}]
+    dict get [rounded [oscmeas::pd_figures [held {0.0 0.0 400e-9 0.0} $extra] 100e-9]] node_change_mv
+} -result 5.0000
+
+test pd-6 {a window outside the run fails} -body {
+    oscmeas::pd_figures [held {0.0 0.0 400e-9 0.0}] 500e-9
+} -returnCodes error -result {the window from 5e-07 s to 4e-07 s is outside the run}
+
+test pd-8 {a window that ends before the run reads only its own part} -body {
+    set current {0.0 -1e-6 199.9e-9 -1e-6 200e-9 -3e-6 400e-9 -3e-6}
+    format %.2f [dict get [oscmeas::pd_figures [held $current] 100e-9 199e-9] pd_current_ua]
+} -result 1.00
+
+test pd-9 {a window past the end of the run fails} -body {
+    oscmeas::pd_figures [held {0.0 0.0 400e-9 0.0}] 100e-9 500e-9
+} -returnCodes error -result {the window from 1e-07 s to 5e-07 s is outside the run}
+
+test pd-7 {a file without the supply current fails} -setup {
+    set path [makeFile "time v(sup) v(pd)\n0 1.2 1.2\n4e-07 1.2 1.2" pd_missing.txt]
+} -body {
+    oscmeas::measure_file $path {v(sup) v(pd) i(vsup)} [list apply {{table} {oscmeas::pd_figures $table 100e-9}}]
+} -cleanup {
+    removeFile pd_missing.txt
+} -returnCodes error -match glob -result {*pd_missing.txt: no column i(vsup) in the header}
+
+proc long_run {pulses} {
+    signals [dict create v(sup) {0.0 1.2} v(en) {0.0 1.2} \
+        v(pd) {0.0 1.2 19.95e-9 1.2 20.05e-9 0.0 560e-9 0.0} v(clk) [clock_vertices $pulses]]
+}
+
+proc short_run {pulses} {
+    signals [dict create v(sup) {0.0 1.2} v(en) {0.0 0.0 1.95e-9 0.0 2.05e-9 1.2} \
+        v(pd) {0.0 0.0 149.95e-9 0.0 150.05e-9 1.2 249.95e-9 1.2 250.05e-9 0.0 800e-9 0.0} \
+        v(clk) [clock_vertices $pulses]]
+}
+
+# eleven periods of 10 ns before the short power-down
+set running [train 7e-9 {14 10e-9 0.5}]
+
+proc wake_figures {long short} {
+    rounded [oscmeas::wake_figures [long_run $long] [short_run [concat $::running $short]]]
+}
+
+test wake-1 {wake times after each fall of pd, steady periods} -body {
+    wake_figures [train 370e-9 {8 10e-9 0.5}] [train 610e-9 {8 10e-9 0.5}]
+} -result {wake_time_ns 360.0000 wake_long_ns 350.0000 wake_short_ns 360.0000 wake_error_pct 0.0000 period_ns 10.0000 first_high_pct 50.0000 stray_edges 0}
+
+test wake-2 {the longer wake is the long one} -body {
+    dict get [wake_figures [train 420e-9 {8 10e-9 0.5}] [train 610e-9 {8 10e-9 0.5}]] wake_time_ns
+} -result 400.0000
+
+test wake-3 {a long period after the short wake is the worst} -body {
+    set short [train 610e-9 {1 10.3e-9 0.5 1 10.1e-9 0.5 6 10e-9 0.5}]
+    dict get [wake_figures [train 370e-9 {8 10e-9 0.5}] $short] wake_error_pct
+} -result 3.0000
+
+test wake-4 {a short period after the long wake is the worst} -body {
+    set long [train 370e-9 {1 9.6e-9 0.5 1 10.1e-9 0.5 6 10e-9 0.5}]
+    set short [train 610e-9 {1 10.3e-9 0.5 7 10e-9 0.5}]
+    dict get [wake_figures $long $short] wake_error_pct
+} -result 4.0000
+
+test wake-5 {the settled period is the mean of four after six of the short run} -body {
+    set short [short_run [concat [train 7e-9 {6 10e-9 0.5 8 12.5e-9 0.5}] [train 610e-9 {8 12.5e-9 0.5}]]]
+    format %.4f [dict get [oscmeas::wake_figures [long_run [train 370e-9 {8 12.5e-9 0.5}]] $short] period_ns]
+} -result 12.5000
+
+test wake-6 {a short first high phase is read} -body {
+    set long [train 370e-9 {1 10e-9 0.3 7 10e-9 0.5}]
+    dict get [wake_figures $long [train 610e-9 {8 10e-9 0.5}]] first_high_pct
+} -result 30.0000
+
+test wake-7 {an edge while pd is high is a stray one} -body {
+    set short [concat [train 200e-9 {1 10e-9 0.5}] [train 610e-9 {8 10e-9 0.5}]]
+    dict get [wake_figures [train 370e-9 {8 10e-9 0.5}] $short] stray_edges
+} -result 1
+
+test wake-8 {too few edges after the short wake fail} -body {
+    wake_figures [train 370e-9 {8 10e-9 0.5}] [train 700e-9 {4 10e-9 0.5}]
+} -returnCodes error -result {4 rising clk edges after pd falls in the short run, 5 needed}
+
+test wake-9 {too few edges after the long wake fail} -body {
+    wake_figures [train 520e-9 {3 10e-9 0.5}] [train 610e-9 {8 10e-9 0.5}]
+} -returnCodes error -result {3 rising clk edges after pd falls in the long run, 5 needed}
+
+test wake-10 {too few edges before the short power-down fail} -body {
+    set short [short_run [concat [train 77e-9 {7 10e-9 0.5}] [train 610e-9 {8 10e-9 0.5}]]]
+    oscmeas::wake_figures [long_run [train 370e-9 {8 10e-9 0.5}]] $short
+} -returnCodes error -result {7 rising clk edges before pd rises, 11 needed}
+
+test wake-11 {a long run whose pd never falls fails} -body {
+    set long [long_run [train 370e-9 {8 10e-9 0.5}]]
+    dict set long v(pd) [lrepeat [llength [dict get $long time]] 1.2]
+    oscmeas::wake_figures $long [short_run [concat $::running [train 610e-9 {8 10e-9 0.5}]]]
+} -returnCodes error -result {pd never falls}
+
+proc wake_setup {} {
+    dict create header /run/header.spice netlist /run/cells.spice stdcell /kit/stdcell.spice \
+        harness /project/benches/harness.inc top ".include osc_bias.spice\n.subckt osc_top vdd vss\n.ends\n"
+}
+
+test wake_deck-1 {the long run starts powered down and lowers pd at 20 ns} -body {
+    set text [oscmeas::wake_deck [wake_setup] long /run/wake_long.txt]
+    list [regexp -line -inline {^alterparam .*$} $text] [regexp -line -inline {^ven .*$} $text] \
+        [regexp -all -line -inline {^let schedule\[[0-9]\] = .*$} $text] \
+        [regexp -line -inline {^tran .*$} $text]
+} -result {{{alterparam pd_start=1}} {{ven en_drv 0 {vdd}}} {{let schedule[0] = 0} {let schedule[1] = supply} {let schedule[2] = 20n} {let schedule[3] = supply} {let schedule[4] = 20.1n} {let schedule[5] = 0}} {{tran 2p 560n 0 80p}}}
+
+test wake_deck-2 {the short run starts running and powers down from 150 to 250 ns} -body {
+    set text [oscmeas::wake_deck [wake_setup] short /run/wake_short.txt]
+    list [regexp -line -inline {^alterparam .*$} $text] [regexp -line -inline {^let schedule = .*$} $text] \
+        [regexp -line -inline {^let schedule\[6\] = .*$} $text] [regexp -line -inline {^wrdata \S+} $text]
+} -result {{{alterparam pd_start=0}} {{let schedule = vector(10)}} {{let schedule[6] = 250n}} {{wrdata /run/wake_short.txt}}}
+
+test wake_deck-3 {an unknown case and a path with spaces fail} -body {
+    list [catch {oscmeas::wake_deck [wake_setup] medium /run/a.txt} a] $a \
+        [catch {oscmeas::wake_deck [wake_setup] long "/run dir/a.txt"} b] $b
+} -result {1 {wake case medium is not long, short or late} 1 {/run dir/a.txt: ngspice cannot write to a path with spaces}}
+
+test wake_deck-4 {the late run wakes with en low and raises en at 500 ns} -body {
+    set text [oscmeas::wake_deck [wake_setup] late /run/wake_late.txt]
+    list [regexp -line -inline {^alterparam .*$} $text] [regexp -line -inline {^ven .*$} $text]
+} -result {{{alterparam pd_start=1}} {{ven en_drv 0 pwl(0 0 500n 0 500.1n {vdd})}}}
+
+proc late_run {pulses} {
+    signals [dict create v(sup) {0.0 1.2} v(en) {0.0 0.0 499.95e-9 0.0 500.05e-9 1.2} \
+        v(pd) {0.0 1.2 19.95e-9 1.2 20.05e-9 0.0} v(clk) [clock_vertices $pulses]]
+}
+
+test late-1 {the first edge half a period after en, none before} -body {
+    rounded [oscmeas::late_enable_figures [late_run [train 505e-9 {3 10e-9 0.5}]] 10e-9]
+} -result {early_edges 0 en_first_pct 50.0000}
+
+test late-2 {a pulse before en is counted} -body {
+    rounded [oscmeas::late_enable_figures [late_run [concat [train 440e-9 {1 10e-9 0.5}] \
+        [train 507e-9 {3 10e-9 0.5}]]] 10e-9]
+} -result {early_edges 1 en_first_pct 70.0000}
+
+test late-3 {no edge after en fails} -body {
+    oscmeas::late_enable_figures [late_run [train 440e-9 {1 10e-9 0.5}]] 10e-9
+} -returnCodes error -result {no rising clk edge after en rises}
+
+proc pd_case {clock current rise} {
+    signals [dict create v(sup) {0.0 1.2} v(en) {0.0 0.0 1.95e-9 0.0 2.05e-9 1.2} \
+        v(pd) [list 0.0 0.0 $rise 0.0 [expr {$rise + 0.1e-9}] 1.2] v(clk) $clock \
+        i(vsup) [list 0.0 -300e-6 40e-9 [expr {-$current}]]]
+}
+
+proc pd_reference {} {
+    signals [dict create v(sup) {0.0 1.2} v(en) {0.0 0.0 1.95e-9 0.0 2.05e-9 1.2} \
+        v(clk) [clock_vertices [train 7e-9 {4 10e-9 0.5}]]]
+}
+
+proc pd_pulse_figures {clocks currents} {
+    set cases [lmap pulses $clocks current $currents rise {8e-9 9.6e-9} {
+        pd_case [clock_vertices $pulses] $current $rise
+    }]
+    rounded [oscmeas::pd_pulse_figures $cases [pd_reference]]
+}
+
+test pd_pulse-1 {the narrowest pulse of any case, first case narrower} -body {
+    pd_pulse_figures [list [train 7e-9 {1 10e-9 0.3}] [train 7e-9 {1 10e-9 0.5}]] {0.5e-6 1.5e-6}
+} -result {min_pulse_pct 30.0000 pulses 2 period_ns 10.0000 stray_edges 0 end_current_ua 1.5000}
+
+test pd_pulse-2 {the narrowest pulse of any case, second case narrower} -body {
+    pd_pulse_figures [list [train 7e-9 {1 10e-9 0.5}] [train 7e-9 {1 10e-9 0.4}]] {1.5e-6 0.5e-6}
+} -result {min_pulse_pct 40.0000 pulses 2 period_ns 10.0000 stray_edges 0 end_current_ua 1.5000}
+
+test pd_pulse-3 {a low pulse between two high ones counts} -body {
+    dict get [pd_pulse_figures [list [list 7e-9 12e-9 14e-9 19e-9] [train 7e-9 {1 10e-9 0.5}]] \
+        {0.5e-6 0.5e-6}] min_pulse_pct
+} -result 20.0000
+
+test pd_pulse-4 {an edge a period after pd rises is a stray one} -body {
+    dict get [pd_pulse_figures [list [train 7e-9 {1 10e-9 0.5}] [train 7e-9 {3 10e-9 0.5}]] \
+        {0.5e-6 0.5e-6}] stray_edges
+} -result 1
+
+test pd_pulse-5 {a clock left high fails} -body {
+    set high {0.0 0.0 6.975e-9 0.0 7.025e-9 1.2}
+    oscmeas::pd_pulse_figures [list [pd_case $high 0.5e-6 8e-9]] [pd_reference]
+} -returnCodes error -result {clk of case 0 is not low at the end of the run}
+
+test pd_pulse-6 {a case whose pd never rises fails} -body {
+    set table [pd_case [clock_vertices [train 7e-9 {1 10e-9 0.5}]] 0.5e-6 8e-9]
+    dict set table v(pd) [lrepeat [llength [dict get $table time]] 0.0]
+    oscmeas::pd_pulse_figures [list $table] [pd_reference]
+} -returnCodes error -result {pd of case 0 never rises}
+
+test pd_pulse-7 {no case fails} -body {
+    oscmeas::pd_pulse_figures {} [pd_reference]
+} -returnCodes error -result {no case}
+
+proc pd_setup {} {
+    dict create header /run/header.spice netlist /run/cells.spice stdcell /kit/stdcell.spice \
+        harness /project/benches/harness.inc top ".include osc_bias.spice\n.subckt osc_top vdd vss\n.ends\n"
+}
+
+test pd_case-1 {the deck raises pd at the time given, after en} -body {
+    set text [oscmeas::pd_case_deck [pd_setup] 9.6e-9 /run/pd_case_1.txt]
+    list [regexp -all -line {^\.include} $text] [regexp -line -inline {^let schedule\[2\] = .*$} $text] \
+        [regexp -line -inline {^alter @vpd\[pwl\] = schedule$} $text] \
+        [regexp -line -inline {^wrdata \S+} $text] [regexp -line -inline {^tran .*$} $text]
+} -result {4 {{let schedule[2] = 9.6e-9}} {{alter @vpd[pwl] = schedule}} {{wrdata /run/pd_case_1.txt}} {{tran 2p 40n 0 80p}}}
+
+test pd_case-2 {the reference deck leaves pd low} -body {
+    regexp {alter @vpd} [oscmeas::pd_case_deck [pd_setup] "" /run/pd_case_8.txt]
+} -result 0
+
+test pd_case-3 {pd before en, a bad time and a path with spaces fail} -body {
+    list [catch {oscmeas::pd_case_deck [pd_setup] 1e-9 /run/a.txt} a] $a \
+        [catch {oscmeas::pd_case_deck [pd_setup] soon /run/a.txt} b] $b \
+        [catch {oscmeas::pd_case_deck [pd_setup] 9e-9 "/run dir/a.txt"} c] $c
+} -result {1 {pd must rise after en, not at 1e-9} 1 {pd must rise after en, not at soon} 1 {/run dir/a.txt: ngspice cannot write to a path with spaces}}
+
 # files and settings of the bench scripts
 
 test text-1 {written text reads back unchanged, without a newline added} -setup {

@@ -5,6 +5,10 @@ lappend auto_path [file join $root tcl]
 package require oscmeas
 package require blockmodel
 
+proc case {name} {
+    file join $::case_folder $name
+}
+
 # piecewise-linear columns on one grid, sampled at every vertex
 
 proc sample {vertices grid} {
@@ -308,6 +312,95 @@ test schedule-2 {the running deck holds en and mid code, and writes the supply c
         [regexp -line -inline {^wrdata .*$} $text]
 } -result {{{ven en_drv 0 pwl(0 0 0.5n 0 0.55n {vdd})}} {{vbit4 bit4 0 pwl(0 {vdd})}} {{vbit0 bit0 0 pwl(0 0)}} {{tran 2p 60n 0 40p}} {{wrdata run.txt v(sup) ramp_a ramp_b rst_a rst_b i_sup}}}
 
+test schedule-3 {the latch has pd low and its wake count done} -body {
+    set setup [dict create header h.spice netlist n.spice stdcell s.spice]
+    set mirror [dict create current 100e-6 vcas 0.28]
+    set text [blockmodel::latch_deck $setup 1.195 $mirror [blockmodel::running_schedule 60] run.txt]
+    list [regexp -line -inline {^xlatch .*$} $text] [regexp -all -line -inline {^\.ic .*$} $text] \
+        [regexp -all -line {^\.include "s\.spice"$} $text]
+} -result {{{xlatch sup 0 en 0 cmp_a cmp_b rst_a rst_b clk off off_n osc_latch}} {{.ic v(xlatch.q)=0 v(xlatch.run)=0} {.ic v(xlatch.count)=1.195 v(xlatch.ready_b)=1.195}} 1}
+
+test vtoi-1 {the V-to-I deck runs bias and V-to-I with off low and off_n at the supply} -body {
+    set setup [dict create header h.spice netlist n.spice]
+    set text [blockmodel::vtoi_deck $setup 1.195 0.6265 0.68 vtoi.txt]
+    list [regexp -line -inline {^xbias .*$} $text] [regexp -line -inline {^xvtoi .*$} $text]
+} -result {{{xbias sup 0 0 sup nbias osc_bias}} {{xvtoi sup 0 0 sup nbias vref x x ramp_a ramp_b rep_in osc_vtoi}}}
+
+test wake-deck-1 {the wake deck lowers off at 5 ns through kit inverters, ramps held at the level} -body {
+    set setup [dict create header h.spice netlist n.spice stdcell s.spice]
+    set text [blockmodel::wake_deck $setup 1.195 0.313 wake.txt]
+    lmap pattern {{^voff .*$} {^xoff .*$} {^xoff_n .*$} {^xvtoi .*$} {^xcore .*$} {^vramp .*$}
+            {^tran .*$} {^wrdata .*$}} {
+        regexp -line -inline $pattern $text
+    }
+} -result {{{voff off_in 0 pwl(0 0 5n 0 5.05n {vdd})}} {{xoff off off_in sup 0 sg13g2_inv_2}} {{xoff_n off_n off sup 0 sg13g2_inv_2}} {{xvtoi sup 0 off off_n nbias vref x x ramp_a ramp_b rep_in osc_vtoi}} {{xcore sup 0 rep_in vref core_a core_b sup sup sup 0 0 0 0 cmp_a cmp_b osc_core}} {{vramp ramp_a 0 0.313}} {{tran 2p 150n 0 40p}} {{wrdata wake.txt v(sup) v(off) i_ramp vref}}}
+
+# start delay: off falls at 5.025 ns, the current rises from 10 ns at 5 uA/ns to 150 uA
+# and settles to 100 uA, so it comes within 2 % at 29.6 ns and within 5 % at 29 ns
+
+proc wake_start_run {} {
+    oscmeas::read_table [case model_wake_start.txt] {v(sup) v(off) i_ramp}
+}
+
+test start-delay-1 {from the fall of off to the first time within the band} -body {
+    set table [wake_start_run]
+    lmap value [list [dict get [blockmodel::start_delay $table 100e-6] tstart] \
+            [dict get [blockmodel::start_delay $table 100e-6 0.05] tstart] \
+            [dict get [blockmodel::start_delay $table 100e-6] off]] {
+        format %.3f [expr {$value * 1e9}]
+    }
+} -result {24.575 23.975 5.025}
+
+test start-delay-2 {off that never falls fails} -body {
+    set table [wake_start_run]
+    dict set table v(off) [lrepeat [llength [dict get $table time]] 1.2]
+    blockmodel::start_delay $table 100e-6
+} -returnCodes error -result {off falls through half supply 0 times, once expected}
+
+test start-delay-3 {a current that falls short of the band fails} -body {
+    blockmodel::start_delay [wake_start_run] 160e-6
+} -returnCodes error -result {the ramp current never comes within 2 % of its settled 160 uA}
+
+test start-delay-4 {a current already flowing when off falls fails} -body {
+    set table [wake_start_run]
+    dict set table i_ramp [lmap value [dict get $table i_ramp] {expr {$value + 100e-6}}]
+    blockmodel::start_delay $table 100e-6
+} -returnCodes error -result {the ramp current is 100 uA when off falls, not stopped}
+
+test start-delay-5 {a settled current or band out of range fails} -body {
+    list [catch {blockmodel::start_delay [wake_start_run] 0} message] $message \
+        [catch {blockmodel::start_delay [wake_start_run] 100e-6 2}]
+} -result {1 {the settled current (0 A) must be positive and the band (0.02) between 0 and 1} 1}
+
+test start-delay-6 {a garbled table fails with its line} -body {
+    blockmodel::measure [case model_wake_start_garbled.txt] {v(sup) v(off) i_ramp} time \
+        blockmodel::start_delay 100e-6
+} -returnCodes error -match glob -result {*model_wake_start_garbled.txt line 4: 3 fields under a header of 4}
+
+# wake: pd falls at 20.05 ns, clk first rises at 188.05 ns
+
+test wake-1 {from the fall of pd to the first rising clk edge} -body {
+    in_ns [oscmeas::measure_file [case model_wake.txt] {v(sup) v(pd) v(clk)} blockmodel::wake_time]
+} -result 168
+
+test wake-2 {a rising clk edge while pd is still high fails} -body {
+    set table [signals time [dict create v(sup) {0.0 1.2 60e-9 1.2} \
+        v(pd) {0.0 1.2 40e-9 1.2 40.1e-9 0.0 60e-9 0.0} \
+        v(clk) {0.0 0.0 10e-9 0.0 10.1e-9 1.2 15e-9 1.2 15.1e-9 0.0 50e-9 0.0 50.1e-9 1.2 60e-9 1.2}]]
+    blockmodel::wake_time $table
+} -returnCodes error -result {clk rises at 10.05 ns, before pd falls at 40.05 ns}
+
+test wake-3 {pd that never falls, or clk that never rises after it, fails} -body {
+    set table [oscmeas::read_table [case model_wake.txt]]
+    set high [dict replace $table v(pd) [lrepeat [llength [dict get $table time]] 1.2]]
+    set low [dict replace $table v(clk) [lrepeat [llength [dict get $table time]] 0.0]]
+    list [catch {blockmodel::wake_time $high} one] $one [catch {blockmodel::wake_time $low} two] $two
+} -result {1 {pd never falls} 1 {no rising clk edge after pd falls at 20.05 ns}}
+
+test wake-4 {a table without pd fails} -body {
+    oscmeas::measure_file [case model_wake_no_pd.txt] {v(sup) v(pd) v(clk)} blockmodel::wake_time
+} -returnCodes error -match glob -result {*model_wake_no_pd.txt: no column v(pd) in the header}
+
 # agreement
 
 test agree-1 {distance from the transistors in both directions} -body {
@@ -324,7 +417,7 @@ test harness-1 {the model takes the place of the transistor IP} -body {
     set channel [open [file join $root benches harness.inc] r]
     set text [oscmeas::model_harness [read $channel]]
     close $channel
-    list [regexp -all -line {^ndut vdd_ip 0 en trim4 trim3 trim2 trim1 trim0 clk osc$} $text] \
+    list [regexp -all -line {^ndut vdd_ip 0 en pd trim4 trim3 trim2 trim1 trim0 clk osc$} $text] \
         [regexp -all {xdut|\.ic} $text] [regexp -all -line {^xclk clk_out clk vdd_logic 0 sg13g2_buf_8$} $text]
 } -result {1 0 1}
 

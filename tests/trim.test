@@ -173,7 +173,7 @@ test span-3 {a failed measurement stops the span} -body {
 
 set setup [dict create header /run/header.spice netlist /run/cells.spice \
     stdcell /kit/sg13g2_stdcell.spice harness /project/benches/harness.inc \
-    top ".include osc_bias.spice\n.INCLUDE osc_core.spice\n\n.subckt osc_top vdd vss\nxbias vdd vss nbias osc_bias\n.ends\n"]
+    top ".include osc_bias.spice\n.INCLUDE osc_core.spice\n\n.subckt osc_top vdd vss\nxbias vdd vss off off_n nbias osc_bias\n.ends\n"]
 
 test deck-1 {a trim deck in order, its leaves from the netlist} -body {
     oscmeas::trim_deck $setup 21 /run/trim_code_21.txt
@@ -182,7 +182,7 @@ test deck-1 {a trim deck in order, its leaves from the netlist} -body {
 .include "/run/cells.spice"
 .include "/kit/sg13g2_stdcell.spice"
 .subckt osc_top vdd vss
-xbias vdd vss nbias osc_bias
+xbias vdd vss off off_n nbias osc_bias
 .ends
 .include "/project/benches/harness.inc"
 

@@ -449,6 +449,16 @@ test bench-1 {the bench runs the in-run set and its two scaled copies} -body {
         [figure $output failures] $message [lsort [glob -tails -directory [file join $root run] *.sp]]
 } -result {0 {18 3 25} {0.0000 0.0000 0.0000} 0 {} {trimlogic_r_high.sp trimlogic_r_low.sp trimlogic_tt.sp}}
 
+test bench-1a {every deck ties the model's pd pin low after en} -body {
+    set root [project_copy]
+    bench $root
+    lmap name {tt r_low r_high} {
+        set text [viewFile trimlogic_$name.sp [file join $root run]]
+        list [regexp -all -line {^ndut vdd 0 en pd t4 t3 t2 t1 t0 clk osc$} $text] \
+            [regexp -all -line {^vpd pd 0 0$} $text] [regexp -all -line {^ndut } $text]
+    }
+} -result {{1 1 1} {1 1 1} {1 1 1}}
+
 test bench-2 {a code next to the best is counted in failures} -body {
     set result [bench [project_copy] wrong]
     list [lindex $result 0] [lindex [split [lindex $result 1] \n] end] [lindex $result 2]

@@ -96,8 +96,8 @@ proc blockmodel::vtoi_deck {setup supply vref top data} {
         "" \
         "vsup sup 0 [number $supply]" \
         "vref vref 0 [number $vref]" \
-        "xbias sup 0 nbias osc_bias" \
-        "xvtoi sup 0 nbias vref x x ramp_a ramp_b osc_vtoi" \
+        "xbias sup 0 0 sup nbias osc_bias" \
+        "xvtoi sup 0 0 sup nbias vref x x ramp_a ramp_b rep_in osc_vtoi" \
         "vramp ramp_a 0 0" \
         "vlink ramp_b ramp_a 0"
     join [concat $lines [control [list \
@@ -108,6 +108,33 @@ proc blockmodel::vtoi_deck {setup supply vref top data} {
         "let i_own = -i(vsup) - i_a - i_b" \
         "let vcas = v(xvtoi.vcas)" \
         "wrdata $data v(sup) v(x) i_r i_a i_b vcas i_own"]]] \n
+}
+
+# Bias, V-to-I and the core's replica woken from power-down: off falls at 5 ns from the
+# operating point with off high, where vref sits near the supply as in the IP.
+proc blockmodel::wake_deck {setup supply level data} {
+    variable step
+    set lines [list "bias, V-to-I and replica woken from power-down, ramp outputs held at one level"]
+    lappend lines {*}[includes $setup {header netlist stdcell}] \
+        "" \
+        "vsup sup 0 [number $supply]" \
+        "xbias sup 0 off off_n nbias osc_bias" \
+        "xvtoi sup 0 off off_n nbias vref x x ramp_a ramp_b rep_in osc_vtoi" \
+        "* the core's replica sets vref, its ramps held in reset at mid code" \
+        "xcore sup 0 rep_in vref core_a core_b sup sup sup 0 0 0 0 cmp_a cmp_b osc_core" \
+        "vramp ramp_a 0 [number $level]" \
+        "vlink ramp_b ramp_a 0" \
+        "" \
+        "* off and off_n through kit inverters, as the latch drives them" \
+        "voff off_in 0 [pwl {{0 0} {5 1}}]" \
+        "xoff off off_in sup 0 sg13g2_inv_2" \
+        "xoff_n off_n off sup 0 sg13g2_inv_2"
+    join [concat $lines [control [list \
+        "save v(sup) v(off) i(vramp) v(vref)" \
+        "tran 2p 150n 0 $step" \
+        "let i_ramp = i(vramp) / 2" \
+        "let vref = v(vref)" \
+        "wrdata $data v(sup) v(off) i_ramp vref"]]] \n
 }
 
 proc blockmodel::core_lines {setup supply mirror title} {
@@ -239,8 +266,10 @@ proc blockmodel::latch_deck {setup supply mirror schedule data} {
     set steps [dict get $schedule steps]
     set lines [core_lines $setup $supply $mirror "ramp times and loop delay of the extracted core and the latch at the V-to-I current"]
     lappend lines \
-        "xlatch sup 0 en cmp_a cmp_b rst_a rst_b clk osc_latch" \
+        "xlatch sup 0 en 0 cmp_a cmp_b rst_a rst_b clk off off_n osc_latch" \
+        "* the wake count is done, as in the IP with pd low" \
         ".ic v(xlatch.q)=0 v(xlatch.run)=0" \
+        ".ic v(xlatch.count)=[number $supply] v(xlatch.ready_b)=[number $supply]" \
         "xclk clk_out clk vdd_logic 0 sg13g2_buf_8" \
         "cload clk_out 0 50f" \
         "" \
@@ -251,6 +280,57 @@ proc blockmodel::latch_deck {setup supply mirror schedule data} {
     join [concat $lines [control [concat [list \
         "save v(sup) v(ramp_a) v(ramp_b) v(rst_a) v(rst_b) i(vsup)" \
         "tran 2p [format %.6gn [dict get $schedule stop]] 0 $step"] [ramp_lines $data]]]] \n
+}
+
+# wake
+
+# Start delay, from off falling through half supply to the first time the ramp current comes
+# within band of its settled value. The current rises from zero, so it first comes within the
+# band where it reaches (1 - band) of the settled value, and the overshoot that follows is not
+# waited out.
+proc blockmodel::start_delay {table settled {band 0.02}} {
+    if {!($settled > 0) || !($band > 0 && $band < 1)} {
+        error "the settled current ($settled A) must be positive and the band ($band) between 0 and 1"
+    }
+    set times [dict get $table time]
+    set half [expr {[oscmeas::supply $table] / 2.0}]
+    set falls [oscmeas::crossings $times [dict get $table v(off)] $half fall]
+    if {[llength $falls] != 1} {
+        error "off falls through half supply [llength $falls] times, once expected"
+    }
+    set fall [lindex $falls 0]
+    set current [dict get $table i_ramp]
+    set level [expr {$settled * (1 - $band)}]
+    set before [oscmeas::value_at $times $current $fall]
+    if {$before >= $level} {
+        error [format "the ramp current is %.4g uA when off falls, not stopped" [expr {$before * 1e6}]]
+    }
+    set reached [lindex [oscmeas::edges_from [oscmeas::crossings $times $current $level rise] $fall] 0]
+    if {$reached eq ""} {
+        error [format "the ramp current never comes within %.3g %% of its settled %.4g uA" \
+            [expr {100.0 * $band}] [expr {$settled * 1e6}]]
+    }
+    dict create tstart [expr {$reached - $fall}] off $fall
+}
+
+# time from the first fall of pd to the first rising clk edge after it, in a run that
+# starts powered down
+proc blockmodel::wake_time {table} {
+    set times [dict get $table time]
+    set half [expr {[oscmeas::supply $table] / 2.0}]
+    set fall [lindex [oscmeas::crossings $times [dict get $table v(pd)] $half fall] 0]
+    if {$fall eq ""} {
+        error "pd never falls"
+    }
+    set rises [oscmeas::crossings $times [dict get $table v(clk)] $half rise]
+    if {[llength $rises] > 0 && [lindex $rises 0] < $fall} {
+        error [format "clk rises at %.4g ns, before pd falls at %.4g ns" \
+            [expr {[lindex $rises 0] * 1e9}] [expr {$fall * 1e9}]]
+    }
+    if {[llength $rises] == 0} {
+        error [format "no rising clk edge after pd falls at %.4g ns" [expr {$fall * 1e9}]]
+    }
+    expr {[lindex $rises 0] - $fall}
 }
 
 # block runs
@@ -303,6 +383,12 @@ proc blockmodel::parameters {setup folder} {
     set mirror [dict get $static mirror]
     set vtrip [dict get $levels vtrip]
 
+    # start delay from power-down, against the V-to-I run's current at the same ramp level
+    set data [simulate $folder wake_start [wake_deck $setup $supply [expr {$vtrip / 2.0}] \
+        [file join $folder wake_start.txt]]]
+    set tstart [dict get [measure $data {v(sup) v(off) i_ramp} time start_delay \
+        [dict get $mirror current]] tstart]
+
     # start level
     set window [expr {0.8 * $half}]
     set schedule [start_schedule [expr {$window * 1e9}]]
@@ -323,7 +409,7 @@ proc blockmodel::parameters {setup folder} {
     set bits [oscmeas::bit_capacitances $capacitance]
 
     set parameters [dict merge [dict create r [dict get $mirror r] vrep [dict get $mirror vrep] \
-        vtrip $vtrip v0 $v0 td $td] $bits]
+        vtrip $vtrip v0 $v0 td $td] $bits [dict create tstart $tstart]]
     set figures [dict create supply $supply current $current half $half ramps $ramps \
         delays $delays replica [dict get $levels vrep] iramp [dict get $mirror current] \
         mirror_pct [dict get $mirror mirror_pct]]

@@ -1124,3 +1124,296 @@ proc oscmeas::bench_times {spec} {
     }
     lsort -integer -decreasing -index 2 $rows
 }
+
+# power-down
+
+# mean supply current over a window of a run held powered down, by default to its end, and its
+# change from the window's first half to its second, which shows whether the state is settled
+proc oscmeas::pd_figures {table from {to ""}} {
+    set times [dict get $table time]
+    if {$to eq ""} {
+        set to [lindex $times end]
+    }
+    if {$from < [lindex $times 0] || !($from < $to) || $to > [lindex $times end]} {
+        error [format "the window from %.4g s to %.4g s is outside the run" $from $to]
+    }
+    set current [lmap value [dict get $table i(vsup)] {expr {-$value}}]
+    set middle [expr {0.5 * ($from + $to)}]
+    set mean [window_average $times $current $from $to]
+    set change [expr {[window_average $times $current $middle $to] \
+        - [window_average $times $current $from $middle]}]
+
+    set moved 0.0
+    dict for {name values} $table {
+        if {![string match v(*) $name] || $name eq "v(pd)"} continue
+        set step [expr {abs([value_at $times $values $to] - [value_at $times $values $from])}]
+        set moved [expr {max($moved, $step)}]
+    }
+    dict create \
+        pd_current_ua [expr {$mean * 1e6}] \
+        change_na [expr {$change * 1e9}] \
+        node_change_mv [expr {$moved * 1e3}]
+}
+
+# The long wake starts from the operating point with pd high and en high, and pd falls at
+# 20 ns. The short one starts from the operating point with pd low, en rises at 2 ns and pd is
+# high from 150 to 250 ns, after eleven periods at slow. Both stop after four periods or more
+# at every corner.
+proc oscmeas::wake_deck {setup case data} {
+    if {[regexp {\s} $data]} {
+        error "$data: ngspice cannot write to a path with spaces"
+    }
+    switch -- $case {
+        long {
+            set title "whole IP woken at 20 ns from its operating point with pd high"
+            set start 1
+            set schedule {0 supply 20n supply 20.1n 0}
+            set enable "ven en_drv 0 {vdd}"
+            set stop 560n
+        }
+        short {
+            set title "whole IP running from 2 ns, powered down from 150 to 250 ns"
+            set start 0
+            set schedule {0 0 150n 0 150.1n supply 250n supply 250.1n 0}
+            set enable "ven en_drv 0 pwl(0 0 2n 0 2.1n {vdd})"
+            set stop 800n
+        }
+        late {
+            set title "whole IP woken at 20 ns from its operating point with pd high and en low, en raised at 500 ns"
+            set start 1
+            set schedule {0 supply 20n supply 20.1n 0}
+            set enable "ven en_drv 0 pwl(0 0 500n 0 500.1n {vdd})"
+            set stop 540n
+        }
+        default {
+            error "wake case $case is not long, short or late"
+        }
+    }
+    set lines [list $title]
+    foreach key {header netlist stdcell} {
+        lappend lines ".include \"[dict get $setup $key]\""
+    }
+    lappend lines [string trim [strip_includes [dict get $setup top]]]
+    lappend lines \
+        ".include \"[dict get $setup harness]\"" \
+        "" \
+        "vsup sup 0 {vdd}" \
+        $enable \
+        ".csparam supply={vdd}" \
+        ".option method=gear reltol=1e-4" \
+        "" \
+        ".control" \
+        "set num_threads=1" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "option numdgt=7" \
+        "alterparam pd_start=$start" \
+        "reset" \
+        "let schedule = vector([llength $schedule])"
+    set index 0
+    foreach value $schedule {
+        lappend lines "let schedule\[$index\] = $value"
+        incr index
+    }
+    # maximum time step from the study of the power-down benches (doc/power_down_steps.rst)
+    lappend lines \
+        "alter @vpd\[pwl\] = schedule" \
+        "save v(sup) v(en) v(pd) v(clk) i(vsup) v(xdut.vrep) v(xdut.x)" \
+        "tran 2p $stop 0 80p" \
+        "wrdata $data v(sup) v(en) v(pd) v(clk) i(vsup) v(xdut.vrep) v(xdut.x)" \
+        "quit" \
+        ".endc" \
+        ".end"
+    return [join $lines \n]\n
+}
+
+# a wake that ends with en low: rising clk edges before en rises, and the time from en rising
+# to the first rising edge as a share of the period given
+proc oscmeas::late_enable_figures {table period} {
+    set times [dict get $table time]
+    set half [expr {[supply $table] / 2.0}]
+    set start [enable_time $table $half]
+    set edges [crossings $times [dict get $table v(clk)] $half rise]
+    set early [llength [lmap edge $edges {
+        if {$edge >= $start} break
+        set edge
+    }]]
+    set first [lindex [edges_from $edges $start] 0]
+    if {$first eq ""} {
+        error "no rising clk edge after en rises"
+    }
+    dict create early_edges $early en_first_pct [expr {100.0 * ($first - $start) / $period}]
+}
+
+# rising clk edges from the fall of pd until pd rises again or the run ends
+proc oscmeas::wake_edges {table} {
+    set times [dict get $table time]
+    set half [expr {[supply $table] / 2.0}]
+    set fall [lindex [crossings $times [dict get $table v(pd)] $half fall] 0]
+    if {$fall eq ""} {
+        error "pd never falls"
+    }
+    set rise [lindex [edges_from [crossings $times [dict get $table v(pd)] $half rise] $fall] 0]
+    set edges {}
+    foreach edge [edges_from [crossings $times [dict get $table v(clk)] $half rise] $fall] {
+        if {$rise ne "" && $edge >= $rise} break
+        lappend edges $edge
+    }
+    list $fall $edges
+}
+
+# Time from the fall of pd to the first rising clk edge in each run, and the worst period from
+# that edge on against the settled period, which is the mean of count periods after skip
+# periods of the short run, before its power-down. A rising edge later than one period after
+# pd rises, while pd is high, is a stray one.
+proc oscmeas::wake_figures {long short {skip 6} {count 4}} {
+    set half [expr {[supply $short] / 2.0}]
+    set times [dict get $short time]
+    set start [enable_time $short $half]
+    set rise [lindex [crossings $times [dict get $short v(pd)] $half rise] 0]
+    if {$rise eq ""} {
+        error "pd never rises in the short run"
+    }
+    set running [lmap edge [edges_from [crossings $times [dict get $short v(clk)] $half rise] $start] {
+        if {$edge >= $rise} break
+        set edge
+    }]
+    if {[llength $running] < $skip + $count + 1} {
+        error "[llength $running] rising clk edges before pd rises, [expr {$skip + $count + 1}] needed"
+    }
+    set period [mean [intervals [lrange $running $skip $skip+$count]]]
+
+    set wakes {}
+    set worst 0.0
+    set high {}
+    foreach table [list $long $short] name {long short} {
+        lassign [wake_edges $table] fall edges
+        if {[llength $edges] < $count + 1} {
+            error [format "%d rising clk edges after pd falls in the %s run, %d needed" \
+                [llength $edges] $name [expr {$count + 1}]]
+        }
+        lappend wakes [expr {[lindex $edges 0] - $fall}]
+        foreach interval [intervals $edges] {
+            set worst [expr {max($worst, abs($interval / $period - 1.0))}]
+        }
+        set times [dict get $table time]
+        set down [lindex [edges_from [crossings $times [dict get $table v(clk)] $half fall] [lindex $edges 0]] 0]
+        if {$down eq ""} {
+            error "clk never falls after its first rising edge in the $name run"
+        }
+        lappend high [expr {$down - [lindex $edges 0]}]
+    }
+
+    set times [dict get $short time]
+    set fall [lindex [wake_edges $short] 0]
+    set stray [llength [lmap edge [edges_from [crossings $times [dict get $short v(clk)] $half rise] \
+        [expr {$rise + $period}]] {
+        if {$edge >= $fall} break
+        set edge
+    }]]
+
+    dict create \
+        wake_time_ns [expr {[tcl::mathfunc::max {*}$wakes] * 1e9}] \
+        wake_long_ns [expr {[lindex $wakes 0] * 1e9}] \
+        wake_short_ns [expr {[lindex $wakes 1] * 1e9}] \
+        wake_error_pct [expr {100.0 * $worst}] \
+        period_ns [expr {$period * 1e9}] \
+        first_high_pct [expr {100.0 * [tcl::mathfunc::min {*}$high] / $period}] \
+        stray_edges $stray
+}
+
+# whole IP at mid code from its operating point, en raised at 2 ns and pd at time rise, or never
+# with an empty rise
+proc oscmeas::pd_case_deck {setup rise data} {
+    if {[regexp {\s} $data]} {
+        error "$data: ngspice cannot write to a path with spaces"
+    }
+    if {$rise ne "" && !([string is double -strict $rise] && $rise > 2.1e-9)} {
+        error "pd must rise after en, not at $rise"
+    }
+    set lines [list "whole IP at mid code, en raised at 2 ns, pd raised at [expr {$rise eq "" ? "no time" : $rise}]"]
+    foreach key {header netlist stdcell} {
+        lappend lines ".include \"[dict get $setup $key]\""
+    }
+    lappend lines [string trim [strip_includes [dict get $setup top]]]
+    lappend lines \
+        ".include \"[dict get $setup harness]\"" \
+        "" \
+        "vsup sup 0 {vdd}" \
+        "ven en_drv 0 pwl(0 0 2n 0 2.1n {vdd})" \
+        ".csparam supply={vdd}" \
+        ".option method=gear reltol=1e-4" \
+        "" \
+        ".control" \
+        "set num_threads=1" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "option numdgt=7"
+    if {$rise ne ""} {
+        lappend lines \
+            "let schedule = vector(6)" \
+            "let schedule\[0\] = 0" \
+            "let schedule\[1\] = 0" \
+            "let schedule\[2\] = $rise" \
+            "let schedule\[3\] = 0" \
+            "let schedule\[4\] = $rise + 100p" \
+            "let schedule\[5\] = supply" \
+            "alter @vpd\[pwl\] = schedule"
+    }
+    # maximum time step from the study of the power-down benches (doc/power_down_steps.rst)
+    lappend lines \
+        "save v(sup) v(en) v(pd) v(clk) i(vsup)" \
+        "tran 2p 40n 0 80p" \
+        "wrdata $data v(sup) v(en) v(pd) v(clk) i(vsup)" \
+        "quit" \
+        ".endc" \
+        ".end"
+    return [join $lines \n]\n
+}
+
+# narrowest clk pulse of the cases whose pd rises while running, as a share of the period of
+# the reference case that keeps running, and the largest supply current at the end of a case
+proc oscmeas::pd_pulse_figures {cases reference} {
+    set supply [supply $reference]
+    set half [expr {$supply / 2.0}]
+    set nominal [median [intervals [edges_from \
+        [crossings [dict get $reference time] [dict get $reference v(clk)] $half rise] \
+        [enable_time $reference $half]]]]
+
+    set narrowest {}
+    set count 0
+    set stray 0
+    set current 0.0
+    set index 0
+    foreach table $cases {
+        set times [dict get $table time]
+        set clock [dict get $table v(clk)]
+        set start [enable_time $table $half]
+        set raised [lindex [crossings $times [dict get $table v(pd)] $half rise] 0]
+        if {$raised eq ""} {
+            error "pd of case $index never rises"
+        }
+        if {[lindex $clock end] > 0.1 * $supply} {
+            error "clk of case $index is not low at the end of the run"
+        }
+        set widths [pulse_widths $times $clock $start $supply]
+        if {[llength $widths] == 0} {
+            error "case $index has no whole clk pulse"
+        }
+        lappend narrowest [tcl::mathfunc::min {*}$widths]
+        incr count [llength $widths]
+        incr stray [llength [edges_from [crossings $times $clock $half rise] [expr {$raised + $nominal}]]]
+        set current [expr {max($current, -[lindex [dict get $table i(vsup)] end])}]
+        incr index
+    }
+    if {$index == 0} {
+        error "no case"
+    }
+
+    dict create \
+        min_pulse_pct [expr {100.0 * [tcl::mathfunc::min {*}$narrowest] / $nominal}] \
+        pulses $count \
+        period_ns [expr {$nominal * 1e9}] \
+        stray_edges $stray \
+        end_current_ua [expr {$current * 1e6}]
+}

@@ -401,9 +401,10 @@ proc trimlogic::deck {params setup} {
         "" \
         "vdd vdd 0 1.2" \
         "ven en 0 pwl(0 0 20n 0 20.1n 1.2)" \
+        "vpd pd 0 0" \
         "vrst rst_n 0 pwl(0 0 1u 0 1.0001u 1.2)" \
         [format "vref ref_clk 0 pulse(0 1.2 %.12g 2n 2n %.12g %.12g)" $ref_delay $width $period] \
-        "ndut vdd 0 en t4 t3 t2 t1 t0 clk osc" \
+        "ndut vdd 0 en pd t4 t3 t2 t1 t0 clk osc" \
         "" \
         "* clk, ref_clk and rst_n in, done and trim4..trim0 out, each list top bit first" \
         "asense \[clk ref_clk rst_n\] \[clk_d ref_d rst_d\] sense" \

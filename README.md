@@ -39,18 +39,21 @@ PASS with the same figures as the CI run of commit 8dd2331.
 
 | cell | contents | ports |
 | --- | --- | --- |
-| osc_top | the joins fb = x and rep_in = vrep | vdd vss en trim4 trim3 trim2 trim1 trim0 clk |
-| osc_bias | self-biased beta multiplier with start-up | vdd vss nbias |
-| osc_vtoi | 5T OTA, PMOS pass device, rppd R, two ramp mirrors, cascodes and their bias | vdd vss nbias vref fb x iramp_a iramp_b |
+| osc_top | the join fb = x, and the blocks' power-down from the latch | vdd vss en pd trim4 trim3 trim2 trim1 trim0 clk |
+| osc_bias | self-biased beta multiplier with start-up and power-down switches | vdd vss off off_n nbias |
+| osc_vtoi | 5T OTA, PMOS pass device, rppd R, two ramp mirrors, cascodes and their bias, the replica input switch and power-down switches | vdd vss off off_n nbias vref fb x iramp_a iramp_b rep_in |
 | osc_core | replica, comparators A and B, ramps, reset switches, 5-bit trim arrays, lock-up detector (drawn) | vdd vss rep_in vrep ramp_a ramp_b rst_a rst_b trim4 trim3 trim2 trim1 trim0 cmp_a cmp_b |
 | osc_inv3 | three skewed inverters, used by the replica and both comparators | vdd vss in out tap |
-| osc_latch | NAND set-reset latch, run bit, reset drivers, clock buffer | vdd vss en cmp_a cmp_b rst_a rst_b clk |
+| osc_latch | NAND set-reset latch, run bit, reset drivers, clock buffer, power-down control and wake count | vdd vss en pd cmp_a cmp_b rst_a rst_b clk off off_n |
 
 A higher trim code gives a higher frequency. Mid code (16) leaves 15 trim units connected. With
 en low the clock stays low and both ramps are held in reset. When en rises, the first rising clk
 edge follows one half period later. When en falls, the clock finishes the phase in progress, runs
-at most one more high phase and stops low, so no clk pulse is shorter than a half period. After a
-supply dip the clock comes back to its frequency (doc/dips.rst).
+at most one more high phase and stops low, so no clk pulse is shorter than a half period. pd high
+acts as en low and then switches the bias, the V-to-I converter and the replica off, leaving
+leakage only. When pd falls, the oscillator runs about 30 cycles with clk held low while the
+replica voltage settles, and clk then starts with a whole high phase (datasheet, section
+"Operation"). After a supply dip the clock comes back to its frequency (doc/dips.rst).
 
 ## Results
 
