@@ -4,18 +4,7 @@ package require oscmeas
 proc main {} {
     set root [pwd]
     set folder [file normalize [oscmeas::setting SIGNOFF_DIR]]
-    set stdcell [file join [oscmeas::setting PDK_ROOT] ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
-    set setup [dict create \
-        header [file normalize [oscmeas::setting SIGNOFF_HEADER]] \
-        netlist [file normalize [oscmeas::setting SIGNOFF_NETLIST]] \
-        stdcell $stdcell \
-        harness [file join $root benches harness.inc] \
-        top [oscmeas::read_text [file join $root cells osc_top.spice]]]
-    foreach key {header netlist stdcell harness} {
-        if {![file isfile [dict get $setup $key]]} {
-            error "[dict get $setup $key]: no such file"
-        }
-    }
+    set setup [oscmeas::whole_setup $root]
 
     # the wakes run side by side, each ngspice on one thread; a wake that ends with en low is
     # run at tt only, for information

@@ -584,6 +584,35 @@ proc oscmeas::trim_stop {code} {
     expr {$code < 12 ? "270n" : "230n"}
 }
 
+# the whole IP in the harness, from a bench command's settings
+proc oscmeas::whole_setup {root} {
+    set stdcell [file join [setting PDK_ROOT] ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
+    set setup [dict create \
+        header [file normalize [setting SIGNOFF_HEADER]] \
+        netlist [file normalize [setting SIGNOFF_NETLIST]] \
+        stdcell $stdcell \
+        harness [file join $root benches harness.inc] \
+        top [read_text [file join $root cells osc_top.spice]]]
+    foreach key {header netlist stdcell harness} {
+        if {![file isfile [dict get $setup $key]]} {
+            error "[dict get $setup $key]: no such file"
+        }
+    }
+    return $setup
+}
+
+# a whole-IP deck's title, models, cells and harness
+proc oscmeas::whole_lines {setup title} {
+    set lines [list $title]
+    foreach key {header netlist stdcell} {
+        lappend lines ".include \"[dict get $setup $key]\""
+    }
+    lappend lines [string trim [strip_includes [dict get $setup top]]] \
+        ".include \"[dict get $setup harness]\"" \
+        "" \
+        "vsup sup 0 {vdd}"
+}
+
 proc oscmeas::trim_deck {setup code data} {
     if {![string is integer -strict $code] || $code < 0 || $code > 31} {
         error "trim code $code is outside 0..31"
@@ -592,16 +621,8 @@ proc oscmeas::trim_deck {setup code data} {
     if {[regexp {\s} $data]} {
         error "$data: ngspice cannot write to a path with spaces"
     }
-    set lines [list "whole IP at trim code $code from its operating point, en raised at 20 ns"]
-    foreach key {header netlist stdcell} {
-        lappend lines ".include \"[dict get $setup $key]\""
-    }
-    lappend lines [string trim [strip_includes [dict get $setup top]]]
-    lappend lines \
-        ".include \"[dict get $setup harness]\"" \
-        "" \
-        "vsup sup 0 {vdd}" \
-        "ven en_drv 0 pwl(0 0 20n 0 20.1n {vdd})"
+    set lines [whole_lines $setup "whole IP at trim code $code from its operating point, en raised at 20 ns"]
+    lappend lines "ven en_drv 0 pwl(0 0 20n 0 20.1n {vdd})"
 
     # same time step as the osc bench, so code 16 reads as it does there
     variable whole_step
@@ -1189,15 +1210,8 @@ proc oscmeas::wake_deck {setup case data} {
             error "wake case $case is not long, short or late"
         }
     }
-    set lines [list $title]
-    foreach key {header netlist stdcell} {
-        lappend lines ".include \"[dict get $setup $key]\""
-    }
-    lappend lines [string trim [strip_includes [dict get $setup top]]]
+    set lines [whole_lines $setup $title]
     lappend lines \
-        ".include \"[dict get $setup harness]\"" \
-        "" \
-        "vsup sup 0 {vdd}" \
         $enable \
         ".csparam supply={vdd}" \
         ".option method=gear reltol=1e-4" \
@@ -1331,15 +1345,9 @@ proc oscmeas::pd_case_deck {setup rise data} {
     if {$rise ne "" && !([string is double -strict $rise] && $rise > 2.1e-9)} {
         error "pd must rise after en, not at $rise"
     }
-    set lines [list "whole IP at mid code, en raised at 2 ns, pd raised at [expr {$rise eq "" ? "no time" : $rise}]"]
-    foreach key {header netlist stdcell} {
-        lappend lines ".include \"[dict get $setup $key]\""
-    }
-    lappend lines [string trim [strip_includes [dict get $setup top]]]
+    set lines [whole_lines $setup \
+        "whole IP at mid code, en raised at 2 ns, pd raised at [expr {$rise eq "" ? "no time" : $rise}]"]
     lappend lines \
-        ".include \"[dict get $setup harness]\"" \
-        "" \
-        "vsup sup 0 {vdd}" \
         "ven en_drv 0 pwl(0 0 2n 0 2.1n {vdd})" \
         ".csparam supply={vdd}" \
         ".option method=gear reltol=1e-4" \
