@@ -32,6 +32,9 @@ xdut vdd_ip 0 en pd trim4 trim3 trim2 trim1 trim0 clk osc_top
 * the wake count is done at the operating point with pd low, and cleared with pd high
 .ic v(xdut.xlatch.q)=0 v(xdut.xlatch.run)=0
 .ic v(xdut.xlatch.count)={vdd*(1-pd_start)} v(xdut.xlatch.ready_b)={vdd*(1-pd_start)}
+* an operating point without those initial conditions, as for a noise analysis, finds the same state
+.nodeset v(xdut.xlatch.q)=0 v(xdut.xlatch.run)=0
+.nodeset v(xdut.xlatch.count)={vdd*(1-pd_start)} v(xdut.xlatch.ready_b)={vdd*(1-pd_start)}
 
 xclk clk_out clk vdd_logic 0 sg13g2_buf_8
 cload clk_out 0 50f

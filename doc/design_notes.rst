@@ -864,8 +864,8 @@ Wake with the cascodes held off
 -------------------------------
 
 Symptom
-   The first wake bench at tt (``signoff sim`` on the uncommitted tree before commit of the
-   power-down circuit, 1.1 us run) released clk after 16 cycles with periods of 4.1 ns that
+   The first wake bench at tt (``signoff sim`` on a working tree before commit e4a2abc, with a
+   single 1.1 us deck) released clk after 16 cycles with periods of 4.1 ns that
    grew to 9.9 ns over 150 ns. x rose to 1.09 V while vref was at 0.66 V.
 
 Cause
@@ -876,8 +876,8 @@ Cause
 
 Fix
    vcas is pulled to vss in power-down with the diode's source switched open, so the cascodes
-   are fully on at wake and x follows pgate at once. The same run then gave a first period
-   0.5 % short at tt.
+   are fully on at wake and x follows pgate at once. A scratch copy of the run with this fix
+   gave a first period 0.5 % short at tt.
 
 Wake count and vrep settling at slow
 ------------------------------------
@@ -885,8 +885,8 @@ Wake count and vrep settling at slow
 Symptom
    With a wake count of 16 cycles, the first period after a long power-down was 23.6 % short
    at slow (9.21 against 12.05 ns), and the periods came within 2 % of the settled one only
-   about 100 ns later (wake bench with ``signoff sim`` on the working tree before the
-   power-down commit). A tail current three times larger in the V-to-I OTA still left the
+   about 100 ns later (wake bench with ``signoff sim`` on a working tree before commit
+   e4a2abc). A tail current three times larger in the V-to-I OTA still left the
    first period 4.3 % short, and pulling vrep to vss in power-down left the clock without a
    single edge in the 750 ns run, because the OTA then slews pgate all the way down from vdd
    (scratch copies of that run, not kept).
@@ -924,3 +924,25 @@ Fix
    falls to about its threshold. At slow the count had reached only 0.41 V after 43 cycles
    and clk never started in the run (scratch copy of the wake run at slow, with the count's
    nodes saved), so the share switch is now a transmission gate.
+
+Operating point lost with the charge-pump count
+-----------------------------------------------
+
+Symptom
+   The jitter bench failed in the CI run of commit ee13296: its noise analysis takes an
+   operating point without the harness's initial conditions, and gmin and source stepping
+   both failed, where the bench had run in 58 s before.
+
+Cause
+   The count capacitor has no DC path while the clock is stopped, and with the count low the
+   run bit is forced set, so the stopped IP has no DC solution in that state. A weak PMOS
+   keeper on the count, gated by ready, made the operating point fail as well (scratch copy of
+   the jitter run).
+
+Fix
+   The harness sets the same state as .nodeset, which an operating point without initial
+   conditions also uses, and the keeper was left out. The jitter run then gave 9.76 ps again
+   in 73 CPU seconds. Without a keeper the count rests on the share switch's leakage while en
+   is low; a count that leaked below the inverter's trip would run the clock, with clk held low,
+   for about 30 cycles before it stops again. Leakage over a long stop was not simulated.
+

@@ -5,8 +5,8 @@ The wake, pd_pulse and pd benches came after the time-step study of the other wh
 (Time-step study), so their maximum step was chosen in a study of their own, by the same rule:
 the largest step whose figures stay within their bounds of a 20 ps reference. Each case below
 is a copy of a bench's decks from a ``signoff sim`` run folder with only the maximum step
-changed, run on the working tree committed as the power-down commit with the extracted core
-(the pd_pulse case at tt one latch edit earlier, an edit that does not act with en high). The
+changed, run on the working tree committed as e4a2abc with the extracted core (the pd_pulse
+case at tt one latch edit earlier, an edit that does not act with en high). The
 40 ps figures
 are those of the ``signoff sim`` run itself. The CPU seconds are the decks' user time, with up
 to eight runs sharing the 8 cores, so they compare steps as ratios. The 40 ps runs were not
@@ -55,5 +55,5 @@ slow    80 ps   86       48.690 %        12.0251 ns
 The narrowest pulse moved by at most 0.010 points at 80 ps, so the pd_pulse bench runs at 80 ps.
 
 The pd bench holds the operating point with pd high, so nothing in it switches. At fast, on the
-tree before the wake count became a charge pump, it read 0.70018 uA at 40 ps, and 0.70018 uA
+working tree before the wake count became a charge pump, it read 0.70018 uA at 40 ps, and 0.70018 uA
 at 1 ns and at 4 ns in 5.6 and 3.4 CPU seconds, so it runs at 4 ns.

@@ -654,7 +654,7 @@ proc oscmeas::model_harness {text} {
         if {[regexp {^\s*xdut\s+(.*\S)\s+osc_top\s*$} $line -> nodes]} {
             lappend lines "ndut $nodes osc"
             incr found
-        } elseif {[regexp {^\s*\.ic\s.*xdut\.} $line]} {
+        } elseif {[regexp {^\s*\.(?:ic|nodeset)\s.*xdut\.} $line]} {
             continue
         } else {
             lappend lines $line
