@@ -101,10 +101,9 @@ corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, resistors and MIM wcs) an
 1.32 V, 85 C, bcs). The trim rows are judged at 1.2 V and 27 C with each corner's process and
 passives, as the specification states them.
 
-Every figure in the table below comes from the CI run of commit 7f8024b on a clean clone with
+Every figure in the table below comes from the CI run of commit 602b604 on a clean clone with
 an empty HOME, in which ``signoff run signoff/osc.toml`` and ``signoff run signoff/core.toml``
-ended SIGNOFF PASS. The CI run of commit 6e65117, whose circuits and benches are the same, gave
-the same figures. The section "Sources of the figures" names the run behind every figure of
+ended SIGNOFF PASS. The section "Sources of the figures" names the run behind every figure of
 this manual. The Source column says what was simulated:
 
 * extracted: the whole IP with osc_core as the netlist extracted from its drawn layout, and the
@@ -119,17 +118,19 @@ this manual. The Source column says what was simulated:
 =============================================== ========== ========== ========== ========== =========
 Parameter                                       tt         slow       fast       Source     Bench
 =============================================== ========== ========== ========== ========== =========
-Frequency at mid code (95 to 105 MHz at tt)     100.84 MHz 83.15 MHz  121.16 MHz extracted  osc
-Frequency error after trim (1.2 V, 27 C,        0.70 %     0.18 %     0.59 %     extracted  trim
+Frequency at mid code (95 to 105 MHz at tt)     100.76 MHz 83.08 MHz  121.05 MHz extracted  osc
+Frequency error after trim (1.2 V, 27 C,        0.76 %     0.08 %     0.64 %     extracted  trim
 at most 1 %)
-Trim code found                                 15         25         2          extracted  trim
+Trim code found                                 16         25         3          extracted  trim
+Trim step below and above that code             1.53 %,    1.98 %,    1.30 %,    extracted  trim
+                                                1.66 %     2.03 %     1.33 %
 Code 0 below and code 31 above mid code         20.6 %,                          extracted  trim
-(1.2 V, 27 C, at least 20 % each)               32.8 %
-Duty cycle (45 to 55 %)                         50.74 %    50.95 %    50.62 %    extracted  osc
-Clock swing at the buffer input                 102.9 %    108.2 %    101.4 %    extracted  osc
+(1.2 V, 27 C, at least 20 % each)               32.7 %
+Duty cycle (45 to 55 %)                         50.98 %    51.30 %    50.81 %    extracted  osc
+Clock swing at the buffer input                 103.0 %    108.2 %    101.6 %    extracted  osc
 (at least 95 % of the supply)
-Supply current (at most 500 uA at tt)           457.1 uA   295.8 uA   674.4 uA   extracted  osc
-Drift at fixed code over 1.08 to 1.32 V and     3.10 %     3.55 %     2.84 %     extracted  drift
+Supply current (at most 500 uA at tt)           459.2 uA   297.4 uA   676.6 uA   extracted  osc
+Drift at fixed code over 1.08 to 1.32 V and     3.12 %     3.57 %     2.87 %     extracted  drift
 -40 to 85 C (at most 4 %)
 Replica against comparator trip                 0.25 mV    0.96 mV    1.03 mV    extracted  offset
 (at most 10 mV)
@@ -137,32 +138,43 @@ The same, worst of 20 mismatch samples at       3.67 mV    3.82 mV    5.09 mV   
 each corner (at most 10 mV)
 The same on the core alone, worst of 20         3.67 mV    3.82 mV    5.09 mV    core       offset
 samples at each corner (at most 10 mV)
-Frequency error 2 us after power-up             0.0006 %   0.0034 %   0.0011 %   extracted  startup
+Frequency error 2 us after power-up             0.0013 %   0.0006 %   0.0009 %   extracted  startup
 (at most 2 %)
-Bias current 1 us after power-up, share of      100.07 %   98.95 %    100.01 %   extracted  startup
+Bias current 1 us after power-up, share of      100.10 %   100.04 %   100.12 %   extracted  startup
 final (90 to 110 %)
-Frequency error 2 us after a supply dip to      0.003 %    0.0005 %   0.011 %    extracted  dip
+Frequency error 2 us after a supply dip to      0.003 %    0.0009 %   0.009 %    extracted  dip
 0.3 V for 1 us (at most 2 %)
-Shortest clk pulse for any en phase             49.3 %     48.9 %     49.4 %     extracted  enable
+Shortest clk pulse for any en phase             49.1 %     48.5 %     49.2 %     extracted  enable
 (at least 45 % of the period)
-V-to-I loop phase margin (at least 45 deg)      71.4 deg   72.6 deg   71.0 deg   schematic  vtoi_loop
+Supply current with pd high, from the           0.024 uA   0.0015 uA  0.59 uA    extracted  pd, wake
+operating point (at most 1 uA at tt)
+Wake time, pd falling to the first rising       351.0 ns   492.5 ns   278.6 ns   extracted  wake
+clk edge, worst of a long and a 100 ns
+power-down (at most 1000 ns)
+Worst period from the first after a wake,       0.029 %    0.381 %    0.054 %    extracted  wake
+against the settled one (at most 2 %)
+Shortest clk pulse with pd raised at eight      49.2 %     48.7 %     49.1 %     extracted  pd_pulse
+times (at least 45 % of the period)
+V-to-I loop phase margin (at least 45 deg)      71.3 deg   72.4 deg   70.9 deg   schematic  vtoi_loop
 Replica loop phase margin (at least 45 deg)     78.2 deg   86.3 deg   88.3 deg   extracted  replica_loop
-Least saturation margin, code 31, at the                   36.2 mV               extracted  headroom
+Least saturation margin, code 31, at the                   37.3 mV               extracted  headroom
 ramp's peak (at least 0 mV at slow)
-The same at the ramp's crossing (printed,                  49.6 mV               extracted  headroom
+The same at the ramp's crossing (printed,                  51.0 mV               extracted  headroom
 no row)
 Loop delay td (stretch: at most 0.32 ns)        0.59 ns    0.95 ns    0.42 ns    extracted  osc
 Ramp start V0 against Vtrip (stretch: within    0.48 %     0.58 %     0.54 %     extracted  core_ramp
 1 %)
-Share of cap_cmim in the ramp capacitance       74.8 %     77.8 %     72.0 %     extracted  ramp_cap
+Share of cap_cmim in the ramp capacitance       74.7 %     77.8 %     72.1 %     extracted  ramp_cap
 (stretch: at least 75 %)
 Period jitter, estimate from .noise (stretch:   9.76 ps                          extracted  jitter
 at most 10 ps)
-Model frequency at mid code (95 to 105 MHz)     100.69 MHz                       model      model
-Model against transistors at mid code           0.15 %     0.22 %     0.19 %     model      model
+Model frequency at mid code (95 to 105 MHz)     100.62 MHz                       model      model
+Model against transistors at mid code           0.14 %     0.23 %     0.15 %     model      model
 (at most 2 %)
-Model against transistors at codes 0 and 31     0.33 %,                          model      model
+Model against transistors at codes 0 and 31     0.31 %,                          model      model
 (printed, no row)                               0.17 %
+Model wake time against the transistors'        357.8 ns,                        model      model
+(printed, no row)                               326.1 ns
 Trim search: codes that miss 1 % or the best    0                                logic      trimlogic
 code, over the typical model set from the
 bench's own block runs, as it is and with R
@@ -178,13 +190,15 @@ Routing violations (none)                       0                               
 The frequency at mid code is judged at tt alone, so slow and fast are printed for information,
 as is the supply current away from tt. An empty cell was not run at that corner, and a row
 with one figure for all corners (the logic rows) gives it in the tt column. The drift figure
-is the worst of the four supply and temperature points at each process corner. Three stretch
-rows were missed in that run: the loop delay, the share of cap_cmim at tt and fast, and the
-drift within 1.5 % (3.55 % at slow). A stretch row is printed and gates nothing, and
-signoff/pending records these three with their attempts. The jitter figure is an
+is the worst of the four supply and temperature points at each process corner. The supply
+current with pd high is judged at tt on the pd bench, and the wake bench prints it at every
+corner from the same operating point. Three stretch rows were missed in that run: the loop
+delay, the share of cap_cmim at tt and fast, and the drift within 1.5 % (3.57 % at slow). A
+stretch row is printed and gates nothing, and signoff/pending records these three with their
+attempts. The jitter figure is an
 estimate from .noise, since ngspice has no periodic noise analysis and its devices are silent in
 transient. The trim search's cases with R scaled stand in for the slow and fast corners, whose
-transistor trim bench lands at codes 25 and 2: they move the typical set's frequency so that the
+transistor trim bench lands at codes 25 and 3: they move the typical set's frequency so that the
 search must end near the ends of the code range.
 
 Curves
@@ -272,8 +286,8 @@ cbit3, added when bit 3 is cleared              105.4 fF   116.9 fF   94.2 fF
 cbit4, added when bit 4 is cleared              206.9 fF   229.7 fF   184.6 fF
 =============================================== ========== ========== ==========
 
-In the CI run of commit 7f8024b the model bench gave 79.81, 100.69 and 133.66 MHz at tt at
-codes 0, 16 and 31, where the transistors gave 80.07, 100.84 and 133.88 MHz, within 0.33, 0.15
+In the CI run of commit 602b604 the model bench gave 79.78, 100.62 and 133.51 MHz at tt at
+codes 0, 16 and 31, where the transistors gave 80.02, 100.76 and 133.74 MHz, within 0.31, 0.14
 and 0.17 %. Before each code's capacitance carried the change of td with its ramp slope, the
 model was 1.4 % low at code 31. The comparator trips sooner after the crossing on the steeper
 ramp of a small capacitance: the core and latch run at tt gave 0.546 ns at code 31 against
@@ -293,37 +307,37 @@ the port to 1.2 V SG13G2, each backed by a simulation.
 Skewed plain inverters replace biased loads at 1.2 V. The original inverters have biased loads
 that set the comparator threshold. Here every inverter is a plain CMOS pair and the first stage
 is skewed by sizing to trip near 0.52 vdd. The replica voltage is 0.627 V at tt (the model
-parameter set of commit 2a0a057). In the CI run of commit 7f8024b the offset bench gave a replica-to-trip offset
-of at most 1.03 mV at every corner and 5.09 mV in the worst of 60 mismatch samples. As in
+parameter set of commit 2a0a057). In the CI run of commit 602b604 the offset bench gave a
+replica-to-trip offset of at most 1.03 mV at every corner and 5.09 mV in the worst of 60
+mismatch samples. As in
 section 5.6.1 of the same work, the bias loop is closed around the first inverter only, because
 the three-stage loop would need a filter far beyond on-chip size (Design notes, "Replica loop
 around three inverters"). Its phase margin was 78.2 to 88.3 deg in the same run (replica_loop
 bench).
 
-A fast ramp makes delay a main error. In the CI run of commit 7f8024b the comparator, latch
+A fast ramp makes delay a main error. In the CI run of commit 602b604 the comparator, latch
 and reset release took 0.59 ns at tt and 0.95 ns at slow (osc bench), 10 to 16 % of the half
 period at the three corners. The ramp takes the remaining 4.4 ns of the half period at tt,
 about 0.14 V/ns. The delay's change with supply and temperature is the largest term of the
-2.84 to 3.55 % drift of the same run (drift bench), and the fixed ramp capacitor and the trim
+2.87 to 3.57 % drift of the same run (drift bench), and the fixed ramp capacitor and the trim
 unit were chosen from the measured delay so that the trim covers every corner (trim bench).
 
 The replica voltage now also defines the current. The V-to-I converter forces Vrep across one
 rppd, so Vrep cancels between the threshold and the current. Vrep moved from 0.528 V at slow,
 1.08 V to 0.750 V at fast, 1.32 V, 42 %, in the sign-off run of commit 9be0330 (offset bench),
-while in the CI run of commit 7f8024b the frequency at a fixed code moved by at most 3.55 % over
+while in the CI run of commit 602b604 the frequency at a fixed code moved by at most 3.57 % over
 supply and temperature at each corner (drift bench).
 
 Sources of the figures
 ----------------------
 
 "CI" below is ``.ci/run`` on a clean clone with an empty HOME, which runs the tcltest suites and
-``signoff run`` on signoff/osc.toml and signoff/core.toml. The CI run of commit 7f8024b took
-29 min 25 s on 8 cores and ended SIGNOFF PASS on both configurations, with 24 of 24 binding rows
-met, the 3 planted faults caught and the 317 tcltest cases passed. Commit 7f8024b differs from
-6e65117 only in documents, and the CI run of 6e65117 gave the same figures. The stretch rows
-drift_tight, delay and cmim_share were missed in both runs. Figures made before commit 6e65117,
-which widened the cascode bias diode to 0.5/1.4, were made on an older circuit, and their row
-names its commit.
+``signoff run`` on signoff/osc.toml and signoff/core.toml. The CI run of commit 602b604 took
+38 min 18 s on 8 cores and ended SIGNOFF PASS on both configurations, with 28 of 28 binding rows
+met, the 4 planted faults caught and the 368 tcltest cases passed. The stretch rows
+drift_tight, delay and cmim_share were missed. Commit e4a2abc added power-down, which changed
+the latch's clock buffer and added switches to every block but the core, so figures made
+before it were made on an older circuit, and their row names its commit.
 
 .. list-table::
    :header-rows: 1
@@ -334,18 +348,19 @@ names its commit.
      - Run
      - Commit
    * - Frequency, duty, swing and supply current
-     - freq_typ 100.84 MHz (83.15 and 121.16 MHz at slow and fast), duty, swing, idd 457.1 uA
+     - freq_typ 100.76 MHz (83.08 and 121.05 MHz at slow and fast), duty, swing, idd 459.2 uA
      - osc bench at tt, slow and fast, ``signoff run signoff/osc.toml`` in CI
-     - 7f8024b
-   * - Trim span and landing
-     - landing 0.70, 0.18 and 0.59 % at codes 15, 25 and 2, span 20.60 and 32.76 %
+     - 602b604
+   * - Trim span, landing and steps
+     - landing 0.76, 0.08 and 0.64 % at codes 16, 25 and 3, steps beside them, span 20.58 and
+       32.73 %
      - trim bench, ``signoff run signoff/osc.toml`` in CI
-     - 7f8024b
+     - 602b604
    * - Drift over supply and temperature
-     - 3.10, 3.55 and 2.84 %
+     - 3.12, 3.57 and 2.87 %
      - drift bench at four supply and temperature points a corner, ``signoff run
        signoff/osc.toml`` in CI
-     - 7f8024b
+     - 602b604
    * - The same on the schematic
      - 2.74, 2.39 and 2.18 % (Design notes, "Drift after the comparator was resized")
      - drift bench with ``signoff sim``, schematic core with estimated wire loads
@@ -353,40 +368,61 @@ names its commit.
    * - Offset and mismatch offset
      - offset 0.25 to 1.03 mV, mismatch worst 3.67, 3.82 and 5.09 mV of 20 samples a corner
      - offset bench, ``signoff run`` of signoff/osc.toml and signoff/core.toml in CI
-     - 7f8024b
+     - 602b604
    * - Start-up
-     - frequency error 0.0006, 0.0034 and 0.0011 %, bias_start 98.95 to 100.07 %
+     - frequency error 0.0013, 0.0006 and 0.0009 %, bias_start 100.04 to 100.12 %
      - startup bench, ``signoff run signoff/osc.toml`` in CI
-     - 7f8024b
+     - 602b604
    * - Supply dip, row
-     - 0.003, 0.0005 and 0.011 %
+     - 0.003, 0.0009 and 0.009 %
      - dip bench, ``signoff run signoff/osc.toml`` in CI
-     - 7f8024b
+     - 602b604
    * - Supply dips, sweep
      - the 36 dips and the runs without the fix (Supply dips)
-     - benches/dip_sweep.tcl (``make dips``)
+     - benches/dip_sweep.tcl (``make dips``), not run on the power-down circuit
      - 8dd2331 and earlier, before the 0.5/1.4 diode
    * - Enable pulse
-     - 49.3, 48.9 and 49.4 %
+     - 49.1, 48.5 and 49.2 %
      - enable bench, ``signoff run signoff/osc.toml`` in CI
-     - 7f8024b
+     - 602b604
+   * - Power-down current
+     - 0.024 uA at tt (row), 0.0015 and 0.59 uA at slow and fast (printed)
+     - pd bench at tt, wake bench at every corner, ``signoff run signoff/osc.toml`` in CI
+     - 602b604
+   * - Wake-up
+     - wake time 351.0, 492.5 and 278.6 ns, worst period 0.029, 0.381 and 0.054 %, a wake with
+       en low at tt
+     - wake bench (long, short and, at tt, late runs), ``signoff run signoff/osc.toml`` in CI
+     - 602b604
+   * - Wake-up curve
+     - the figure of "Operation"
+     - ``make wake-curve WAKE_RUN=...`` on the wake bench's tt run folder of ``signoff sim``
+     - 602b604
+   * - pd pulse
+     - 49.2, 48.7 and 49.1 %
+     - pd_pulse bench, ``signoff run signoff/osc.toml`` in CI
+     - 602b604
+   * - Time steps of the power-down benches
+     - the step errors and CPU times of Time steps of the power-down benches
+     - copies of the benches' decks with the step changed
+     - the working tree of e4a2abc
    * - Loop delay
      - td 0.59, 0.95 and 0.42 ns (stretch row delay, missed)
      - osc bench (td_ns), ``signoff run signoff/osc.toml`` in CI. The delay bench has no row
        and was not run.
-     - 7f8024b
+     - 602b604
    * - Jitter
      - 9.76 ps at tt (stretch, estimate from .noise)
      - jitter bench, ``signoff run signoff/osc.toml`` in CI
-     - 7f8024b
+     - 602b604
    * - Saturation headroom at slow
-     - 36.2 mV at the code-31 peak, 49.6 mV at the crossing
+     - 37.3 mV at the code-31 peak, 51.0 mV at the crossing
      - headroom bench, ``signoff run signoff/osc.toml`` in CI
-     - 7f8024b
+     - 602b604
    * - Headroom at the low-supply crossings
-     - 33 mV least at the crossing, -63 and -14 mV at the peak (signoff/pending)
+     - 32 mV least at the crossing, -65 and -17 mV at the peak (signoff/pending)
      - headroom bench at those crossings with ``signoff sim``
-     - 6e65117
+     - the working tree just before e4a2abc
    * - Cascode bias diode widths
      - the xcb width table (Design notes, "Cascodes out of saturation at the crossing")
      - headroom bench at slow and the low-supply crossings with ``signoff sim``, only xcb's
@@ -394,32 +430,33 @@ names its commit.
      - 5ec4502
    * - Crossings of the corners
      - every figure of that page, including td_ns at the crossings
-     - ``make crossings``
+     - ``make crossings``, not run on the power-down circuit
      - 0fd4a14, before the 0.5/1.4 diode
    * - Ramp start
      - V0 0.48, 0.58 and 0.54 % of Vtrip; 1.04 % at ss, 27 C, bcs, 1.08 V
      - core_ramp bench in CI; at the crossing, core_ramp with ``signoff sim``
-     - 7f8024b; the crossing on 5c0cbe3 and 6e65117
+     - 602b604; the crossing on 5c0cbe3 and 6e65117
    * - Ramp capacitance
-     - cap_cmim share 74.8, 77.8 and 72.0 %, 720 fF at tt
+     - cap_cmim share 74.7, 77.8 and 72.1 %, 719 fF at tt
      - ramp_cap bench, ``signoff run signoff/osc.toml`` in CI
-     - 7f8024b
+     - 602b604
    * - Loop phase margins
-     - V-to-I 71.0 to 72.6 deg, replica 78.2 to 88.3 deg, a0_db and fp2_mhz
+     - V-to-I 70.9 to 72.4 deg, replica 78.2 to 88.3 deg, a0_db and fp2_mhz
      - vtoi_loop and replica_loop benches, ``signoff run signoff/osc.toml`` in CI
-     - 7f8024b
-   * - Model agreement
-     - 0.15, 0.22 and 0.19 % at mid code, 0.33 and 0.17 % at codes 0 and 31, 100.69 MHz
+     - 602b604
+   * - Model agreement and wake
+     - 0.14, 0.23 and 0.15 % at mid code, 0.31 and 0.17 % at codes 0 and 31, 100.62 MHz, wake
+       357.8 against 326.1 ns at tt
      - model bench, ``signoff run signoff/osc.toml`` in CI
-     - 7f8024b
+     - 602b604
    * - Model parameter sets
      - the parameter table and its agreement of 0.15, 0.19 and 0.14 %
-     - ``make model-params``
+     - ``make model-params``, not run on the power-down circuit
      - 2a0a057 (circuit of 6e65117)
    * - Trim-search logic
      - failures 0 with codes 16, 3 and 25, reset unknowns 0
      - trimlogic and reset benches, ``signoff run signoff/osc.toml`` in CI
-     - 7f8024b
+     - 602b604
    * - The same, per case
      - clk 100.57, 100.00 and 100.00 MHz (Trim-search logic, "Verification")
      - ``signoff sim signoff/osc.toml trimlogic``
@@ -427,16 +464,16 @@ names its commit.
    * - Flow timing and size
      - setup slack 2.95 ns, hold slack 0.12 ns, 0 violations, 469 cells, 6686 um²
      - flow bench, ``signoff run signoff/osc.toml`` in CI
-     - 7f8024b, the same in the CI runs of 6e65117 and d8b3edd
+     - 602b604, the same in the CI runs of 7f8024b and d8b3edd
    * - Layout area and wiring capacitance
      - 14 239 um², 435.6 fF
      - ``signoff run signoff/core.toml`` in CI (osc_core.area_um2, osc_core.wiring_fF)
-     - 7f8024b, the same in the CI run of 8dd2331
+     - 602b604, the same in the CI run of 8dd2331
    * - Curves
      - the four curves of "Curves"
      - ``make curves`` from the CI run folders and ``signoff sim`` trim runs of 8dd2331, and
        ``make temp-sweep``
-     - 8dd2331 and 0fd4a14, before the 0.5/1.4 diode
+     - 8dd2331 and 0fd4a14, before the 0.5/1.4 diode and power-down
    * - Replica voltage over the corners
      - 0.528 to 0.750 V (Port note)
      - offset bench (vrep_v) in the sign-off run
@@ -445,7 +482,7 @@ names its commit.
      - 4.4 ns, 0.14 V/ns (Port note)
      - worked out from the osc bench's frequency and td at tt and the trip point of the model
        parameter set
-     - 7f8024b and 2a0a057
+     - 602b604 and 2a0a057
    * - Time-step study
      - the step errors and CPU times of the Time-step study
      - ``make steps``

@@ -11,9 +11,11 @@ and a figure from one says so, as does a figure whose run is not recorded at all
 
 The first design was simulated on the schematic. It was committed in cde8181, and f807380
 changed only comments in it. From commit bf413f7 on, the whole-IP benches run with the core
-extracted from its drawn layout. The current figures are those of the CI run of commit 7f8024b,
-as in the datasheet, "Sources of the figures". A figure from any other run is history and names
-its own commit.
+extracted from its drawn layout. Commit e4a2abc added the power-down input pd. It changed the
+latch's clock buffer and added power-down switches to every block but the core and a wake
+count to the latch, and every figure of the whole IP moved a little with it. The current
+figures are those of the CI run of commit 602b604, as in the datasheet, "Sources of the
+figures". A figure from any other run is history and names its own commit.
 
 Replica loop around three inverters
 -----------------------------------
@@ -37,7 +39,7 @@ Fix
    the comparators. The second stage is skewed so that its trip point sits near the first
    stage's self-bias level. In the CI run of commit f807380 the offset bench gave a systematic
    offset of at most 0.87 mV. With the first stage resized and the core drawn, it gave 0.25,
-   0.96 and 1.03 mV at tt, slow and fast in the CI run of commit 7f8024b, where the
+   0.96 and 1.03 mV at tt, slow and fast in the CI run of commit 602b604, where the
    replica_loop bench gave 78.2 to 88.3 deg.
 
 Start-up aid wired backwards
@@ -73,7 +75,7 @@ Fix
    current budget were kept, and the fixed ramp capacitor was set from the measured delay. The
    drift row was met with 3.55 % at slow in the CI run of commit f807380. The first stage was
    resized in commit bf413f7 (see "Drift after the comparator was resized"). The stretch rows
-   delay and drift_tight stay open in the pending list. In the CI run of commit 7f8024b the osc
+   delay and drift_tight stay open in the pending list. In the CI run of commit 602b604 the osc
    bench gave a loop delay of 0.59, 0.95 and 0.42 ns at tt, slow and fast, against 0.32 ns.
 
 Slow latch path
@@ -112,7 +114,8 @@ Fix
    and a 2/1 load mirror. pgate then sat at 0.55 V at slow (vtoi_dc bench with ``signoff sim``
    on the schematic of commit cde8181). The vtoi_loop bench gave 82.8 to 84.1 deg in the CI run
    of commit f807380 and, after later changes to the converter, 71.0 to 72.6 deg in the CI run
-   of commit 7f8024b.
+   of commit 7f8024b. With the power-down switches it gave 70.9 to 72.4 deg in the CI run of
+   commit 602b604.
 
 V-to-I loop slow to settle at power-up
 --------------------------------------
@@ -142,7 +145,7 @@ Fix
    (sense) to vdd. It fed rtop at first and feeds rbot since commit b395e48 (see "Bias held in
    a false state by its start-up"). The node is drained again whenever the mirror is off (see
    "Start-up re-arm"). The startup bench covers start-up from zero, and in the CI run of commit
-   7f8024b it gave bias_start 100.07, 98.95 and 100.01 % at tt, slow and fast.
+   602b604 it gave bias_start 100.10, 100.04 and 100.12 % at tt, slow and fast.
 
 Ramp start level measured wrongly
 ---------------------------------
@@ -160,7 +163,7 @@ Fix
    V0 is read in the core_ramp bench against a reference ramp released by an ideal bench
    switch, and the ramp_start row uses that figure. It read -0.24, -0.15 and -0.20 % at tt,
    slow and fast in the CI run of commit f807380, and 0.48, 0.58 and 0.54 % of Vtrip in the CI
-   run of commit 7f8024b.
+   run of commit 7f8024b. In the CI run of commit 602b604 it read at most 0.58 %.
 
 Short window at slow
 --------------------
@@ -238,7 +241,7 @@ Fix
    PMOS in the nor td grew by 3.5 ps at tt (a run before commit 74558ad, not kept), so the nor
    is built from 0.15/0.13 devices. With those, the osc bench on commits 8567e5a and 74558ad
    gave 2.4 ps more at tt and 3.6 ps more at slow (Design review, R1). In the CI run of commit
-   7f8024b the dip row read 0.003, 0.0005 and 0.011 % at tt, slow and fast.
+   602b604 the dip row read 0.003, 0.0009 and 0.009 % at tt, slow and fast.
 
 Start-up re-arm
 ---------------
@@ -285,13 +288,14 @@ Fix
    a smaller and faster first stage (N 2.8/0.8, P 14/0.25, 5.7 um²) cut the comparator's part
    to about 95 fF. Second, cascodes (35/0.3) between the mirrors and the ramps isolate the
    mirror drains. Third, the cap_cmim was raised with R lowered to 6.3 kohm, at the cost of
-   supply current (457.1 uA at tt in the CI run of commit 7f8024b). The share reached 72 % on
-   the first extracted core in those runs. In the CI run of commit 7f8024b the ramp
-   capacitance at the crossing was 720 fF at tt at mid code, and the cap_cmim share was 74.8,
-   77.8 and 72.0 % at tt, slow and fast (ramp_cap bench), about 540 fF at tt. Layout wiring on
-   the ramp (about 53 fF in the core configuration's run of the same CI run) and the
-   comparator keep it below 75 %, and more cap_cmim would need more current than the 500 uA
-   row allows. The stretch row cmim_share stays open.
+   supply current (459.2 uA at tt in the CI run of commit 602b604). The share reached 72 % on
+   the first extracted core in those runs. In the CI run of commit 602b604 the ramp
+   capacitance at the crossing at mid code was 719, 755 and 672 fF at tt, slow and fast, and
+   the cap_cmim share was 74.7, 77.8 and 72.1 % (ramp_cap bench), about 540 fF at tt. Layout
+   wiring on the ramp (about 53 fF in the core configuration's run of the CI run of commit
+   7f8024b, and power-down left osc_core unchanged) and the comparator keep it below 75 %, and
+   more cap_cmim would need more current than the 500 uA row allows. The stretch row
+   cmim_share stays open.
 
 Drift after the comparator was resized
 --------------------------------------
@@ -317,9 +321,11 @@ Fix
    commit bf413f7, before the drawn core went into the whole IP).
 
    These schematic figures are history. On the extracted core the drift was 3.10, 3.55 and
-   2.84 % at tt, slow and fast in the CI run of commit 7f8024b. The worst of 20 mismatch samples
-   a corner was 3.67, 3.82 and 5.09 mV in the same run (offset bench, extracted core), and the
-   core configuration's offset bench gave the same three figures on the core alone.
+   2.84 % at tt, slow and fast in the CI run of commit 7f8024b, and 3.12, 3.56 and 2.87 % in
+   that of commit 602b604. The worst of 20 mismatch samples a corner was 3.67, 3.82 and
+   5.09 mV in the run of 7f8024b (offset bench, extracted core), and the core configuration's
+   offset bench gave the same three figures on the core alone. In the run of 602b604 the worst
+   sample was 5.09 mV, at fast, on the whole IP and on the core alone.
 
 Drawn comparator slower than its schematic
 ------------------------------------------
@@ -339,7 +345,7 @@ Cause
 Fix
    The output of an even-fingered device now takes the shared inner diffusion, which gave
    0.485 ns (delay bench, in the runs for commit bf413f7). The rest is left as drawn. In the CI
-   run of commit 7f8024b the extracted drift was 3.55 % at slow against 4 %, and the osc bench
+   run of commit 602b604 the extracted drift was 3.57 % at slow against 4 %, and the osc bench
    gave td 0.59 ns at tt.
 
 Cascode bias that did not track the supply
@@ -358,8 +364,8 @@ Fix
    split between mirror and cascode headroom at code 31 and slow. 0.3/2.5 left xm8c at -27 mV
    and 0.3/1.4 gave 60 mV (headroom bench, in the runs for commit bf413f7). The diode was
    widened to 0.5/1.4 in commit 6e65117 (see "Cascodes out of saturation at the crossing"),
-   and in the CI run of commit 7f8024b the headroom bench gave 36.2 mV at the code-31 peak and
-   49.6 mV at the crossing at slow.
+   and in the CI run of commit 602b604 the headroom bench gave 37.3 mV at the code-31 peak and
+   51.0 mV at the crossing at slow.
 
 Trim steps far from binary on the drawn core
 --------------------------------------------
@@ -379,8 +385,8 @@ Fix
    unit grew to 3 x 3 um and the fixed part to 14.4 x 14.4 um (commit 4f52239). In the
    extracted netlist of the new array each bottom node saw under 1.9 fF, at most 0.18 fF of it
    from another bit. The extraction that gave these figures, like the one that gave the bus
-   coupling above, is not recorded by commit. In the CI run of commit 7f8024b the trim bench
-   put code 0 20.60 % below and code 31 32.76 % above mid code at tt.
+   coupling above, is not recorded by commit. In the CI run of commit 602b604 the trim bench
+   put code 0 20.58 % below and code 31 32.73 % above mid code at tt.
 
 Benches that broke on the drawn core
 ------------------------------------
@@ -428,7 +434,7 @@ Fix
    nodesets the bias block came to its one state (nbias 0.305, 0.288, 0.283 and 0.265 V at
    -40, 10, 27 and 85 C at tt, 0.243 V at ff with wcs), and it started from a supply ramp at
    tt, slow and fast as before. These bias block runs are not recorded either. In the CI run of
-   commit 7f8024b the startup bench passed at every corner.
+   commit 602b604 the startup bench passed at every corner.
 
 Model without an operating point
 --------------------------------
@@ -495,8 +501,9 @@ Fix
    1.1954 V, as in the whole IP (model bench at tt on commits bb17be0 and 382f5d2). The 5 ps
    follow from the slope at the crossing, 0.139 V/ns in the block run against 0.135 V/ns in the
    IP, with ramp times within 0.3 %. model_agreement read 0.15, 0.19 and 0.27 % at tt, slow and
-   fast (model bench on 50d7a87 at slow and on 382f5d2 at tt and fast, the same bench), and
-   0.15, 0.22 and 0.19 % in the CI run of commit 7f8024b.
+   fast (model bench on 50d7a87 at slow and on 382f5d2 at tt and fast, the same bench),
+   0.15, 0.22 and 0.19 % in the CI run of commit 7f8024b, and 0.14, 0.23 and 0.15 % in that of
+   commit 602b604.
 
    The transient block decks run with a maximum step of 40 ps. On the core and latch deck at tt
    the code-15 td was 0.5915, 0.5921, 0.5926 and 0.5911 ns at 5, 10, 20 and 40 ps, and the ramp
@@ -522,6 +529,7 @@ Fix
    is nearly linear in the capacitance (at code 23 it lay within 2 ps of the line through codes
    31 and 15), so the bits still add. The model then agreed within 0.33, 0.15 and 0.17 % at codes
    0, 16 and 31 (model bench at tt on 382f5d2), and the CI run of commit 7f8024b gave the same.
+   In the CI run of commit 602b604 it agreed within 0.31, 0.14 and 0.17 %.
 
 Search longer than estimated
 ----------------------------
@@ -566,7 +574,8 @@ Cause
 
 Fix
    None. The step is held at 20 points a period of the fastest code, and the three cases run
-   two at a time. In the CI run of commit 7f8024b the bench took 136 s (``make times``).
+   two at a time. The bench took 136 s in the CI run of commit 7f8024b and 144 s in that of
+   commit ee13296 (``make times``).
 
 Co-simulation that lost its logic in a clone
 --------------------------------------------
@@ -587,7 +596,7 @@ Fix
    folder. A port-count warning is an error, and a failed case stops the others. The bench
    passed from a clone in a folder with capitals (failures = 0, 70 s, ``signoff sim`` of the
    trimlogic bench on a commit that the history does not keep). In the CI run of commit
-   7f8024b, from a clean clone, it passed with no failures.
+   602b604, from a clean clone, it passed with no failures.
 
 Slow-corner runs at the time-out
 --------------------------------
@@ -647,7 +656,9 @@ Fix
 
    After the cascode bias change of commit 6e65117 the search landed at codes 15, 25 and 2
    (0.70, 0.18 and 0.59 %) in the CI run of commit 7f8024b, where the bench's three runs took
-   964 s in all (``make times``).
+   964 s in all (``make times``). With power-down it landed at codes 16, 25 and 3 again
+   (0.76, 0.08 and 0.64 %, steps of 1.53 and 1.66 %, 1.98 and 2.03 %, 1.30 and 1.33 %) in the
+   CI run of commit 602b604. The three runs took 984 s in the CI run of commit ee13296.
 
 Sign-off over its 30-minute aim
 -------------------------------
@@ -737,9 +748,15 @@ Fix
    before, so the CPU time of the same work moved by that much between runs. The CI run of
    commit 7f8024b, which changed only documents after 6e65117, gave the same figures in 29 min
    25 s and 165.9 CPU minutes. There the startup and dip benches took 3933 of the 9501 bench
-   seconds (``make times``). The 150-minute aim was missed in the last three runs by 1.6 to
-   15.9 minutes while the time of the same work grew from run to run, and the 30-minute aim
-   was met with 35 s to spare.
+   seconds (``make times``). The 150-minute aim was missed in the runs of 04d372b, 6e65117 and
+   7f8024b by 1.6 to 15.9 minutes while the time of the same work grew from run to run, and
+   the 30-minute aim was met with 35 s to spare.
+
+   The CI run of commit ee13296, whose circuit is that of 602b604, took 36 min 11 s and
+   218.7 CPU minutes of user time with power-down and the wake, pd and pd_pulse benches, so
+   both aims were missed. Its jitter bench failed (see "Operating point lost with the
+   charge-pump count"). The startup and dip benches took 5334 of the 12321 bench seconds, and
+   the wake, pd_pulse and pd benches 696 s (``make times``).
 
 Cascodes out of saturation at the crossing
 ------------------------------------------
@@ -793,6 +810,11 @@ Fix
    benches on the tree committed as 6e65117). The CI runs of commits 6e65117 and 7f8024b gave
    the same, with the trim search landing at codes 15, 25 and 2 (0.70, 0.18 and 0.59 %) in
    place of 16, 25 and 3, and with 36.2 mV at the peak and 49.6 mV at the crossing at slow.
+   On a working tree just before commit e4a2abc, with the cascode bias diode's power-down
+   switch, the headroom bench read -65, -17 and +48 mV at the peak and +32, +72 and +57 mV at
+   the crossing at ff, 85 C, bcs, ss, 27 C, bcs and ff, 27 C, wcs (all 1.08 V). None of the
+   low-supply crossings was run on commit 602b604, whose CI run gave 37.3 mV at the peak and
+   51.0 mV at the crossing at slow.
 
    The bias_start figure at slow moved from 100.07 % in the CI run of commit 04d372b to 98.95 %
    in that of 6e65117. The bench samples the beta multiplier's resistor voltage at one
@@ -941,8 +963,9 @@ Cause
 
 Fix
    The harness sets the same state as .nodeset, which an operating point without initial
-   conditions also uses, and the keeper was left out. The jitter run then gave 9.76 ps again
-   in 73 CPU seconds. Without a keeper the count rests on the share switch's leakage while en
-   is low; a count that leaked below the inverter's trip would run the clock, with clk held low,
-   for about 30 cycles before it stops again. Leakage over a long stop was not simulated.
+   conditions also uses, and the keeper was left out. The jitter bench then gave 9.76 ps again
+   in 73 CPU seconds (``signoff sim`` of the jitter bench on commit 602b604). Without a keeper
+   the count rests on the share switch's leakage while en is low; a count that leaked below the
+   inverter's trip would run the clock, with clk held low, for about 30 cycles before it stops
+   again. Leakage over a long stop was not simulated.
 

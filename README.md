@@ -32,8 +32,9 @@ mirrored about the replica's axis, each unit with its own switch under its plate
 ramp capacitors sit at the two sides. Rf (16 rppd segments) and Cf (four 26 x 26 um cap_cmim)
 are placed to the left. The core measures 14 239 um² (osc_core.area_um2) and carries 436 fF of
 wiring capacitance in all (osc_core.wiring_fF), about 53 fF of it on each ramp. These figures come
-from the sign-off run of signoff/core.toml in the CI run of commit 7f8024b, which ended SIGNOFF
-PASS with the same figures as the CI run of commit 8dd2331.
+from the sign-off run of signoff/core.toml in the CI run of commit 602b604, which ended SIGNOFF
+PASS with the same figures as the CI run of commit 8dd2331, since power-down left the core as it
+was.
 
 ![osc_core as drawn](doc/osc_core_layout.png)
 
@@ -57,28 +58,31 @@ replica voltage settles, and clk then starts with a whole high phase (datasheet,
 
 ## Results
 
-The CI run of commit 7f8024b on a clean clone with an empty HOME ended SIGNOFF PASS for both
-signoff/osc.toml and signoff/core.toml. All 24 binding rows were met, the 3 planted faults were
-caught and the 317 tcltest cases passed. The CI run of commit 6e65117, whose circuits and benches
-are the same, gave the same figures. Three stretch rows were missed in both runs: drift_tight,
-delay and cmim_share. A stretch row is printed and gates nothing, and signoff/pending lists the
-three with their attempts. Some headline figures of that run:
+The CI run of commit 602b604 on a clean clone with an empty HOME ended SIGNOFF PASS for both
+signoff/osc.toml and signoff/core.toml. All 28 binding rows were met, among them the four own
+rows of power-down, the 4 planted faults were caught and the 368 tcltest cases passed.
+Three stretch rows were missed: drift_tight, delay and cmim_share. A stretch row is printed and
+gates nothing, and signoff/pending lists the three with their attempts. Some headline figures
+of that run:
 
 | figure | limit | tt | slow | fast | bench |
 | --- | --- | --- | --- | --- | --- |
-| frequency at mid code (MHz) | 95 to 105 at tt | 100.84 | (83.15) | (121.16) | osc |
-| error after trim (%) | at most 1 | 0.70 (code 15) | 0.18 (code 25) | 0.59 (code 2) | trim |
-| drift over supply and temperature (%) | at most 4 | 3.10 | 3.55 | 2.84 | drift |
-| supply current (uA) | at most 500 at tt | 457.1 | | | osc |
+| frequency at mid code (MHz) | 95 to 105 at tt | 100.76 | (83.08) | (121.05) | osc |
+| error after trim (%) | at most 1 | 0.76 (code 16) | 0.08 (code 25) | 0.64 (code 3) | trim |
+| drift over supply and temperature (%) | at most 4 | 3.12 | 3.57 | 2.87 | drift |
+| supply current (uA) | at most 500 at tt | 459.2 | | | osc |
+| supply current with pd high (uA) | at most 1 at tt | 0.024 | (0.0015) | (0.59) | pd, wake |
+| wake time (ns) | at most 1000 | 351.0 | 492.5 | 278.6 | wake |
+| worst period after a wake (%) | at most 2 | 0.029 | 0.381 | 0.054 | wake |
 | worst mismatch offset, 20 samples (mV) | at most 10 | 3.67 | 3.82 | 5.09 | offset |
 | period jitter, stretch (ps) | at most 10 | 9.76 | | | jitter |
 
 Figures in parentheses are printed for information only. In the whole-IP benches osc_core is
 the netlist extracted from its drawn layout, while the bias, V-to-I and latch blocks, which are
-not drawn, are schematics with estimated wire loads. doc/datasheet.rst gives every figure, and
-its section "Sources of the figures" names the run and commit behind each group. That includes
-the sweeps made before the 0.5/1.4 cascode bias diode of commit 6e65117 (the crossings, the
-supply dips and the curves). The crossing misses that remain, saturation at the ramp's peak at
+not drawn, are schematics with estimated wire loads. The datasheet (doc/datasheet.rst) gives
+every figure, and its section "Sources of the figures" names the run and commit behind each
+group. That includes the sweeps made on older circuits (the crossings, the supply dips and the
+curves), which were not run again on the power-down circuit. The crossing misses that remain, saturation at the ramp's peak at
 two low-supply crossings and ramp_start at one, are listed in signoff/pending, which CI prints.
 
 ## Set-up and use
@@ -107,6 +111,7 @@ On a fresh machine `make` runs the main job, the whole oscillator at the typical
 | `make dips` | runs the 36 supply dips of doc/dips.rst (over two hours) |
 | `make temp-sweep` | runs the osc bench at tt over six temperatures and three supplies into build/temp_sweep (about 25 minutes with two runs at a time); signoff sim reports idd missed at 1.32 V, where its row does not apply, and the stretch row delay missed, so make ends in an error after the runs |
 | `make curves` | draws the datasheet curves in doc/curves/ from build/signoff/osc and build/temp_sweep |
+| `make wake-curve WAKE_RUN=build/signoff/osc` | draws doc/curves/wake.png from the wake bench's tt run in a sign-off or `signoff sim` folder |
 | `make steps` | runs the 100 runs of the time-step study of the whole-IP benches, STEP_JOBS (4) at a time, and writes doc/time_steps.rst (7.1 CPU hours in the study's runs, so about two hours at four at a time; the 5 ps references of startup and dip at slow took 45 and 63 CPU minutes) |
 | `make times` | prints each bench's runs and summed seconds from the run folders of the last sign-off runs |
 
@@ -114,52 +119,62 @@ On a fresh machine `make` runs the main job, the whole oscillator at the typical
 
 ## Simulation time
 
-The CI run of commit 7f8024b on a clean clone with an empty HOME passed in 29 min 25 s of wall
-time on 8 cores, with 165.9 CPU minutes of user time and 3.1 of system time
-(`/usr/bin/time -v .ci/run`), so a machine with 2 cores would need about 83 minutes. Nothing
-else ran on the machine. The rows of signoff/osc.toml took 1528 s and its planted faults 159 s.
-That run misses the aim of 150 CPU minutes by 15.9 minutes. The runs before it, on commits
-b4385f0 (startup, dip and enable still at 30 ps), 05d3b4c, 04d372b and 6e65117, took 140,
-148.6, 151.6 and 160.5 CPU minutes; 6e65117 and 7f8024b differ only in documents. Each bench's
-time in the run of 7f8024b, summed over its runs from the run folders' file times while up to
-eight runs shared the 8 cores (`make times` on the run's build folder):
+The CI run of commit 602b604 on a clean clone with an empty HOME passed in 38 min 18 s of wall
+time on 8 cores, with 232.0 CPU minutes of user time and 2.5 of system time
+(`/usr/bin/time -v .ci/run`), so a machine with 2 cores would need about 116 minutes. Nothing
+else ran on the machine. The rows of signoff/osc.toml took 1974 s and its planted faults 226 s.
+That run misses the aim of 30 minutes by 8 min 18 s and the aim of 150 CPU minutes by 82
+minutes. Power-down costs time in two ways. The wake, pd_pulse and pd benches and the model
+bench's transistor wake run are new work, 795 s in the table below. The latch's power-down
+control and wake count and the switches in the bias and V-to-I blocks add about 55 transistors
+to every whole-IP bench, about 18 % of the IP, and the benches that were there before took 19 %
+longer in sum than in the CI run of commit 7f8024b (dip 2082 to 2981 s, startup 1851 to
+2794 s). The longest single run is now the startup bench at slow, 1488 s. No bench was
+shortened to win the time back, and the time aims stay open. Each bench's time in the run of
+602b604, summed over its runs from the run folders' file times while up to eight runs shared
+the 8 cores, some of them command benches that run two or three ngspice at once
+(`make times` on the run's build folder):
 
 | bench | runs | seconds |
 | --- | --- | --- |
-| dip | 3 | 2082 |
-| startup | 3 | 1851 |
-| drift | 12 | 1687 |
-| trim | 3 | 964 |
-| enable | 3 | 694 |
-| model | 3 | 601 |
-| osc | 3 | 427 |
-| offset | 123 | 405 |
-| core_ramp | 3 | 237 |
-| flow | 1 | 188 |
+| dip | 3 | 2981 |
+| startup | 3 | 2794 |
+| drift | 12 | 1999 |
+| trim | 3 | 1098 |
+| enable | 3 | 1017 |
+| model | 3 | 780 |
+| wake | 3 | 639 |
+| osc | 3 | 635 |
+| core_ramp | 3 | 261 |
+| flow | 1 | 196 |
+| offset | 63 | 183 |
+| pd_pulse | 3 | 154 |
+| ramp_cap | 3 | 140 |
 | trimlogic | 1 | 136 |
-| ramp_cap | 3 | 103 |
-| headroom | 1 | 62 |
-| jitter | 1 | 58 |
+| jitter | 1 | 82 |
+| headroom | 1 | 46 |
 | replica_loop | 3 | 4 |
+| pd | 1 | 2 |
 | reset | 1 | 2 |
 | vtoi_loop | 3 | 0 |
-| all | 170 | 9501 |
+| all | 117 | 13149 |
 
-The whole-IP benches take their maximum time step from the study of doc/time_steps.rst
-(`make steps`): 10 ps for the osc, trim and model runs, 20 ps for drift, and 40 ps for startup,
-dip, enable, delay, ramp_cap, headroom and jitter. The longest single run is the dip bench at
+Before power-down, the CI run of commit 7f8024b passed in 29 min 25 s with 165.9 CPU minutes
+(9501 s in the table's terms), and the CI run of commit ee13296, the first with power-down, in
+36 min 11 s with 218.7 CPU minutes, while its jitter bench lost its operating point (Design
+notes, "Operating point lost with the charge-pump count").
+
+The whole-IP benches take their maximum time step from the Time-step study (doc/time_steps.rst,
+`make steps`): 10 ps for the osc, trim and model runs, 20 ps for drift, and 40 ps for startup,
+dip, enable, delay, ramp_cap, headroom and jitter. The power-down benches take theirs from Time
+steps of the power-down benches (doc/power_down_steps.rst): 80 ps for wake and pd_pulse and 4 ns
+for pd, whose state does not move. Before power-down the longest single run was the dip bench at
 slow, which simulates 4.5 us. In the CI run of commit b4385f0 signoff started the runs in the
-order of the rows and that run ended last, so the dip row now comes first among the own rows of
-signoff/osc.toml. Before the study, the CI run of commit 20d245a took 52 min 19 s and 305 CPU
-minutes. That of commit b4385f0, with the windows of today and startup, dip and enable still
-at 30 ps, took 30 min 24 s and 140 CPU minutes, while two study runs at nice 19 shared the
-machine (doc/design_notes.rst, "Sign-off over its 30-minute aim"). Its benches took 8087 s in
-the table's terms against 8575 s in the run of 05d3b4c, which simulated less (the trim bench,
-unchanged between them, took 713 and 811 s), 8710 s in the run of 04d372b, 9198 s in the run
-of 6e65117, where the offset bench, whose circuit did not change, took 12 % longer than in the
-run before, and 9501 s in the run of 7f8024b, which simulated the same as 6e65117. The time of
-the same work thus grew by 3 to 12 % from one run to the next on this machine over the day, and
-the CPU time is above the 150-minute aim in the last three runs.
+order of the rows and that run ended last, so the dip row comes first among the own rows of
+signoff/osc.toml. Before the time-step study, the CI run of commit 20d245a took 52 min 19 s and
+305 CPU minutes. The runs after it, on commits b4385f0, 05d3b4c, 04d372b, 6e65117 and 7f8024b,
+took 140 to 166 CPU minutes, and the time of the same work grew by 3 to 12 % from one run to
+the next on this machine over that day (Design notes, "Sign-off over its 30-minute aim").
 
 ## Layout of the repository
 
