@@ -64,9 +64,10 @@ during it.
 
 .. figure:: curves/wake.png
 
-   Wake bench at tt: pd high at the operating point until 20 ns, then a 100 ns power-down taken
-   while running. Above, pd, clk, the replica voltage vrep and the V-to-I node x; below, the
-   frequency of each clk period.
+   Wake bench at tt (``signoff sim`` on commit 602b604). Top, the long run: pd high at the
+   operating point until 20 ns. Middle, the short run: en high from 2 ns and pd high from 150
+   to 250 ns. Each shows pd, clk, the replica voltage vrep and the V-to-I node x. Bottom, the
+   frequency of each clk period after each wake.
 
 Power-up. The bias is a self-biased beta multiplier with a start-up branch that releases itself.
 At power-up with en low, the latch and the run bit may start in either state, so at most one
