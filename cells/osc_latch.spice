@@ -57,7 +57,7 @@ xck2_n clk ck1 vss vss sg13_lv_nmos w=3u l=0.13u
 * pd acts as en low first. The analog blocks are switched off only once q is low with run
 * clear, so both ramps are in reset and no clk pulse is cut short.
 xpd_n pd_n pd vdd vss sg13g2_inv_1
-xoff_n off_raw pd rst_a run_n vdd vss sg13g2_nand3_1
+xoff_raw off_raw pd rst_a run_n vdd vss sg13g2_nand3_1
 xoff off off_raw vdd vss sg13g2_inv_2
 xoff_nb off_n off vdd vss sg13g2_inv_2
 

@@ -47,7 +47,7 @@ xcb_nd cb_n cb_n vss vss sg13_lv_nmos w=2u l=2u
 xcb_ns vcas cb_n vss vss sg13_lv_nmos w=2u l=2u
 * 0.5/1.4: splits the headroom between mirror and cascode so that both stay saturated at the
 * ramp's crossing at every crossing of process, passives, supply and temperature (32 mV least, at
-* ff, 85 C, bcs, 1.08 V), with 36 mV left at the code-31 peak at slow; 0.3 left the cascodes
+* ff, 85 C, bcs, 1.08 V), with 37 mV left at the code-31 peak at slow; 0.3 left the cascodes
 * 59 mV short at the crossing at ff, 85 C, and 0.9 the mirrors short everywhere
 xcb vcas vcas cb_src vdd sg13_lv_pmos w=0.5u l=1.4u
 * 5/0.13: series switch, open in power-down, about 2 mV at the diode's 3.5 uA

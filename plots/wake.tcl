@@ -2,17 +2,10 @@ lappend auto_path [file join [pwd] tcl]
 package require oscmeas
 package require curves
 
-set settings [dict create -run build/signoff/osc -data build/curves -out doc/curves]
-
-proc usage {} {
+set defaults [dict create -run build/signoff/osc -data build/curves -out doc/curves]
+if {[catch {curves::settings $defaults $argv} settings]} {
     puts stderr "usage: tclsh plots/wake.tcl ?-run signoff-folder? ?-data folder? ?-out folder?"
     exit 2
-}
-
-if {[llength $argv] % 2} usage
-foreach {key value} $argv {
-    if {![dict exists $settings $key]} usage
-    dict set settings $key $value
 }
 dict with settings {}
 file mkdir ${-data} ${-out}
@@ -31,6 +24,4 @@ foreach case {long short} {
         [curves::period_frequencies $edges]
 }
 
-if {[catch {exec gnuplot -e "data='${-data}'" -e "out='[file join ${-out} wake.png]'" plots/wake.gp} message]} {
-    error "gnuplot plots/wake.gp: $message"
-}
+curves::plot plots/wake.gp data ${-data} out [file join ${-out} wake.png]

@@ -104,4 +104,13 @@ test write-1 {no rows fail} -body {
     curves::write_data [file join [temporaryDirectory] none.dat] x {}
 } -returnCodes error -match glob -result {*no rows to write}
 
+test settings-1 {options replace their defaults, in any order} -body {
+    curves::settings {-run a -data b -out c} {-out x -run y}
+} -result {-run y -data b -out x}
+
+test settings-2 {an unknown option and an odd count fail} -body {
+    list [catch {curves::settings {-run a} {-sweep b}} one] $one \
+        [catch {curves::settings {-run a} {-run}} two] $two
+} -result {1 {unknown option -sweep} 1 {options come in pairs}}
+
 cleanupTests

@@ -41,8 +41,7 @@ proc blockmodel::includes {setup keys} {
 }
 
 proc blockmodel::control {lines} {
-    concat [list "" ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
-        "option numdgt=10"] $lines [list "quit" ".endc" ".end"]
+    oscmeas::control $lines 10
 }
 
 proc blockmodel::number {value} {

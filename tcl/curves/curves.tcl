@@ -3,6 +3,28 @@ package provide curves 1.0
 
 namespace eval curves {}
 
+# a plot script's -key value options over its defaults; an odd count or an unknown key is an
+# error, which the script reports with its usage
+proc curves::settings {defaults arguments} {
+    if {[llength $arguments] % 2} {
+        error "options come in pairs"
+    }
+    foreach {key value} $arguments {
+        if {![dict exists $defaults $key]} {
+            error "unknown option $key"
+        }
+        dict set defaults $key $value
+    }
+    return $defaults
+}
+
+# gnuplot SCRIPT with each name = value given as a string variable
+proc curves::plot {script args} {
+    if {[catch {exec gnuplot {*}[concat {*}[lmap {name value} $args {list -e "$name='$value'"}]] $script} message]} {
+        error "gnuplot $script: $message"
+    }
+}
+
 # figures printed by a bench as name = number
 
 proc curves::figures {path} {

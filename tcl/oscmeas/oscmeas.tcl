@@ -584,6 +584,23 @@ proc oscmeas::trim_stop {code} {
     expr {$code < 12 ? "270n" : "230n"}
 }
 
+# a deck's control block around the lines given, one thread, wrdata with a single scale
+proc oscmeas::control {lines {digits 7}} {
+    concat [list "" ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
+        "option numdgt=$digits"] $lines [list "quit" ".endc" ".end"]
+}
+
+# control lines that set vpd's pwl to the times and levels given, as a vector
+proc oscmeas::pd_schedule {values} {
+    set lines [list "let schedule = vector([llength $values])"]
+    set index 0
+    foreach value $values {
+        lappend lines "let schedule\[$index\] = $value"
+        incr index
+    }
+    lappend lines "alter @vpd\[pwl\] = schedule"
+}
+
 # the whole IP in the harness, from a bench command's settings
 proc oscmeas::whole_setup {root} {
     set stdcell [file join [setting PDK_ROOT] ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
@@ -627,22 +644,12 @@ proc oscmeas::trim_deck {setup code data} {
     # same time step as the osc bench, so code 16 reads as it does there
     variable whole_step
     set stop [trim_stop $code]
-    lappend lines \
-        ".option method=gear reltol=1e-4" \
-        "" \
-        ".control" \
-        "set num_threads=1" \
-        "set wr_singlescale" \
-        "set wr_vecnames" \
-        "option numdgt=7" \
+    lappend lines ".option method=gear reltol=1e-4" {*}[control [list \
         "alterparam code=$code" \
         "reset" \
         "save v(sup) v(en) v(clk)" \
         "tran 2p $stop 0 $whole_step" \
-        "wrdata $data v(sup) v(en) v(clk)" \
-        "quit" \
-        ".endc" \
-        ".end"
+        "wrdata $data v(sup) v(en) v(clk)"]]
     return [join $lines \n]\n
 }
 
@@ -1210,34 +1217,14 @@ proc oscmeas::wake_deck {setup case data} {
             error "wake case $case is not long, short or late"
         }
     }
-    set lines [whole_lines $setup $title]
-    lappend lines \
-        $enable \
-        ".csparam supply={vdd}" \
-        ".option method=gear reltol=1e-4" \
-        "" \
-        ".control" \
-        "set num_threads=1" \
-        "set wr_singlescale" \
-        "set wr_vecnames" \
-        "option numdgt=7" \
-        "alterparam pd_start=$start" \
-        "reset" \
-        "let schedule = vector([llength $schedule])"
-    set index 0
-    foreach value $schedule {
-        lappend lines "let schedule\[$index\] = $value"
-        incr index
-    }
+    set body [concat [list "alterparam pd_start=$start" "reset"] [pd_schedule $schedule]]
     # maximum time step from the study of the power-down benches (doc/power_down_steps.rst)
-    lappend lines \
-        "alter @vpd\[pwl\] = schedule" \
+    lappend body \
         "save v(sup) v(en) v(pd) v(clk) i(vsup) v(xdut.vrep) v(xdut.x)" \
         "tran 2p $stop 0 80p" \
-        "wrdata $data v(sup) v(en) v(pd) v(clk) i(vsup) v(xdut.vrep) v(xdut.x)" \
-        "quit" \
-        ".endc" \
-        ".end"
+        "wrdata $data v(sup) v(en) v(pd) v(clk) i(vsup) v(xdut.vrep) v(xdut.x)"
+    set lines [concat [whole_lines $setup $title] \
+        [list $enable ".csparam supply={vdd}" ".option method=gear reltol=1e-4"] [control $body]]
     return [join $lines \n]\n
 }
 
@@ -1350,32 +1337,14 @@ proc oscmeas::pd_case_deck {setup rise data} {
     lappend lines \
         "ven en_drv 0 pwl(0 0 2n 0 2.1n {vdd})" \
         ".csparam supply={vdd}" \
-        ".option method=gear reltol=1e-4" \
-        "" \
-        ".control" \
-        "set num_threads=1" \
-        "set wr_singlescale" \
-        "set wr_vecnames" \
-        "option numdgt=7"
-    if {$rise ne ""} {
-        lappend lines \
-            "let schedule = vector(6)" \
-            "let schedule\[0\] = 0" \
-            "let schedule\[1\] = 0" \
-            "let schedule\[2\] = $rise" \
-            "let schedule\[3\] = 0" \
-            "let schedule\[4\] = $rise + 100p" \
-            "let schedule\[5\] = supply" \
-            "alter @vpd\[pwl\] = schedule"
-    }
+        ".option method=gear reltol=1e-4"
+    set body [expr {$rise eq "" ? {} : [pd_schedule [list 0 0 $rise 0 "$rise + 100p" supply]]}]
     # maximum time step from the study of the power-down benches (doc/power_down_steps.rst)
-    lappend lines \
+    lappend body \
         "save v(sup) v(en) v(pd) v(clk) i(vsup)" \
         "tran 2p 40n 0 80p" \
-        "wrdata $data v(sup) v(en) v(pd) v(clk) i(vsup)" \
-        "quit" \
-        ".endc" \
-        ".end"
+        "wrdata $data v(sup) v(en) v(pd) v(clk) i(vsup)"
+    lappend lines {*}[control $body]
     return [join $lines \n]\n
 }
 
