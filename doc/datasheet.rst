@@ -335,7 +335,9 @@ Sources of the figures
 "CI" below is ``.ci/run`` on a clean clone with an empty HOME, which runs the tcltest suites and
 ``signoff run`` on signoff/osc.toml and signoff/core.toml. The CI run of commit 602b604 took
 38 min 18 s on 8 cores and ended SIGNOFF PASS on both configurations, with 28 of 28 binding rows
-met, the 4 planted faults caught and the 368 tcltest cases passed. The stretch rows
+met, the 4 planted faults caught and the 368 tcltest cases passed. The CI run of commit
+7b61cae, whose circuit differs only in an instance name and comments, gave the same figures in
+34 min 48 s. The stretch rows
 drift_tight, delay and cmim_share were missed. Commit e4a2abc added power-down, which changed
 the latch's clock buffer and added switches to every block but the core, so figures made
 before it were made on an older circuit, and their row names its commit.

@@ -119,45 +119,48 @@ On a fresh machine `make` runs the main job, the whole oscillator at the typical
 
 ## Simulation time
 
-The CI run of commit 602b604 on a clean clone with an empty HOME passed in 38 min 18 s of wall
-time on 8 cores, with 232.0 CPU minutes of user time and 2.5 of system time
-(`/usr/bin/time -v .ci/run`), so a machine with 2 cores would need about 116 minutes. Nothing
-else ran on the machine. The rows of signoff/osc.toml took 1974 s and its planted faults 226 s.
-That run misses the aim of 30 minutes by 8 min 18 s and the aim of 150 CPU minutes by 82
-minutes. Power-down costs time in two ways. The wake, pd_pulse and pd benches and the model
-bench's transistor wake run are new work, 795 s in the table below. The latch's power-down
-control and wake count and the switches in the bias and V-to-I blocks add about 55 transistors
-to every whole-IP bench, about 18 % of the IP, and the benches that were there before took 19 %
-longer in sum than in the CI run of commit 7f8024b (dip 2082 to 2981 s, startup 1851 to
-2794 s). The longest single run is now the startup bench at slow, 1488 s. No bench was
-shortened to win the time back, and the time aims stay open. Each bench's time in the run of
-602b604, summed over its runs from the run folders' file times while up to eight runs shared
-the 8 cores, some of them command benches that run two or three ngspice at once
-(`make times` on the run's build folder):
+The CI run of commit 7b61cae on a clean clone with an empty HOME passed in 34 min 48 s of wall
+time on 8 cores, with 209.1 CPU minutes of user time and 2.4 of system time
+(`/usr/bin/time -v .ci/run`), so a machine with 2 cores would need about 106 minutes. Nothing
+else ran on the machine. It gave every figure of the CI run of commit 602b604, from which its
+circuit differs only in an instance name and comments, and passed 370 tcltest cases. The rows
+of signoff/osc.toml took 1768 s and its planted faults 225 s. That run misses the aim of 30
+minutes by 4 min 48 s and the aim of 150 CPU minutes by 59 minutes. Power-down costs time in
+two ways. The wake, pd_pulse and pd benches are new work, 656 s in the table below, besides
+the model bench's transistor wake run at tt. The latch's power-down control and wake count and the
+switches in the bias and V-to-I blocks add about 55 transistors to every whole-IP bench, about
+18 % of the IP, and the benches that were there before took 17 % longer in sum than in the CI
+run of commit 7f8024b (dip 2082 to 2569 s, startup 1851 to 2530 s). The longest single run is
+now the startup bench at slow, 1336 s. No bench was shortened to win the time back, and the time aims
+stay open. The CI run of commit 602b604 took 38 min 18 s and 232.0 CPU minutes on the same
+work, so the time of one run varies by about 10 % on this machine. Each bench's time in the run
+of 7b61cae, summed over its runs from the run folders' file times while up to eight runs shared
+the 8 cores, some of them command benches that run two or three ngspice at once (`make times`
+on the run's build folder):
 
 | bench | runs | seconds |
 | --- | --- | --- |
-| dip | 3 | 2981 |
-| startup | 3 | 2794 |
-| drift | 12 | 1999 |
-| trim | 3 | 1098 |
-| enable | 3 | 1017 |
-| model | 3 | 780 |
-| wake | 3 | 639 |
-| osc | 3 | 635 |
-| core_ramp | 3 | 261 |
-| flow | 1 | 196 |
+| dip | 3 | 2569 |
+| startup | 3 | 2530 |
+| drift | 12 | 1884 |
+| trim | 3 | 950 |
+| enable | 3 | 864 |
+| model | 3 | 791 |
+| osc | 3 | 525 |
+| wake | 3 | 516 |
+| core_ramp | 3 | 222 |
+| flow | 1 | 184 |
 | offset | 63 | 183 |
-| pd_pulse | 3 | 154 |
-| ramp_cap | 3 | 140 |
-| trimlogic | 1 | 136 |
-| jitter | 1 | 82 |
-| headroom | 1 | 46 |
+| pd_pulse | 3 | 137 |
+| trimlogic | 1 | 131 |
+| ramp_cap | 3 | 120 |
+| jitter | 1 | 86 |
+| headroom | 1 | 50 |
 | replica_loop | 3 | 4 |
-| pd | 1 | 2 |
+| pd | 1 | 3 |
 | reset | 1 | 2 |
-| vtoi_loop | 3 | 0 |
-| all | 117 | 13149 |
+| vtoi_loop | 3 | 1 |
+| all | 117 | 11752 |
 
 Before power-down, the CI run of commit 7f8024b passed in 29 min 25 s with 165.9 CPU minutes
 (9501 s in the table's terms), and the CI run of commit ee13296, the first with power-down, in
