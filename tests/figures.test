@@ -103,6 +103,18 @@ test clock-6 {an en that never rises fails} -body {
     oscmeas::clock_figures $table
 } -returnCodes error -result {en never rises through 0.6 V}
 
+test clock-7 {the settled window reads eight periods after ten} -body {
+    set pulses [concat $before [train 25e-9 {10 12.5e-9 0.5 8 10e-9 0.4 3 5e-9 0.5}]]
+    set table [enabled [clock_vertices $pulses]]
+    list [rounded [oscmeas::settled_clock_figures $table]] \
+        [dict get [rounded [oscmeas::clock_figures $table]] freq_mhz]
+} -result {{freq_mhz 100.0000 period_ns 10.0000 duty_pct 40.0000 swing_pct 100.0000} 88.8889}
+
+test clock-8 {the settled window needs nineteen edges after en} -body {
+    set pulses [concat $before [train 25e-9 {18 10e-9 0.5}]]
+    oscmeas::settled_clock_figures [enabled [clock_vertices $pulses]]
+} -returnCodes error -result {18 rising clk edges, 19 needed}
+
 test drift-1 {deviation is a magnitude against the reference} -body {
     lmap {point reference} {98.0 100.0 102.0 100.0 100.0 98.0} {
         format %.4f [oscmeas::deviation $point $reference]

@@ -131,7 +131,8 @@ test post-14 {dip_post fails on a garbled file} -body {
     list [run_script dip_post.tcl $folder] [viewFile stderr.log $folder]
 } -match glob -result {{1 {}} {*dip.txt line 3: "nan" is not a number}}
 
-# trim, with a stand-in for ngspice whose period is 12.5 ns less 0.16 ns per code
+# trim, with a stand-in for ngspice whose period is 12.5 ns less 0.16 ns per code, longer
+# by a tenth of the supply's fall below 1.2 V and by 100 ppm/K above 27 C
 
 set spice_text {#!/usr/bin/env tclsh
 set deck [lindex $argv end]
@@ -148,7 +149,15 @@ if {[info exists env(SPICE_STAND_IN_CRASH)] && $code == $env(SPICE_STAND_IN_CRAS
     puts "segmentation fault"
     exit 1
 }
-set period [expr {(12.5 - 0.16 * $code) * 1e-9}]
+set vdd 1.2
+set temp 27
+regexp {alterparam vdd=(\S+)} $text -> vdd
+regexp {option temp=(\S+)} $text -> temp
+if {[info exists env(SPICE_STAND_IN_SILENT_VDD)] && $vdd == $env(SPICE_STAND_IN_SILENT_VDD)} {
+    exit 0
+}
+set scale [expr {1.0 + 0.1 * (1.2 - $vdd) + 1e-4 * ($temp - 27)}]
+set period [expr {(12.5 - 0.16 * $code) * 1e-9 * $scale}]
 set rows [list " time v(sup) v(en) v(clk)" "0.0 1.2 0.0 0.0" "19.975e-9 1.2 0.0 0.0" "20.025e-9 1.2 1.2 0.0"]
 for {set k 0} {$k < 30} {incr k} {
     set rise [expr {25e-9 + $k * $period}]
@@ -182,15 +191,20 @@ test trim-1 {trim at tt predicts from the span codes and prints the span} -body 
 code = 16
 step_down_pct = 1.58416
 step_up_pct = 1.63599
+drift_pct = 1.90564
+drift_1v08_m40c_pct = -0.527206
+drift_1v08_85c_pct = -1.74887
+drift_1v32_m40c_pct = 1.90564
+drift_1v32_85c_pct = 0.623868
 span_low_pct = 20.48
 span_high_pct = 31.8302
 freq_code_0_mhz = 80
 freq_code_15_mhz = 99.0099
 freq_code_16_mhz = 100.604
 freq_code_17_mhz = 102.249
-freq_code_31_mhz = 132.626}} {trim_code_0.sp trim_code_15.sp trim_code_16.sp trim_code_17.sp trim_code_31.sp}}
+freq_code_31_mhz = 132.626}} {trim_code_0.sp trim_code_15.sp trim_code_16.sp trim_code_16_1v08_85c.sp trim_code_16_1v08_m40c.sp trim_code_16_1v32_85c.sp trim_code_16_1v32_m40c.sp trim_code_17.sp trim_code_31.sp}}
 
-test trim-1a {trim away from tt predicts from codes 16 and 24 and prints no span} -body {
+test trim-1a {trim away from tt predicts from codes 16 and 24, holds the landed code at the four points and prints no span} -body {
     set folder [run_folder trim {}]
     set result [run_script trim.tcl $folder [dict merge $trim_settings {SIGNOFF_CORNER slow}]]
     list $result [lsort -dictionary [glob -tails -directory $folder trim_code_*.log]]
@@ -198,10 +212,15 @@ test trim-1a {trim away from tt predicts from codes 16 and 24 and prints no span
 code = 16
 step_down_pct = 1.58416
 step_up_pct = 1.63599
+drift_pct = 1.90564
+drift_1v08_m40c_pct = -0.527206
+drift_1v08_85c_pct = -1.74887
+drift_1v32_m40c_pct = 1.90564
+drift_1v32_85c_pct = 0.623868
 freq_code_15_mhz = 99.0099
 freq_code_16_mhz = 100.604
 freq_code_17_mhz = 102.249
-freq_code_24_mhz = 115.473}} {trim_code_15.log trim_code_16.log trim_code_17.log trim_code_24.log}}
+freq_code_24_mhz = 115.473}} {trim_code_15.log trim_code_16.log trim_code_16_1v08_85c.log trim_code_16_1v08_m40c.log trim_code_16_1v32_85c.log trim_code_16_1v32_m40c.log trim_code_17.log trim_code_24.log}}
 
 test trim-2 {trim fails on an ngspice error} -body {
     set folder [run_folder trim {}]
@@ -215,6 +234,12 @@ test trim-2a {trim fails when one of the runs side by side exits non-zero} -body
     list $result [viewFile stderr.log $folder] [viewFile trim_code_16.log $folder] \
         [file exists [file join $folder trim_code_31.txt]]
 } -match glob -result {{1 {}} {trim: *trim_code_16.sp: ngspice failed (child process exited abnormally), see *trim_code_16.log} {segmentation fault} 1}
+
+test trim-2b {trim fails when a run at a drift point writes no data} -body {
+    set folder [run_folder trim {}]
+    set result [run_script trim.tcl $folder [dict merge $trim_settings {SPICE_STAND_IN_SILENT_VDD 1.32}]]
+    list $result [viewFile stderr.log $folder]
+} -match glob -result {{1 {}} {*trim: *trim_code_16_1v32_m40c.txt: no such file}}
 
 test trim-3 {trim fails without the corner header} -body {
     set folder [run_folder trim {}]

@@ -221,6 +221,57 @@ test deck-3 {a data path with spaces fails} -body {
     oscmeas::trim_deck $setup 3 {/run folder/x.txt}
 } -returnCodes error -result {/run folder/x.txt: ngspice cannot write to a path with spaces}
 
+test deck-6 {a deck at a supply and temperature point sets both after the code} -body {
+    set lines [split [oscmeas::trim_deck $setup 25 /run/x.txt {1.08 85}] \n]
+    list [lindex $lines 0] [lrange $lines [lsearch $lines alterparam*] [lsearch $lines tran*]]
+} -result {{whole IP at trim code 25 at 1.08 V, 85 C from its operating point, en raised at 20 ns} {{alterparam code=25} {alterparam vdd=1.08} reset {option temp=85} {save v(sup) v(en) v(clk)} {tran 2p 230n 0 10p}}}
+
+test deck-7 {a point that is not a supply and a temperature fails} -body {
+    list [catch {oscmeas::trim_deck $setup 25 /run/x.txt {1.08}} one] $one \
+        [catch {oscmeas::trim_deck $setup 25 /run/x.txt {85 1.08}} two] $two \
+        [catch {oscmeas::trim_deck $setup 25 /run/x.txt {1.08 hot}} three] $three
+} -result {1 {a point is a supply and a temperature, not "1.08"} 1 {supply "85" is not a voltage in volts} 1 {temperature "hot" is not in degrees Celsius}}
+
+# drift of the landed code
+
+test point-1 {point names} -body {
+    lmap point {{1.08 -40} {1.32 85} {1.2 27} {1.08 -40.0}} {oscmeas::point_name $point}
+} -result {1v08_m40c 1v32_85c 1v20_27c 1v08_m40c}
+
+set drift_points {{1.08 -40} 97.5 {1.08 85} 96.0 {1.32 -40} 103.8 {1.32 85} 101.0}
+
+test drift-1 {each point against the reference, signed, and the worst by size} -body {
+    set result [oscmeas::worst_drift 100.0 $drift_points]
+    list [format %.4f [dict get $result drift_pct]] [dict get $result worst_point] \
+        [lmap name {1v08_m40c 1v08_85c 1v32_m40c 1v32_85c} {format %.4f [dict get $result drift_${name}_pct]}]
+} -result {4.0000 {1.08 85} {-2.5000 -4.0000 3.8000 1.0000}}
+
+test drift-2 {the worst is found in either order, a rise as well as a fall} -body {
+    set forward [oscmeas::worst_drift 100.0 {{1.08 85} 96.5 {1.32 -40} 104.2}]
+    set backward [oscmeas::worst_drift 100.0 {{1.32 -40} 104.2 {1.08 85} 96.5}]
+    set falling [oscmeas::worst_drift 100.0 {{1.32 -40} 103.0 {1.08 85} 95.0}]
+    lmap result [list $forward $backward $falling] {
+        list [format %.3f [dict get $result drift_pct]] [dict get $result worst_point]
+    }
+} -result {{4.200 {1.32 -40}} {4.200 {1.32 -40}} {5.000 {1.08 85}}}
+
+test drift-3 {a reference twice as high halves the frequency ratio} -body {
+    format %.3f [dict get [oscmeas::worst_drift 200.0 {{1.08 85} 96.0}] drift_pct]
+} -result 52.000
+
+test drift-4 {a missing or garbled reference fails} -body {
+    list [catch {oscmeas::worst_drift {} $drift_points} one] $one \
+        [catch {oscmeas::worst_drift 0 $drift_points} two] $two \
+        [catch {oscmeas::worst_drift nan $drift_points} three] $three
+} -result {1 {reference "" is not a positive frequency} 1 {reference "0" is not a positive frequency} 1 {reference "nan" is not a positive frequency}}
+
+test drift-5 {a missing, garbled or repeated point fails} -body {
+    list [catch {oscmeas::worst_drift 100.0 {}} one] $one \
+        [catch {oscmeas::worst_drift 100.0 {{1.08 85} 96.0 {1.32 -40}}} two] $two \
+        [catch {oscmeas::worst_drift 100.0 {{1.08 85} x96}} three] $three \
+        [catch {oscmeas::worst_drift 100.0 {{1.08 85} 96.0 {1.08 85} 97.0}} four] $four
+} -result {1 {no point and frequency pairs in ""} 1 {no point and frequency pairs in "{1.08 85} 96.0 {1.32 -40}"} 1 {1v08_85c: "x96" is not a positive frequency} 1 {1v08_85c is given twice}}
+
 
 test errors-1 {ngspice errors are found, figures named error are not} -body {
     oscmeas::spice_errors "Error: no such vector clk\n\"/run/x.txt\": No such file or directory\nerror_pct = 3\ndoAnalyses: TRAN:  Timestep too small; time = 1e-9\nNo. of Data Rows : 20104\nWarning: node y floating"

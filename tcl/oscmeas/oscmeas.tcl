@@ -240,6 +240,12 @@ proc oscmeas::clock_figures {table {skip 6} {count 8}} {
         swing_pct [expr {100.0 * $swing / $supply}]
 }
 
+# The drift of a trimmed code reads 8 periods after 10. After 6, the clock is still
+# settling by about 0.01 %, and slow code 25 read 3.999 % where it settles at 4.007 %.
+proc oscmeas::settled_clock_figures {table} {
+    clock_figures $table 10 8
+}
+
 proc oscmeas::deviation {point reference} {
     if {$point <= 0 || $reference <= 0} {
         error "frequencies must be positive ($point, $reference)"
@@ -630,7 +636,7 @@ proc oscmeas::whole_lines {setup title} {
         "vsup sup 0 {vdd}"
 }
 
-proc oscmeas::trim_deck {setup code data} {
+proc oscmeas::trim_deck {setup code data {point {}}} {
     if {![string is integer -strict $code] || $code < 0 || $code > 31} {
         error "trim code $code is outside 0..31"
     }
@@ -638,7 +644,16 @@ proc oscmeas::trim_deck {setup code data} {
     if {[regexp {\s} $data]} {
         error "$data: ngspice cannot write to a path with spaces"
     }
-    set lines [whole_lines $setup "whole IP at trim code $code from its operating point, en raised at 20 ns"]
+    set title "whole IP at trim code $code"
+    set conditions {}
+    if {[llength $point] > 0} {
+        lassign [check_point $point] vdd temp
+        append title " at $vdd V, $temp C"
+        set conditions [list "alterparam vdd=$vdd" "reset" "option temp=$temp"]
+    } else {
+        set conditions [list "reset"]
+    }
+    set lines [whole_lines $setup "$title from its operating point, en raised at 20 ns"]
     lappend lines "ven en_drv 0 pwl(0 0 20n 0 20.1n {vdd})"
 
     # same time step as the osc bench, so code 16 reads as it does there
@@ -646,11 +661,64 @@ proc oscmeas::trim_deck {setup code data} {
     set stop [trim_stop $code]
     lappend lines ".option method=gear reltol=1e-4" {*}[control [list \
         "alterparam code=$code" \
-        "reset" \
+        {*}$conditions \
         "save v(sup) v(en) v(clk)" \
         "tran 2p $stop 0 $whole_step" \
         "wrdata $data v(sup) v(en) v(clk)"]]
     return [join $lines \n]\n
+}
+
+# a supply and temperature point, {vdd temp}
+proc oscmeas::check_point {point} {
+    if {[llength $point] != 2} {
+        error "a point is a supply and a temperature, not \"$point\""
+    }
+    lassign $point vdd temp
+    if {![is_number $vdd] || !($vdd > 0 && $vdd < 2)} {
+        error "supply \"$vdd\" is not a voltage in volts"
+    }
+    if {![is_number $temp] || $temp < -60 || $temp > 150} {
+        error "temperature \"$temp\" is not in degrees Celsius"
+    }
+    return $point
+}
+
+# figure name of a point: 1.08 V, -40 C reads 1v08_m40c
+proc oscmeas::point_name {point} {
+    lassign [check_point $point] vdd temp
+    set volts [string map {. v} [format %.2f $vdd]]
+    set degrees [string map {- m} [format %g $temp]]
+    return ${volts}_${degrees}c
+}
+
+# Each point's frequency against the reference, signed, and the worst by size.
+# Points are given as a list of point and frequency; ties keep the first.
+proc oscmeas::worst_drift {reference frequencies} {
+    if {![string is double -strict $reference] || !($reference > 0 && $reference < 1e300)} {
+        error "reference \"$reference\" is not a positive frequency"
+    }
+    if {[llength $frequencies] == 0 || [llength $frequencies] % 2 != 0} {
+        error "no point and frequency pairs in \"$frequencies\""
+    }
+    set result [dict create]
+    set worst {}
+    foreach {point frequency} $frequencies {
+        set name [point_name $point]
+        if {![string is double -strict $frequency] || !($frequency > 0 && $frequency < 1e300)} {
+            error "$name: \"$frequency\" is not a positive frequency"
+        }
+        if {[dict exists $result drift_${name}_pct]} {
+            error "$name is given twice"
+        }
+        set change [expr {100.0 * ($frequency / $reference - 1.0)}]
+        dict set result drift_${name}_pct $change
+        if {$worst eq "" || abs($change) > $worst} {
+            set worst [expr {abs($change)}]
+            dict set result worst_point $point
+        }
+    }
+    dict set result drift_pct $worst
+    return $result
 }
 
 # the harness with the Verilog-A model in place of the transistor IP
