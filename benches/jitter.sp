@@ -46,6 +46,11 @@ let t_ramp = t_cross - t_release
 set slope = $&slope
 set t_ramp = $&t_ramp
 
+* The running IP only gives the slope and ramp time. Its supply goes to zero before the
+* operating point of the noise copies, because the stopped IP's own dc solution is fragile and
+* its loss voids the run; no noise path reaches the copies from it.
+alter vsup dc=0
+
 * comparator: noise at its first stage output, referred to the input by the stage gain
 save all
 op

@@ -26,8 +26,36 @@ xst1_on st_src off_n x vss sg13_lv_nmos w=2u l=0.13u
 xm7 pass_d pgate vdd vdd sg13_lv_pmos w=140u l=1u ng=28
 * 35/0.3: cascode, the same as the ramp cascodes, so all three mirror drains sit alike
 xm7c x vcas pass_d vdd sg13_lv_pmos w=35u l=0.3u ng=7
-* 6.3 kohm, w = 2 um for matching and low head resistance
-xr x vss vss rppd w=2u l=48.5u
+* 27 x 2/1.535 in series, 6.3 kohm. The heads (-950 ppm/K) are 15 % of each short segment and
+* cancel the body's +170 ppm/K, so the resistor adds no first-order drift over temperature. One
+* 48.5 um bar moved the frequency by -0.9 % at 85 C and +0.8 % at -40 C.
+xr0 x r1 vss rppd w=2u l=1.535u
+xr1 r1 r2 vss rppd w=2u l=1.535u
+xr2 r2 r3 vss rppd w=2u l=1.535u
+xr3 r3 r4 vss rppd w=2u l=1.535u
+xr4 r4 r5 vss rppd w=2u l=1.535u
+xr5 r5 r6 vss rppd w=2u l=1.535u
+xr6 r6 r7 vss rppd w=2u l=1.535u
+xr7 r7 r8 vss rppd w=2u l=1.535u
+xr8 r8 r9 vss rppd w=2u l=1.535u
+xr9 r9 r10 vss rppd w=2u l=1.535u
+xr10 r10 r11 vss rppd w=2u l=1.535u
+xr11 r11 r12 vss rppd w=2u l=1.535u
+xr12 r12 r13 vss rppd w=2u l=1.535u
+xr13 r13 r14 vss rppd w=2u l=1.535u
+xr14 r14 r15 vss rppd w=2u l=1.535u
+xr15 r15 r16 vss rppd w=2u l=1.535u
+xr16 r16 r17 vss rppd w=2u l=1.535u
+xr17 r17 r18 vss rppd w=2u l=1.535u
+xr18 r18 r19 vss rppd w=2u l=1.535u
+xr19 r19 r20 vss rppd w=2u l=1.535u
+xr20 r20 r21 vss rppd w=2u l=1.535u
+xr21 r21 r22 vss rppd w=2u l=1.535u
+xr22 r22 r23 vss rppd w=2u l=1.535u
+xr23 r23 r24 vss rppd w=2u l=1.535u
+xr24 r24 r25 vss rppd w=2u l=1.535u
+xr25 r25 r26 vss rppd w=2u l=1.535u
+xr26 r26 vss vss rppd w=2u l=1.535u
 
 * ramp mirrors
 * 140/1: copy of xm7
