@@ -13,9 +13,11 @@ The first design was simulated on the schematic. It was committed in cde8181, an
 changed only comments in it. From commit bf413f7 on, the whole-IP benches run with the core
 extracted from its drawn layout. Commit e4a2abc added the power-down input pd. It changed the
 latch's clock buffer and added power-down switches to every block but the core and a wake
-count to the latch, and every figure of the whole IP moved a little with it. The current
-figures are those of the CI run of commit 602b604, as in the datasheet, "Sources of the
-figures". A figure from any other run is history and names its own commit.
+count to the latch, and every figure of the whole IP moved a little with it. Commit 0d903d9
+made the V-to-I resistor 27 short segments, which moved the figures at slow and fast and over
+temperature. The current figures are those of the CI run of commit 3caf831, as in the
+datasheet, "Sources of the figures". A figure from any other run is history and names its own
+commit.
 
 Replica loop around three inverters
 -----------------------------------
@@ -969,3 +971,60 @@ Fix
    inverter's trip would run the clock, with clk held low, for about 30 cycles before it stops
    again. Leakage over a long stop was not simulated.
 
+
+Drift at the slow corner's trimmed code
+---------------------------------------
+
+Symptom
+   The drift row was run at mid code only. Once the trim bench held its landed code at the
+   row's four supply and temperature points (commit d0ced36), the slow corner's code 25 moved
+   by 4.008 % at 1.08 V and 85 C, against at most 4 %. tt at code 16 moved by 3.12 % and fast
+   at code 3 by 2.52 % (trim bench with ``signoff sim`` on d0ced36). Mid code drifts less at
+   slow (3.57 % in the CI run of commit 602b604) because its half period is about 6 ns at
+   83 MHz, where a landed code runs 5 ns at 100 MHz.
+
+   Read 8 periods after 6, as the search reads its codes, the same slow runs gave 3.999 %.
+   Copies of the reference and the 1.08 V, 85 C deck run to 450 ns read 4.0063 % after 8
+   periods and 4.0077, 4.0076 and 4.0073 % after 10, 12 and 20, because the reference still
+   slows by about 0.01 % over its first 10 periods. The held code is read 8 periods after 10.
+
+Cause
+   At slow and code 25 the delay bench gave a loop delay of 0.92 ns at 1.08 V and 0.72 ns at
+   1.2 V at 27 C, and 0.91 ns at 1.08 V and 85 C (``signoff sim`` on 5d0435a, whose circuit is
+   that of d0ced36). The delay grows at low supply, by about 3.3 points of the 5 ns half
+   period, but not with temperature. The drift bench at nine supply and temperature points on
+   the same code and commit put the rest on the resistor. At 1.2 V the frequency moved by
+   +1.31 % at -40 C and -1.14 % at 85 C, and the 48.5 um rppd bar, at +170 ppm/K, moved R by
+   -0.92 and +1.08 % there, about 0.8 and 0.9 points of frequency. At 1.08 V and 85 C both
+   terms lower the frequency.
+
+Fix
+   The V-to-I resistor is 27 rppd segments of 2 x 1.535 um in series. The two heads of each
+   segment, at -950 ppm/K in the kit's model, make 15 % of its resistance and cancel the
+   body's +170 ppm/K, so R stays within 0.14 % of its 27 C value from -40 to 85 C, and it
+   keeps 6.30 kohm at 27 C (a dc run of the string and of the bar with typical resistors, not
+   kept). The head resistance has no process corner in the kit, so R is 1.6 % lower than the
+   bar's with wcs resistors and 1.3 % higher with bcs ones, which moves the slow and fast
+   corners toward mid code. The cancellation rests on the kit's head coefficient, which the
+   silicon may not follow.
+
+   In the CI run of commit 3caf831 the codes found (15, 24 and 4) drifted by 2.27, 3.32 and
+   1.66 % at tt, slow and fast, the worst now at 1.08 V and -40 C, and mid code by 2.30, 2.98
+   and 1.92 %. What is left is the loop delay's change with supply, and the stretch row
+   drift_tight stays open. The slow corner now lands at code 24 and the fast one at code 4.
+   The tt sweep over temperature (``make temp-sweep`` on 3caf831) moved by under 0.03 % from
+   -40 to 85 C at 1.08 V, 0.5 % at 1.2 V and 0.75 % at 1.32 V.
+
+   With this resistor the jitter bench lost its noise operating point again, as did strings of
+   14 segments 1 um wide, 7 of 0.5 um and 16, 8 and 2 longer ones of 2 um (scratch copies of
+   the operating point, not kept): gmin and source stepping failed on the stopped IP, which only source stepping had
+   solved with the bar. The running IP in that deck only gives the ramp slope and time, so the
+   bench now takes its supply to zero before the noise operating point, which then converges
+   by gmin stepping. On the bar's circuit the bench read 9.76 ps as before, in 58 s against
+   91 s (``signoff sim`` at tt on the circuit of 5d0435a with the new deck), and in the CI run
+   of 3caf831 it read 9.76 ps.
+
+   The planted fault on the V-to-I resistor now ends the string at segment 21. Ended at segment
+   20, the model bench's ramp-start run stopped with a time step too small at the bench's
+   release switch, and gave no figure (``signoff sim`` of the model bench at tt with each
+   patch); at segments 19 and 21 it gave 132.3 and 121.3 MHz.

@@ -32,9 +32,9 @@ mirrored about the replica's axis, each unit with its own switch under its plate
 ramp capacitors sit at the two sides. Rf (16 rppd segments) and Cf (four 26 x 26 um cap_cmim)
 are placed to the left. The core measures 14 239 um² (osc_core.area_um2) and carries 436 fF of
 wiring capacitance in all (osc_core.wiring_fF), about 53 fF of it on each ramp. These figures come
-from the sign-off run of signoff/core.toml in the CI run of commit 602b604, which ended SIGNOFF
-PASS with the same figures as the CI run of commit 8dd2331, since power-down left the core as it
-was.
+from the sign-off run of signoff/core.toml in the CI run of commit 3caf831, which ended SIGNOFF
+PASS with the same figures as the CI runs of commits 8dd2331 and 602b604, since neither
+power-down nor the segmented V-to-I resistor changed the core.
 
 ![osc_core as drawn](doc/osc_core_layout.png)
 
@@ -58,32 +58,36 @@ replica voltage settles, and clk then starts with a whole high phase (datasheet,
 
 ## Results
 
-The CI run of commit 602b604 on a clean clone with an empty HOME ended SIGNOFF PASS for both
-signoff/osc.toml and signoff/core.toml. All 28 binding rows were met, among them the four own
-rows of power-down, the 4 planted faults were caught and the 368 tcltest cases passed.
+The CI run of commit 3caf831 on a clean clone with an empty HOME ended SIGNOFF PASS for both
+signoff/osc.toml and signoff/core.toml. All 29 binding rows were met, among them the own rows
+of power-down and drift_trimmed, which holds the code that the trim search finds at each corner
+over supply and temperature. The 5 planted faults were caught and the 381 tcltest cases passed.
 Three stretch rows were missed: drift_tight, delay and cmim_share. A stretch row is printed and
 gates nothing, and signoff/pending lists the three with their attempts. Some headline figures
 of that run:
 
 | figure | limit | tt | slow | fast | bench |
 | --- | --- | --- | --- | --- | --- |
-| frequency at mid code (MHz) | 95 to 105 at tt | 100.76 | (83.08) | (121.05) | osc |
-| error after trim (%) | at most 1 | 0.76 (code 16) | 0.08 (code 25) | 0.64 (code 3) | trim |
-| drift over supply and temperature (%) | at most 4 | 3.12 | 3.57 | 2.87 | drift |
+| frequency at mid code (MHz) | 95 to 105 at tt | 100.79 | (83.36) | (120.47) | osc |
+| error after trim (%) | at most 1 | 0.76 (code 15) | 0.70 (code 24) | 0.50 (code 4) | trim |
+| drift at mid code over supply and temperature (%) | at most 4 | 2.30 | 2.98 | 1.92 | drift |
+| drift at the code found by the trim search (%) | at most 4 | 2.27 | 3.32 | 1.66 | trim |
 | supply current (uA) | at most 500 at tt | 459.2 | | | osc |
 | supply current with pd high (uA) | at most 1 at tt | 0.024 | (0.0015) | (0.59) | pd, wake |
-| wake time (ns) | at most 1000 | 351.0 | 492.5 | 278.6 | wake |
-| worst period after a wake (%) | at most 2 | 0.029 | 0.381 | 0.054 | wake |
+| wake time (ns) | at most 1000 | 350.9 | 491.0 | 279.8 | wake |
+| worst period after a wake (%) | at most 2 | 0.025 | 0.377 | 0.039 | wake |
 | worst mismatch offset, 20 samples (mV) | at most 10 | 3.67 | 3.82 | 5.09 | offset |
 | period jitter, stretch (ps) | at most 10 | 9.76 | | | jitter |
 
 Figures in parentheses are printed for information only. In the whole-IP benches osc_core is
 the netlist extracted from its drawn layout, while the bias, V-to-I and latch blocks, which are
-not drawn, are schematics with estimated wire loads. The datasheet (doc/datasheet.rst) gives
-every figure, and its section "Sources of the figures" names the run and commit behind each
-group. That includes the sweeps made on older circuits (the crossings, the supply dips and the
-curves), which were not run again on the power-down circuit. The crossing misses that remain, saturation at the ramp's peak at
-two low-supply crossings and ramp_start at one, are listed in signoff/pending, which CI prints.
+not drawn, are schematics with estimated wire loads. The V-to-I resistor is 27 short rppd
+segments whose heads cancel the body's temperature coefficient, so the drift is set by the loop
+delay's change with supply. The datasheet (doc/datasheet.rst) gives every figure, and its
+section "Sources of the figures" names the run and commit behind each group. That includes the
+sweeps made on older circuits (the crossings and the supply dips), which were not run again on
+the current circuit. The crossing misses that remain, saturation at the ramp's peak at two
+low-supply crossings and ramp_start at one, are listed in signoff/pending, which CI prints.
 
 ## Set-up and use
 
@@ -119,48 +123,52 @@ On a fresh machine `make` runs the main job, the whole oscillator at the typical
 
 ## Simulation time
 
-The CI run of commit 7b61cae on a clean clone with an empty HOME passed in 34 min 48 s of wall
-time on 8 cores, with 209.1 CPU minutes of user time and 2.4 of system time
-(`/usr/bin/time -v .ci/run`), so a machine with 2 cores would need about 106 minutes. Nothing
-else ran on the machine. It gave every figure of the CI run of commit 602b604, from which its
-circuit differs only in an instance name and comments, and passed 370 tcltest cases. The rows
-of signoff/osc.toml took 1768 s and its planted faults 225 s. That run misses the aim of 30
-minutes by 4 min 48 s and the aim of 150 CPU minutes by 59 minutes. Power-down costs time in
-two ways. The wake, pd_pulse and pd benches are new work, 656 s in the table below, besides
-the model bench's transistor wake run at tt. The latch's power-down control and wake count and the
-switches in the bias and V-to-I blocks add about 55 transistors to every whole-IP bench, about
-18 % of the IP, and the benches that were there before took 17 % longer in sum than in the CI
-run of commit 7f8024b (dip 2082 to 2569 s, startup 1851 to 2530 s). The longest single run is
-now the startup bench at slow, 1336 s. No bench was shortened to win the time back, and the time aims
-stay open. The CI run of commit 602b604 took 38 min 18 s and 232.0 CPU minutes on the same
-work, so the time of one run varies by about 10 % on this machine. Each bench's time in the run
-of 7b61cae, summed over its runs from the run folders' file times while up to eight runs shared
-the 8 cores, some of them command benches that run two or three ngspice at once (`make times`
-on the run's build folder):
+The CI run of commit 3caf831 on a clean clone with an empty HOME passed in 47 min 11 s of wall
+time on 8 cores (AMD EPYC, as lscpu names it), with 287.3 CPU minutes of user time and 2.8 of
+system time (`/usr/bin/time -v .ci/run`), so a machine with 2 cores would need about 145
+minutes. Nothing else ran on the machine. The rows of signoff/osc.toml took 2474 s and its
+planted faults 253 s. The longest single run was the startup bench at slow, 1652 s, ahead of
+the dip bench at slow, 1261 s, and the trim bench at tt, 911 s. These three benches have a
+`minutes` in signoff/osc.toml of over twice that run, a guard against a hung run that changes
+no figure, since 1652 s is close to signoff's default of 30 minutes. The run misses the aim of
+30 minutes by 17 min 11 s and the aim of 150 CPU minutes by 137 minutes.
+
+The CI run of commit 7b61cae took 34 min 48 s and 209.1 CPU minutes before the trim bench held
+its code at the four drift points. Those 12 runs are new work, each a whole-IP transient at
+the trim bench's 10 ps step, and they took the trim bench from 950 to 2434 s in the table
+below. An osc run at slow, the same deck and step, took 168 s of CPU on the segmented resistor
+and 171 s on the bar with nothing else running, so the resistor itself costs nothing, and the
+12 runs come to about 35 CPU minutes. The rest of the growth is the same work taking longer
+while the trim bench's four runs at once share the 8 cores with signoff's own eight (drift
+1884 to 3400 s, startup 2530 to 3093 s). No bench was shortened to win the time back, and the
+time aims stay open. Each bench's time in the run of 3caf831, summed over its runs from the
+run folders' file times while up to eight runs shared the 8 cores, some of them command
+benches that run up to four ngspice at once (`make times` on the run's build folder, both
+configurations):
 
 | bench | runs | seconds |
 | --- | --- | --- |
-| dip | 3 | 2569 |
-| startup | 3 | 2530 |
-| drift | 12 | 1884 |
-| trim | 3 | 950 |
-| enable | 3 | 864 |
-| model | 3 | 791 |
-| osc | 3 | 525 |
-| wake | 3 | 516 |
-| core_ramp | 3 | 222 |
-| flow | 1 | 184 |
-| offset | 63 | 183 |
-| pd_pulse | 3 | 137 |
-| trimlogic | 1 | 131 |
-| ramp_cap | 3 | 120 |
-| jitter | 1 | 86 |
-| headroom | 1 | 50 |
+| drift | 12 | 3400 |
+| startup | 3 | 3093 |
+| dip | 3 | 2929 |
+| trim | 3 | 2434 |
+| enable | 3 | 989 |
+| model | 3 | 944 |
+| wake | 3 | 617 |
+| osc | 3 | 608 |
+| offset | 123 | 541 |
+| core_ramp | 3 | 233 |
+| flow | 1 | 211 |
+| trimlogic | 1 | 158 |
+| pd_pulse | 3 | 155 |
+| ramp_cap | 3 | 130 |
+| headroom | 1 | 66 |
+| jitter | 1 | 59 |
 | replica_loop | 3 | 4 |
 | pd | 1 | 3 |
-| reset | 1 | 2 |
-| vtoi_loop | 3 | 1 |
-| all | 117 | 11752 |
+| reset | 1 | 3 |
+| vtoi_loop | 3 | 2 |
+| all | 177 | 16579 |
 
 Before power-down, the CI run of commit 7f8024b passed in 29 min 25 s with 165.9 CPU minutes
 (9501 s in the table's terms), and the CI run of commit ee13296, the first with power-down, in
@@ -168,16 +176,17 @@ Before power-down, the CI run of commit 7f8024b passed in 29 min 25 s with 165.9
 notes, "Operating point lost with the charge-pump count").
 
 The whole-IP benches take their maximum time step from the Time-step study (doc/time_steps.rst,
-`make steps`): 10 ps for the osc, trim and model runs, 20 ps for drift, and 40 ps for startup,
-dip, enable, delay, ramp_cap, headroom and jitter. The power-down benches take theirs from Time
-steps of the power-down benches (doc/power_down_steps.rst): 80 ps for wake and pd_pulse and 4 ns
-for pd, whose state does not move. Before power-down the longest single run was the dip bench at
-slow, which simulates 4.5 us. In the CI run of commit b4385f0 signoff started the runs in the
-order of the rows and that run ended last, so the dip row comes first among the own rows of
-signoff/osc.toml. Before the time-step study, the CI run of commit 20d245a took 52 min 19 s and
-305 CPU minutes. The runs after it, on commits b4385f0, 05d3b4c, 04d372b, 6e65117 and 7f8024b,
-took 140 to 166 CPU minutes, and the time of the same work grew by 3 to 12 % from one run to
-the next on this machine over that day (Design notes, "Sign-off over its 30-minute aim").
+`make steps`): 10 ps for the osc, trim (with its held codes) and model runs, 20 ps for drift,
+and 40 ps for startup, dip, enable, delay, ramp_cap, headroom and jitter. The power-down benches
+take theirs from Time steps of the power-down benches (doc/power_down_steps.rst): 80 ps for wake
+and pd_pulse and 4 ns for pd, whose state does not move. Before power-down the longest single
+run was the dip bench at slow, which simulates 4.5 us. In the CI run of commit b4385f0 signoff
+started the runs in the order of the rows and that run ended last, so the dip row comes first
+among the own rows of signoff/osc.toml. Before the time-step study, the CI run of commit 20d245a
+took 52 min 19 s and 305 CPU minutes. The runs after it, on commits b4385f0, 05d3b4c, 04d372b,
+6e65117 and 7f8024b, took 140 to 166 CPU minutes, and the time of the same work grew by 3 to 12
+% from one run to the next on this machine over that day (Design notes, "Sign-off over its
+30-minute aim").
 
 ## Layout of the repository
 
