@@ -342,7 +342,9 @@ Sources of the figures
 ``signoff run`` on signoff/osc.toml and signoff/core.toml. The CI run of commit 3caf831 took
 47 min 11 s on 8 cores and ended SIGNOFF PASS on both configurations, with 29 of 29 binding rows
 met, the 5 planted faults caught (four in signoff/osc.toml, one in signoff/core.toml) and the
-381 tcltest cases passed. The stretch rows drift_tight, delay and cmim_share were missed.
+381 tcltest cases passed. The stretch rows drift_tight, delay and cmim_share were missed. The
+CI run of commit e0ff29a, which differs in documents and time-outs only, gave the same figures
+in 42 min 20 s.
 Commit e4a2abc added power-down, and commit 0d903d9 made the V-to-I resistor 27 short
 segments, which moved the figures at slow and fast and over temperature. Figures made before
 0d903d9 were made on an older circuit, and their row names its commit.

@@ -123,52 +123,55 @@ On a fresh machine `make` runs the main job, the whole oscillator at the typical
 
 ## Simulation time
 
-The CI run of commit 3caf831 on a clean clone with an empty HOME passed in 47 min 11 s of wall
-time on 8 cores (AMD EPYC, as lscpu names it), with 287.3 CPU minutes of user time and 2.8 of
-system time (`/usr/bin/time -v .ci/run`), so a machine with 2 cores would need about 145
-minutes. Nothing else ran on the machine. The rows of signoff/osc.toml took 2474 s and its
-planted faults 253 s. The longest single run was the startup bench at slow, 1652 s, ahead of
-the dip bench at slow, 1261 s, and the trim bench at tt, 911 s. These three benches have a
-`minutes` in signoff/osc.toml of over twice that run, a guard against a hung run that changes
-no figure, since 1652 s is close to signoff's default of 30 minutes. The run misses the aim of
-30 minutes by 17 min 11 s and the aim of 150 CPU minutes by 137 minutes.
+The CI run of commit e0ff29a on a clean clone with an empty HOME passed in 42 min 20 s of wall
+time on 8 cores (AMD EPYC, as lscpu names it), with 262.2 CPU minutes of user time and 2.7 of
+system time (`/usr/bin/time -v .ci/run`), so a machine with 2 cores would need about 132
+minutes. Nothing else ran on the machine. It gave every figure of the CI run of commit 3caf831,
+from which it differs in documents and time-outs only, and passed 381 tcltest cases. The rows
+of signoff/osc.toml took 2216 s and its planted faults 231 s. The longest single run was the
+startup bench at slow, 1504 s, ahead of the dip bench at slow, 1179 s, and the trim bench at
+tt, 755 s. In the CI run of commit 3caf831, which took 47 min 11 s and 287.3 CPU minutes, the
+same three took 1652, 1261 and 911 s, close to signoff's default time-out of 30 minutes, so
+these benches have a `minutes` in signoff/osc.toml of over twice those runs, a guard against a
+hung run that changes no figure. The run of e0ff29a misses the aim of 30 minutes by 12 min 20 s
+and the aim of 150 CPU minutes by 112 minutes.
 
 The CI run of commit 7b61cae took 34 min 48 s and 209.1 CPU minutes before the trim bench held
 its code at the four drift points. Those 12 runs are new work, each a whole-IP transient at
-the trim bench's 10 ps step, and they took the trim bench from 950 to 2434 s in the table
+the trim bench's 10 ps step, and they took the trim bench from 950 to 2093 s in the table
 below. An osc run at slow, the same deck and step, took 168 s of CPU on the segmented resistor
 and 171 s on the bar with nothing else running, so the resistor itself costs nothing, and the
 12 runs come to about 35 CPU minutes. The rest of the growth is the same work taking longer
 while the trim bench's four runs at once share the 8 cores with signoff's own eight (drift
-1884 to 3400 s, startup 2530 to 3093 s). No bench was shortened to win the time back, and the
-time aims stay open. Each bench's time in the run of 3caf831, summed over its runs from the
-run folders' file times while up to eight runs shared the 8 cores, some of them command
-benches that run up to four ngspice at once (`make times` on the run's build folder, both
-configurations):
+1884 to 2822 s, startup 2530 to 2917 s), and the time of one CI run varies by about 10 % on
+this machine. No bench was shortened to win the time back, and the time aims stay open. Each
+bench's time in the run of e0ff29a, summed over its runs from the run folders' file times while
+up to eight runs shared the 8 cores, some of them command benches that run up to four ngspice
+at once (`make times` on the run's build folder, both configurations):
 
 | bench | runs | seconds |
 | --- | --- | --- |
-| drift | 12 | 3400 |
-| startup | 3 | 3093 |
-| dip | 3 | 2929 |
-| trim | 3 | 2434 |
-| enable | 3 | 989 |
-| model | 3 | 944 |
-| wake | 3 | 617 |
-| osc | 3 | 608 |
-| offset | 123 | 541 |
-| core_ramp | 3 | 233 |
-| flow | 1 | 211 |
-| trimlogic | 1 | 158 |
-| pd_pulse | 3 | 155 |
-| ramp_cap | 3 | 130 |
-| headroom | 1 | 66 |
-| jitter | 1 | 59 |
-| replica_loop | 3 | 4 |
+| startup | 3 | 2917 |
+| drift | 12 | 2822 |
+| dip | 3 | 2802 |
+| trim | 3 | 2093 |
+| enable | 3 | 959 |
+| model | 3 | 864 |
+| wake | 3 | 599 |
+| osc | 3 | 572 |
+| offset | 123 | 469 |
+| core_ramp | 3 | 235 |
+| flow | 1 | 188 |
+| trimlogic | 1 | 177 |
+| pd_pulse | 3 | 152 |
+| ramp_cap | 3 | 131 |
+| jitter | 1 | 67 |
+| headroom | 1 | 65 |
+| replica_loop | 3 | 5 |
+| vtoi_loop | 3 | 3 |
 | pd | 1 | 3 |
-| reset | 1 | 3 |
-| vtoi_loop | 3 | 2 |
-| all | 177 | 16579 |
+| reset | 1 | 2 |
+| all | 177 | 15125 |
 
 Before power-down, the CI run of commit 7f8024b passed in 29 min 25 s with 165.9 CPU minutes
 (9501 s in the table's terms), and the CI run of commit ee13296, the first with power-down, in
