@@ -645,13 +645,11 @@ proc oscmeas::trim_deck {setup code data {point {}}} {
         error "$data: ngspice cannot write to a path with spaces"
     }
     set title "whole IP at trim code $code"
-    set conditions {}
+    set conditions [list "reset"]
     if {[llength $point] > 0} {
         lassign [check_point $point] vdd temp
         append title " at $vdd V, $temp C"
         set conditions [list "alterparam vdd=$vdd" "reset" "option temp=$temp"]
-    } else {
-        set conditions [list "reset"]
     }
     set lines [whole_lines $setup "$title from its operating point, en raised at 20 ns"]
     lappend lines "ven en_drv 0 pwl(0 0 20n 0 20.1n {vdd})"
